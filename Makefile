@@ -1,0 +1,50 @@
+# ----------------------------------------------------------------------------
+# Makefile    Netlists, benches and checks of the rospam slice
+# ----------------------------------------------------------------------------
+
+PYTHON  ?= python3
+XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIGS  = $(wildcard signoff/*.toml)
+CELLS    = $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
+NETLISTS = $(patsubst %,build/cells/%.spice,$(CELLS))
+
+.PHONY: all cells lane channel delay_line test check clean
+
+all: cells
+
+# ----------------------------------------------------------------------------
+# Leaf cells
+# ----------------------------------------------------------------------------
+
+cells: $(NETLISTS)
+
+build/cells/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' \
+	  --tcl 'set undo_type memory' -o build/cells $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Benches, one corner while designing
+# ----------------------------------------------------------------------------
+
+CORNER ?= tt
+
+lane channel delay_line: cells
+	signoff sim signoff/rospam.toml $@ --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: cells test
+	@for config in signoff/rospam*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,76 @@
+# ----------------------------------------------------------------------------
+# spice.py    ngspice runs for the command benches
+# ----------------------------------------------------------------------------
+
+import os
+import pathlib
+import re
+import subprocess
+
+import numpy
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Corner from the sign-off environment
+# ----------------------------------------------------------------------------
+
+def corner():
+    try:
+        return {
+            "name": os.environ["SIGNOFF_CORNER"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "header": pathlib.Path(os.environ["SIGNOFF_HEADER"]),
+            "netlist": pathlib.Path(os.environ["SIGNOFF_NETLIST"]),
+            "folder": pathlib.Path(os.environ["SIGNOFF_DIR"]),
+        }
+    except KeyError as missing:
+        raise SimulationError(f"{missing} is not set: run this bench through signoff") from None
+
+
+def preamble(where, levels=()):
+    lines = [f'.include "{where["header"]}"', f'.include "{where["netlist"]}"']
+    lines += [f'.include "{ROOT / "spice" / level}"' for level in levels]
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# One ngspice run in its own folder
+# ----------------------------------------------------------------------------
+
+def run(deck, folder, name):
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    fatal = re.search(r"(?im)^\s*(error\b.*|.*\berror:.*|.*aborted.*|.*singular matrix.*|.*timestep too small.*)$", log)
+    if result.returncode != 0 or fatal:
+        reason = fatal.group(0).strip() if fatal else f"exit {result.returncode}"
+        raise SimulationError(f"{name}: {reason} (see {folder / (name + '.log')})")
+    return log
+
+
+def measures(log):
+    found = {}
+    for key, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)", log):
+        found[key.lower()] = float(value)
+    return found
+
+
+def waveforms(path, names):
+    """Columns written by wrdata: time and value pairs, one pair per vector."""
+    data = numpy.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(names):
+        raise SimulationError(f"{path}: {data.shape[1]} columns for {len(names)} vectors")
+    return data[:, 0], {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
