@@ -20,8 +20,8 @@ cells: $(NETLISTS)
 
 build/cells/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p build/cells $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' \
-	  --tcl 'set undo_type memory' -o build/cells $<
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --preinit 'set top_is_subckt 1; set undo_type memory' -o build/cells $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
 # ----------------------------------------------------------------------------
