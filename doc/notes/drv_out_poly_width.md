@@ -1,0 +1,7 @@
+# drv_out: narrow poly put the slow corner out of code range
+
+With 0.5 um wide res_generic_po legs, the head resistance and the width spread moved the
+pull-down segment at ss beyond code 31.
+
+Fix: the legs were widened to 1 um and the base leg re-centred. The 50 ohm codes are now
+16/15 at tt, 26/28 at ss and 8/6 at ff (pull-up/pull-down, scratch DC runs, schematic).
