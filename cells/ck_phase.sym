@@ -1,0 +1,47 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+T {ck_phase.sym    Four phases shifted by interpolation} -100 -180 0 0 0.2 0.2 {}
+L 4 -80 -120 80 -120 {}
+L 4 80 -120 80 120 {}
+L 4 80 120 -80 120 {}
+L 4 -80 120 -80 -120 {}
+B 5 -102.5 -102.5 -97.5 -97.5 {name=ck0 dir=in}
+L 4 -100 -100 -80 -100 {}
+T {ck0} -75 -106 0 0 0.12 0.12 {}
+B 5 -102.5 -82.5 -97.5 -77.5 {name=ck90 dir=in}
+L 4 -100 -80 -80 -80 {}
+T {ck90} -75 -86 0 0 0.12 0.12 {}
+B 5 -102.5 -62.5 -97.5 -57.5 {name=ck180 dir=in}
+L 4 -100 -60 -80 -60 {}
+T {ck180} -75 -66 0 0 0.12 0.12 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=ck270 dir=in}
+L 4 -100 -40 -80 -40 {}
+T {ck270} -75 -46 0 0 0.12 0.12 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=sel[1:0] dir=in}
+L 4 -100 -20 -80 -20 {}
+T {sel[1:0]} -75 -26 0 0 0.12 0.12 {}
+B 5 97.5 -102.5 102.5 -97.5 {name=p0 dir=out}
+L 4 80 -100 100 -100 {}
+T {p0} 75 -106 0 1 0.12 0.12 {}
+B 5 97.5 -82.5 102.5 -77.5 {name=p90 dir=out}
+L 4 80 -80 100 -80 {}
+T {p90} 75 -86 0 1 0.12 0.12 {}
+B 5 97.5 -62.5 102.5 -57.5 {name=p180 dir=out}
+L 4 80 -60 100 -60 {}
+T {p180} 75 -66 0 1 0.12 0.12 {}
+B 5 97.5 -42.5 102.5 -37.5 {name=p270 dir=out}
+L 4 80 -40 100 -40 {}
+T {p270} 75 -46 0 1 0.12 0.12 {}
+B 5 -2.5 -142.5 2.5 -137.5 {name=vdd dir=inout}
+L 4 0 -140 0 -120 {}
+B 5 -2.5 137.5 2.5 142.5 {name=vss dir=inout}
+L 4 0 120 0 140 {}
+T {@symname} 0 -10 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 10 0 0 0.2 0.2 {hcenter=true}
