@@ -50,10 +50,10 @@ def run(deck, folder, name):
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
+    with open(folder / f"{name}.log", "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    log = (folder / f"{name}.log").read_text(errors="replace")
     fatal = re.search(r"(?im)^\s*(error\b.*|.*\berror:.*|.*aborted.*|.*singular matrix.*|.*timestep too small.*)$", log)
     if result.returncode != 0 or fatal:
         reason = fatal.group(0).strip() if fatal else f"exit {result.returncode}"

@@ -1,0 +1,170 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst    Faults found in the plan and their fixes
+.. ----------------------------------------------------------------------------
+
+=====================
+rospam design review
+=====================
+
+1 Method
+========
+
+The plan was reviewed before design work by reviewers who had no part in it and were
+given only the requirements and the plan. They worked concrete cases through it by hand
+(headroom, range, stability and start-up at the worst corner with real loads, the
+logic's sequences, the CPU time of the longest run) and reported only faults they could
+show with a failing case. Each fault was checked against the kit's model files or
+recomputed before the plan was changed. No limit was eased. A second reading of the
+plan added cases C1 to C3, which were worked the same way, without simulation.
+
+2 Findings
+==========
+
+The table below lists each fault with its severity, the fix and the test or run that
+covers it. The last column says whether that test exists in the project now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 20 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Test exists
+   * - R1
+     - Middle levels trimmed to 5/12 and 7/12 of VDD while the termination is
+       uncalibrated res_high_po. At ss (Rt 59.5 ohm) the trimmed RLM is 0.885, at ff
+       (41.3 ohm) 0.858.
+     - Blocks level_mismatch_trimmed at ss and ff
+     - Trim targets are the taps of a ladder strung between the replica's own level-0
+       and level-3 outputs into a replica res_high_po termination, so they are true
+       thirds for any Rt.
+     - bringup at every corner; a model case with Rt from 41 to 60 ohm
+     - No (calibration not built)
+   * - R2
+     - The eye budget used two-level peak distortion, h0 minus the cursor sum. PAM4
+       closes each eye by three times the sum, so 285 (0.80 - 0.45) = 100 mV, not
+       150 mV.
+     - Degrades margin, may block eye_height at ss
+     - Budget redone with PAM4 peak distortion. The channel bench prints h0, the cursor
+       sum and the worst-case eye at each corner. An eye under 80 mV at ss brings the
+       TX FFE tap forward.
+     - channel bench; lane eye_height at ss
+     - Channel bench yes; ss lane no
+   * - R3
+     - Thresholds searched before timing. With T = 500 ps at ss, code 0 samples on the
+       crossing, every threshold code shows errors and the loop times out.
+     - Blocks bring-up at some corners
+     - Coarse timing first on the mid slicers at nominal code, over TX phase, bank order
+       and delay code. Thresholds next. Fine timing with all six slicers last.
+     - Logic bench sweeping the model's clock-path delay over one UI in 8 or more steps,
+       both bank orders, each corner's parameters
+     - No (logic not built)
+   * - R4
+     - A PMOS-input StrongARM evaluates while its clock is low. Sharing one ck_split
+       output per bank made the low slicer sample the other bank's symbol.
+     - Blocks prbs_errors as drawn
+     - Each bank's slicer_p takes the complementary ck_split output (rx_dq level).
+       Aperture skew between slicer_n and slicer_p budgeted at 10 ps.
+     - Lane at tt (bits compared with the sent ones); slicer bench prints both
+       clock-to-aperture delays
+     - Lane yes; slicer bench no
+   * - R5
+     - The AC-coupled ck_rx (tau 20 ns) passes no edge for 11 to 15 ns after wake while
+       rx_div keeps its state, so framing slips by 6 symbols.
+     - Blocks the wake requirement in transistors
+     - Keeper at VDD / 2 on the clock pad in idle, ck_rx coupling node preset, tau at
+       most 5 ns, rx_div held until 8 clean pulses, alignment word and word aligner.
+     - Transistor wake bench from the pad at 0, 0.45 and 1.35 V at ss and ff; logic wake
+       case with 0 to 7 dropped edges and a runt
+     - No (wake bench and logic not built)
+   * - R6
+     - cal_cmp offset moves both middle levels alike. At 10 mV RLM is 0.952, and a
+       2/0.15 um pair has sigma near 16 mV.
+     - Degrades margin, fails RLM on mismatch
+     - Each calibration comparison runs twice with the comparator's inputs swapped and
+       the codes are averaged. Input pair sized for sigma of 3 mV or less.
+     - Recorded make target: calibration over the 30-sample fixed-seed mismatch run
+     - No (calibration not built)
+   * - R7
+     - With a half-UI TX phase the delay line needed 370 ps at ff, more than 25 ps steps
+       at ss can give (step spreads by 2.0 from ff to ss).
+     - Blocks delay coverage at some PVT
+     - ck_phase offers 0, 1/4, 1/2 and 3/4 UI, so the line needs 245 ps at ff. Target
+       280 ps.
+     - delay_line bench at ss and ff; logic bench sweep of R3 over four TX phases
+     - delay_line bench yes; logic no
+   * - R8
+     - On 2 cores the lane, the slicer run, faults that rerun the lane and a large flow
+       add up to 55 to 162 minutes against CI's 120.
+     - Blocks every row if CI is killed
+     - Lane at most 330 symbols with ck_rx preset, slicer sample 6 CPU-s or less, faults
+       aimed at short benches, logic under 8,000 cells with one trainer.
+     - Time of the whole CI run on 8 cores and of signoff run with -j 2, in the README
+     - Yes
+   * - R9
+     - The timing budget counted only ck_rx's duty error. ck_split and dly_line add to
+       it, leaving no slack.
+     - Degrades the ss timing margin
+     - Duty-cycle error budgeted end to end at 10 ps at the slicer clocks over all codes.
+       Aperture skew added.
+     - delay_line bench prints duty-cycle error at codes 0, 15 and 31 at every corner
+     - Yes
+   * - C1
+     - deser4 launches on rx_div's 250 MHz clock, but the logic runs on the word clock
+       and only ser_div's clock reaches it. rx_div may start on any of four 1 ns
+       positions after wake, and trace delay and the delay code move it further, so on
+       some wakes the outputs change at the logic's capture edge.
+     - Blocks error-free words after some wakes
+     - Each DQ is captured on its own rx_div clock and passed to the word clock through
+       a small FIFO, re-centred at each wake. The logic bench sweeps the phase between
+       the two clocks.
+     - Logic bench phase sweep
+     - No (logic not built)
+   * - C2
+     - ck_phase shifts the one forwarded clock that all 16 DQs share, but training takes
+       the DQs in turn. A later DQ that picks another TX phase moves an earlier DQ's
+       sampling point by 0.25 UI after it was reported trained.
+     - Blocks prbs_errors on DQs trained earlier
+     - All 16 DQs are scanned at each TX phase, one phase that suits all is chosen and
+       locked, and only then are delay codes and thresholds searched. The logic bench
+       gives the DQs unequal skews.
+     - Logic bench with unequal DQ skews
+     - No (logic not built)
+   * - C3
+     - The DAC strings are off in idle, so vth drifts to a rail. With kickback
+       decoupling sized alone, the settling time constant can reach 22 ns and settling
+       to 5 mV about 120 ns, against a 128 ns wake.
+     - Blocks the wake requirement in transistors
+     - thr_dac gets its own settling limit from idle at ss (40 ns to within 2 mV), and
+       the transistor wake bench includes thr_dac, term and the slicers.
+     - thr_dac settling row; transistor wake bench
+     - No (wake bench not built)
+
+3 Changes after the review
+==========================
+
+The first transistor lane showed that the kit's continuous device models expand every
+device instance into its own model cards, so parse time and memory grow faster than the
+device count. Two changes followed. Each was checked by reading the timing of the
+affected path, not by a separate review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Change
+     - Case checked
+     - Covered by
+   * - The forwarded-clock lane drops its two ser2 and its LSB mux4q. The mux4q inputs
+       are tied to 1010 and therm_enc's lsb to vss.
+     - The clock lane's words never change, so ser2's outputs are static and its delay
+       never reaches a clock edge. Every edge is timed by ck_phase and mux4q, exactly as
+       in a data lane, so the matched delay of the plan is kept.
+     - Lane at tt (clock to data alignment at the slicers)
+   * - thr_dac's tap mux is rebuilt with fewer devices.
+     - Same string, window, step and power. Kickback and settling from idle are
+       measured again on the new cells.
+     - Lane at tt; thr_dac scratch runs

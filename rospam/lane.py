@@ -1,0 +1,284 @@
+# ----------------------------------------------------------------------------
+# lane.py    Whole transistor lane: PRBS7 through pads and channel
+# ----------------------------------------------------------------------------
+
+import argparse
+import sys
+import tomllib
+
+import numpy
+
+from rospam import measure, prbs, spice
+
+UI = 500e-12
+WORD = 8 * UI
+BIT_RATE = 4e9
+LEVELS = ["tx_dq.sp", "tx_clk.sp", "rx_dq.sp", "rx_clk.sp", "chan_pkg.sp", "chan_clk.sp"]
+DEFAULTS = spice.ROOT / "config" / "lane_defaults.toml"
+
+
+# ----------------------------------------------------------------------------
+# Stimulus
+# ----------------------------------------------------------------------------
+
+def pwl(start, period, values, edge):
+    """A PWL list for a stream that holds each value for one period."""
+    points = [(0.0, values[0])]
+    for index in range(1, len(values)):
+        if values[index] != values[index - 1]:
+            moment = start + index * period
+            points += [(moment, values[index - 1]), (moment + edge, values[index])]
+    return " ".join(f"{time * 1e9:.4f}n {volts:.4f}" for time, volts in points)
+
+
+def bus(name, width):
+    return " ".join(f"{name}[{bit}]" for bit in reversed(range(width)))
+
+
+def poly(name, plus, minus, ohms):
+    """A kit poly resistor, 1 um wide above 100 ohm and 2 um wide below."""
+    width = 1.0 if ohms >= 100 else 2.0
+    return f"x{name} {plus} {minus} sky130_fd_pr__res_generic_po W={width} L={ohms * width / 48.2:.3f} m=1"
+
+
+def static_code(name, width, value, high):
+    lines = []
+    for bit in range(width):
+        level = high if value >> bit & 1 else "0"
+        lines.append(poly(f"r{name}_{bit}", f"{name}[{bit}]", level, 1000))
+    return lines
+
+
+def signed_trim(value):
+    """Trim code as the pre-driver reads it: bit 3 raises, bits 2:0 the size."""
+    if not -7 <= value <= 7:
+        raise ValueError(f"trim {value} is outside -7 to 7")
+    return (8 | value) if value > 0 else -value
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def deck(where, codes, timing, symbols, aggressors):
+    vdd = where["vdd"]
+    words = len(symbols) // 8
+    msb_bits = numpy.array([prbs.PAIR[int(level)][0] for level in symbols])
+    lsb_bits = numpy.array([prbs.PAIR[int(level)][1] for level in symbols])
+    first = timing["first_word_ns"] * 1e-9
+    launch = timing["word_launch_ns"] * 1e-9
+    stop = first + launch + words * WORD
+
+    lines = ["* rospam lane", spice.preamble(where, LEVELS), ""]
+    lines += [f"vhigh high 0 {vdd}", f"vtxd vdd_txd 0 {vdd}", f"vtxc vdd_txc 0 {vdd}",
+              f"vrxd vdd_rxd 0 {vdd}", f"vrxc vdd_rxc 0 {vdd}", f"vagg vdd_agg 0 {vdd}", ""]
+
+    # phases and reset
+    for phase, delay in (("ck0", 0), ("ck90", 0.5), ("ck180", 1.0), ("ck270", 1.5)):
+        start = timing["phase_start_ns"] + delay
+        lines += [f"v{phase} {phase}_s 0 pulse(0 {vdd} {start}n 50p 50p 950p 2n)",
+                  poly(f"r{phase}", f"{phase}_s", phase, 50)]
+    lines += [f"vrst rst_s 0 pwl(0 0 {timing['reset_release_ns']}n 0 "
+              f"{timing['reset_release_ns'] + 0.1}n {vdd})", poly("rrst", "rst_s", "rst_n", 1000), ""]
+    lines += ["xdiv ck0 ck180 rst_n clk250 clk250_n vdd_txd 0 ser_div"]
+
+    # victim words from the RTL, one PWL a bit through the flop's output resistance
+    for name, stream in (("dm", msb_bits), ("dl", lsb_bits)):
+        for bit in range(8):
+            values = [vdd * stream[8 * word + bit] for word in range(words)]
+            start = first - WORD + launch
+            lines += [f"v{name}{bit} {name}s{bit} 0 pwl({pwl(start, WORD, [0.0] + values, 80e-12)})",
+                      poly(f"r{name}{bit}", f"{name}s{bit}", f"{name}[{bit}]", 200)]
+    lines.append("")
+
+    # data and clock lanes, transmit side
+    lines += ["xtxd " + " ".join([bus("dm", 8), bus("dl", 8), "clk250 ck0 ck90 ck180 ck270",
+                                  "0 0 high", bus("zpu", 5), bus("zpd", 5), bus("t1", 4),
+                                  bus("t2", 4), "txpad vdd_txd 0 tx_dq"])]
+    lines += static_code("zpu", 5, codes["zpu"], "high") + static_code("zpd", 5, codes["zpd"], "high")
+    lines += static_code("t1", 4, signed_trim(codes["trim1"]), "high")
+    lines += static_code("t2", 4, signed_trim(codes["trim2"]), "high")
+    lines += ["xtxc " + " ".join(["ck0 ck90 ck180 ck270", bus("csel", 2), "high",
+                                  bus("zpu", 5), bus("zpd", 5), "txck vdd_txc 0 tx_clk"])]
+    lines += static_code("csel", 2, codes["clock_phase"], "high")
+    lines.append("")
+
+    # aggressors: PAM4 drivers behind 50 ohm with 60 ps edges
+    for index, pattern in enumerate(aggressors, start=1):
+        volts = [vdd * level / 3 for level in pattern]
+        lines += [f"va{index} agg{index}_s 0 pwl({pwl(first + timing['aggressor_delay_ns'] * 1e-9, UI, volts, 60e-12)})",
+                  poly(f"ra{index}", f"agg{index}_s", f"txa{index}", 50),
+                  f"xpa{index} txa{index} vdd_agg 0 pad_esd",
+                  f"xpr{index} rxa{index} vdd_agg 0 pad_esd",
+                  f"xta{index} rxa{index} high vdd_agg 0 term"]
+    lines.append("")
+
+    # package
+    lines += ["xchan txpad txa1 txa2 rxpad rxa1 rxa2 0 chan_pkg", "xchck txck rxck 0 chan_clk", ""]
+
+    # receive side
+    lines += ["xrxc rxck high " + bus("dly", 5) + " clk clkb vdd_rxc 0 rx_clk"]
+    lines += static_code("dly", 5, codes["delay"], "high")
+    thresholds = []
+    for bank in (0, 1):
+        for name in ("lc", "mc", "hc"):
+            thresholds.append(bus(f"{name}{bank}", 6))
+            key = {"lc": "low", "mc": "mid", "hc": "high"}[name]
+            lines += static_code(f"{name}{bank}", 6, codes["thresholds"][key][bank], "high")
+    # ngspice's front end reads brackets in a vector name as an index, so the top-level
+    # copies of the deserialiser outputs are named without them.
+    outputs = " ".join(f"{name}{bank}_{bit}" for bank in (0, 1) for name in ("lo", "mid", "hi")
+                       for bit in reversed(range(4)))
+    lines += ["xrxd rxpad clk clkb rst_n high " + " ".join(thresholds) + " " + outputs +
+              " rclk250 vdd_rxd 0 rx_dq", ""]
+
+    probes = ["v(rxpad)", "v(clk)", "v(clkb)", "v(rclk250)"]
+    probes += [f"v({name}{bank}_{bit})" for bank in (0, 1) for name in ("lo", "mid", "hi") for bit in range(4)]
+    probes += ["i(vtxd)", "i(vrxd)", "i(vtxc)", "i(vrxc)"]
+    saved = " ".join(probe[2:-1] + "#branch" if probe.startswith("i(") else probe for probe in probes)
+    lines += [".options klu", ".control", "save " + saved, "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              f"tran 20p {stop * 1e9:.3f}n", "wrdata lane.txt " + " ".join(probes), "rusage all", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", probes, stop
+
+
+# ----------------------------------------------------------------------------
+# Measurements on the waveforms
+# ----------------------------------------------------------------------------
+
+def read_table(path, probes):
+    with open(path) as handle:
+        header = handle.readline().split()
+    data = numpy.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(probes) + 1 or len(header) != len(probes) + 1:
+        raise measure.MeasureError(f"{path}: {data.shape[1]} columns for {len(probes)} probes")
+    return data[:, 0], {probe: data[:, index + 1] for index, probe in enumerate(probes)}
+
+
+def received_bits(time, table, vdd, capture_edge, start):
+    clock = table["v(rclk250)"]
+    moments = measure.crossings(time, clock, vdd / 2, rising=capture_edge == "rising")
+    moments = moments[moments > start]
+    if moments.size < 4:
+        raise measure.MeasureError("the receive word clock has too few edges")
+    streams = {}
+    for bank in (0, 1):
+        for name in ("lo", "mid", "hi"):
+            columns = [numpy.interp(moments, time, table[f"v({name}{bank}_{bit})"]) > vdd / 2 for bit in range(4)]
+            streams[name, bank] = numpy.stack(columns, axis=1).reshape(-1).astype(numpy.uint8)
+    orders = {}
+    for order in ((0, 1), (1, 0)):
+        decisions = {}
+        for name in ("lo", "mid", "hi"):
+            decisions[name] = numpy.stack([streams[name, order[0]], streams[name, order[1]]], axis=1).reshape(-1)
+        orders[order] = prbs.decode(decisions["lo"], decisions["mid"], decisions["hi"])
+    return moments, orders
+
+
+def lane_figures(time, table, vdd, symbols, timing):
+    sent = prbs.bits_of(symbols)
+    start = timing["settle_ns"] * 1e-9
+    moments, orders = received_bits(time, table, vdd, timing["capture_edge"], start)
+    best = None
+    for order, bits in orders.items():
+        found = measure.compare(sent, bits, range(len(symbols)))
+        if best is None or found[1] < best[1]:
+            best = found + (order,)
+    compared, errors, offset, order = best
+
+    window = (moments[0], moments[-1])
+    instants = numpy.sort(numpy.concatenate([
+        measure.crossings(time, table["v(clk)"], vdd / 2, rising=True),
+        measure.crossings(time, table["v(clk)"], vdd / 2, rising=False)]))
+    instants = instants[(instants > start) & (instants < time[-1] - UI)]
+    eye = None
+    for shift in range(len(symbols) - instants.size):
+        found = measure.eyes(time, table["v(rxpad)"], instants, symbols[shift:shift + instants.size], UI)
+        height, width = measure.worst_eye(found)
+        if eye is None or height > eye[0]:
+            eye = (height, width, found)
+
+    data_current = -(table["i(vtxd)"] + table["i(vrxd)"])
+    clock_current = -(table["i(vtxc)"] + table["i(vrxc)"])
+    energy = measure.energy_per_bit(time, data_current, vdd, *window, BIT_RATE)
+    clock_power = measure.energy_per_bit(time, clock_current, vdd, *window, 1.0)
+    return {
+        "bits": compared, "errors": errors, "latency_symbols": offset,
+        "bank_order": order[0],
+        "eye_height_mv": eye[0] * 1e3, "eye_width_ui": eye[1],
+        "eye_centre_ui": (min((abs(one[2]), one[2]) for one in eye[2])[1] + 0.5) % 1.0 - 0.5,
+        "energy_pj_per_bit": energy * 1e12, "data_path_mw": energy * BIT_RATE * 1e3,
+        "clock_path_mw": clock_power * 1e3,
+    }
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def patterns(words):
+    count = 8 * words
+    victim = prbs.symbols(prbs.prbs7(2 * count))
+    first = prbs.symbols(prbs.prbs7(2 * count, state=0x35))
+    second = prbs.symbols(prbs.prbs7(2 * count, state=0x4A))
+    return victim, [first, second]
+
+
+def run_lane(settings, plot=None):
+    where = spice.corner()
+    codes, timing = settings["codes"], settings["timing"]
+    symbols, aggressors = patterns(timing["words"])
+    text, probes, _ = deck(where, codes, timing, symbols, aggressors)
+    folder = where["folder"] / "lane"
+    spice.run(text, folder, "lane")
+    time, table = read_table(folder / "lane.txt", probes)
+    figures = lane_figures(time, table, where["vdd"], symbols, timing)
+    if plot:
+        plot_eye(time, table, where, timing, plot)
+    return figures
+
+
+def plot_eye(time, table, where, timing, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    vdd = where["vdd"]
+    instants = numpy.concatenate([measure.crossings(time, table["v(clk)"], vdd / 2, rising=edge)
+                                  for edge in (True, False)])
+    instants = instants[(instants > timing["settle_ns"] * 1e-9) & (instants < time[-1] - UI)]
+    figure, axes = pyplot.subplots(figsize=(5, 3.4), dpi=100)
+    for instant in instants:
+        inside = (time > instant - UI) & (time < instant + UI)
+        axes.plot((time[inside] - instant) / UI, table["v(rxpad)"][inside], color="tab:blue", linewidth=0.4, alpha=0.5)
+    axes.set_xlim(-1, 1)
+    axes.set_xlabel("phase from the slicer clock edges, both banks (UI)")
+    axes.set_ylabel("slicer input (V)")
+    axes.set_title(f"Received DQ at {where['name']}, transistor lane (schematic)")
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="rospam lane bench")
+    parser.add_argument("bench", choices=["lane"])
+    parser.add_argument("--defaults", default=str(DEFAULTS))
+    parser.add_argument("--words", type=int, help="a shorter run while designing")
+    parser.add_argument("--plot", help="write the eye as a PNG")
+    arguments = parser.parse_args(argv)
+    with open(arguments.defaults, "rb") as handle:
+        settings = tomllib.load(handle)
+    if arguments.words:
+        settings["timing"]["words"] = arguments.words
+    try:
+        figures = run_lane(settings, arguments.plot)
+    except (spice.SimulationError, measure.MeasureError, OSError, ValueError) as failure:
+        print(f"lane failed: {failure}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
