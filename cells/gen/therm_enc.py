@@ -7,18 +7,6 @@ import pathlib
 from sheet import *  # noqa: F401,F403
 
 
-def nand_headed(sheet, inputs, y, wn, wp, why, tag):
-    # Same idea as the NOR foot, on the pull-up side
-    sheet.mos("pfet_01v8", f"{tag}_h", "vss", "vdd", NAND_HEAD, f"Wp = {NAND_HEAD} um: shared head, sets the pull-up")
-    for a in inputs:
-        sheet.mos("pfet_01v8", y, a, f"{tag}_h", wp, f"Wp = {wp} um: {why}")
-    upper = y
-    for index, a in enumerate(inputs):
-        lower = "vss" if index == len(inputs) - 1 else f"{tag}_s{index}"
-        sheet.mos("nfet_01v8", upper, a, lower, wn, f"Wn = {wn} um: {why}, stacked")
-        upper = lower
-
-
 def nor(sheet, inputs, y, wn, wp, why, tag):
     # The pull-down legs share an always-on foot, so two legs switching together
     # speed the output up far less than they would alone.
