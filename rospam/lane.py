@@ -151,6 +151,12 @@ def read_table(path, probes):
     data = numpy.loadtxt(path, skiprows=1, ndmin=2)
     if data.shape[1] != len(probes) + 1 or len(header) != len(probes) + 1:
         raise measure.MeasureError(f"{path}: {data.shape[1]} columns for {len(probes)} probes")
+
+    # Two time points closer than the printed digits come out equal; keep the later one.
+    keep = numpy.append(numpy.diff(data[:, 0]) != 0, True)
+    if numpy.any(numpy.diff(data[keep, 0]) <= 0):
+        raise measure.MeasureError(f"{path}: time runs backwards")
+    data = data[keep]
     return data[:, 0], {probe: data[:, index + 1] for index, probe in enumerate(probes)}
 
 

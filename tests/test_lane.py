@@ -60,3 +60,20 @@ def test_received_bits_refuses_a_dead_word_clock():
     table["v(rclk250)"] = numpy.zeros(time.shape)
     with pytest.raises(measure.MeasureError):
         lane.received_bits(time, table, 1.8, "rising", 0.0)
+
+
+def test_read_table_drops_repeated_times(tmp_path):
+    path = tmp_path / "lane.txt"
+    path.write_text(" time v(a) \n0 0.1\n1e-12 0.2\n1e-12 0.3\n2e-12 0.4\n")
+    time, table = lane.read_table(path, ["v(a)"])
+    assert list(time) == [0, 1e-12, 2e-12]
+    assert list(table["v(a)"]) == [0.1, 0.3, 0.4]
+
+
+def test_read_table_refuses_backward_time_and_missing_columns(tmp_path):
+    path = tmp_path / "lane.txt"
+    path.write_text(" time v(a) \n0 0.1\n2e-12 0.2\n1e-12 0.3\n")
+    with pytest.raises(measure.MeasureError):
+        lane.read_table(path, ["v(a)"])
+    with pytest.raises(measure.MeasureError):
+        lane.read_table(path, ["v(a)", "v(b)"])
