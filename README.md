@@ -44,18 +44,20 @@ each corner. They are the runs that CI repeats.
 | Worst eye height at the slicer inputs, tt | 134 mV | at least 60 mV at ss | lane bench, tt, schematic |
 | Worst eye width at the slicer inputs, tt | 0.17 UI (open) | at least 0.40 UI at ss | lane bench, tt, schematic |
 | Data path energy with termination, tt | 9.8 pJ/bit | at most 24 pJ/bit | lane bench, tt, schematic |
-| Forwarded-clock path power, tt | 41.8 mW | reported | lane bench, tt, schematic |
+| Forwarded-clock path power, tt | 42.2 mW | reported | lane bench, tt, schematic |
 | Victim insertion loss at 1 GHz | 3.25 dB | at least 3.0 dB | channel bench, tt |
 | Far-end crosstalk at 1 GHz, weaker aggressor | -28.5 dB | at least -30 dB | channel bench, tt |
-| Pad capacitance at 0.9 V, tt / ss / ff | 235.5 / 265.5 / 205.4 fF | at least 200 fF | channel bench, schematic |
-| PAM4 worst-case eye from the pulse, tt / ss / ff | 124 / 132 / 113 mV | 80 mV triggers the FFE tap | channel bench, schematic |
+| Pad capacitance at 0.9 V, tt / ss / ff | 235.5 / 265.6 / 205.4 fF | at least 200 fF | channel bench, schematic |
+| PAM4 worst-case eye from the pulse, tt / ss / ff | 124 / 133 / 113 mV | 80 mV triggers the FFE tap | channel bench, schematic |
 | Delay line largest step, ss | 23.8 ps | at most 25 ps | delay_line bench, schematic |
 | Delay line range, ff | 268 ps | at least 240 ps | delay_line bench, schematic |
 | Clock duty error end to end, codes 0 / 15 / 31, ss | 7.8 / 7.3 / 7.6 ps | 10 ps budget | delay_line bench, schematic |
 
 The four bit errors at tt are all in bank 0's low and high slicers, on symbols that follow
-the opposite extreme level. The eye sits later after bank 0's sampling edge than after
-bank 1's, so no single delay code centres both banks yet. This row stays open in
+the opposite extreme level, and the slicer clock's low time wanders by 36 ps rms in the
+whole lane, so no delay code clears both banks yet (doc/notes/lane_clock_jitter.md). At ss
+the serial path drops LSB symbols, so the lane there has 23 errors and its eye does not
+follow the sent symbols. This row stays open in
 signoff/pending with the other rows that are not met or not built yet, among them
 calibration, training, the model, the logic and the drawn driver.
 
@@ -77,6 +79,11 @@ command that CI runs, through .ci/run, after installing requirements.txt:
 
 `make channel` and `make delay_line` run those benches alone, and `CORNER=ss make lane`
 runs the lane at another corner.
+
+A whole CI run (.ci/run on a clean clone, 8 cores, all benches at every corner in
+parallel) took 35 minutes, most of it in the three whole-lane runs of 25 to
+33 minutes each. `signoff run` with -j 2 has not been timed yet. From the same runs it
+needs about 90 CPU-minutes, so the estimate on 2 cores is about 65 minutes.
 
 ## 4 Open items
 
