@@ -180,6 +180,13 @@ def received_bits(time, table, vdd, capture_edge, start):
     return moments, orders
 
 
+def sampling_instants(time, table, vdd, start):
+    """Both edges of the slicer clock after start: bank 0 on one, bank 1 on the other."""
+    instants = numpy.sort(numpy.concatenate([measure.crossings(time, table["v(clk)"], vdd / 2, rising=edge)
+                                             for edge in (True, False)]))
+    return instants[(instants > start) & (instants < time[-1] - UI)]
+
+
 def lane_figures(time, table, vdd, symbols, timing):
     sent = prbs.bits_of(symbols)
     start = timing["settle_ns"] * 1e-9
@@ -192,10 +199,7 @@ def lane_figures(time, table, vdd, symbols, timing):
     compared, errors, offset, order = best
 
     window = (moments[0], moments[-1])
-    instants = numpy.sort(numpy.concatenate([
-        measure.crossings(time, table["v(clk)"], vdd / 2, rising=True),
-        measure.crossings(time, table["v(clk)"], vdd / 2, rising=False)]))
-    instants = instants[(instants > start) & (instants < time[-1] - UI)]
+    instants = sampling_instants(time, table, vdd, start)
     eye = None
     for shift in range(len(symbols) - instants.size):
         found = measure.eyes(time, table["v(rxpad)"], instants, symbols[shift:shift + instants.size], UI)
@@ -248,10 +252,7 @@ def plot_eye(time, table, where, timing, path):
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    vdd = where["vdd"]
-    instants = numpy.concatenate([measure.crossings(time, table["v(clk)"], vdd / 2, rising=edge)
-                                  for edge in (True, False)])
-    instants = instants[(instants > timing["settle_ns"] * 1e-9) & (instants < time[-1] - UI)]
+    instants = sampling_instants(time, table, where["vdd"], timing["settle_ns"] * 1e-9)
     figure, axes = pyplot.subplots(figsize=(5, 3.4), dpi=100)
     for instant in instants:
         inside = (time > instant - UI) & (time < instant + UI)

@@ -61,6 +61,10 @@ follow the sent symbols. This row stays open in
 signoff/pending with the other rows that are not met or not built yet, among them
 calibration, training, the model, the logic and the drawn driver.
 
+The received eye at tt (doc/plots/eye_tt.png) was drawn by the lane bench's --plot option
+from the same tt run, on the schematic. The channel's loss and pulse response
+(doc/plots/channel_loss.png) come from the channel bench's --plot option at tt.
+
 ## 3 Use
 
 The project needs the SKY130 kit under PDK_ROOT, ngspice, xschem and the `signoff`
