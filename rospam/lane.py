@@ -14,6 +14,7 @@ UI = 500e-12
 WORD = 8 * UI
 BIT_RATE = 4e9
 LEVELS = ["tx_dq.sp", "tx_clk.sp", "rx_dq.sp", "rx_clk.sp", "chan_pkg.sp", "chan_clk.sp"]
+SLICER_OUTPUTS = ["ql", "qm", "qh"]
 DEFAULTS = spice.ROOT / "config" / "lane_defaults.toml"
 
 
@@ -59,6 +60,13 @@ def signed_trim(value):
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
+
+def probe_names():
+    probes = ["v(txpad)", "v(txa1)", "v(rxpad)", "v(clk)", "v(clkb)", "v(rclk250)"]
+    probes += [f"v(xrxd.{name}{bank})" for bank in (0, 1) for name in SLICER_OUTPUTS]
+    probes += [f"v({name}{bank}_{bit})" for bank in (0, 1) for name in ("lo", "mid", "hi") for bit in range(4)]
+    return probes + ["i(vtxd)", "i(vrxd)", "i(vtxc)", "i(vrxc)"]
+
 
 def deck(where, codes, timing, symbols, aggressors):
     vdd = where["vdd"]
@@ -132,9 +140,7 @@ def deck(where, codes, timing, symbols, aggressors):
     lines += ["xrxd rxpad clk clkb rst_n high " + " ".join(thresholds) + " " + outputs +
               " rclk250 vdd_rxd 0 rx_dq", ""]
 
-    probes = ["v(rxpad)", "v(clk)", "v(clkb)", "v(rclk250)"]
-    probes += [f"v({name}{bank}_{bit})" for bank in (0, 1) for name in ("lo", "mid", "hi") for bit in range(4)]
-    probes += ["i(vtxd)", "i(vrxd)", "i(vtxc)", "i(vrxc)"]
+    probes = probe_names()
     saved = " ".join(probe[2:-1] + "#branch" if probe.startswith("i(") else probe for probe in probes)
     lines += [".options klu", ".control", "save " + saved, "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               f"tran 20p {stop * 1e9:.3f}n", "wrdata lane.txt " + " ".join(probes), "rusage all", "quit", ".endc", ".end"]
@@ -161,64 +167,113 @@ def read_table(path, probes):
 
 
 def received_bits(time, table, vdd, capture_edge, start):
-    clock = table["v(rclk250)"]
-    moments = measure.crossings(time, clock, vdd / 2, rising=capture_edge == "rising")
+    """Deserialiser words at each capture edge of the receive word clock after start.
+
+    Returns the capture moments and, for each bank, the low, mid and high decisions
+    in the order they were sampled, four a word.
+    """
+    if capture_edge not in ("rising", "falling"):
+        raise measure.MeasureError(f"unknown capture edge {capture_edge!r}")
+    moments = measure.crossings(time, table["v(rclk250)"], vdd / 2, rising=capture_edge == "rising")
     moments = moments[moments > start]
     if moments.size < 4:
         raise measure.MeasureError("the receive word clock has too few edges")
     streams = {}
     for bank in (0, 1):
+        columns = []
         for name in ("lo", "mid", "hi"):
-            columns = [numpy.interp(moments, time, table[f"v({name}{bank}_{bit})"]) > vdd / 2 for bit in range(4)]
-            streams[name, bank] = numpy.stack(columns, axis=1).reshape(-1).astype(numpy.uint8)
-    orders = {}
-    for order in ((0, 1), (1, 0)):
-        decisions = {}
-        for name in ("lo", "mid", "hi"):
-            decisions[name] = numpy.stack([streams[name, order[0]], streams[name, order[1]]], axis=1).reshape(-1)
-        orders[order] = prbs.decode(decisions["lo"], decisions["mid"], decisions["hi"])
-    return moments, orders
+            bits = [numpy.interp(moments, time, table[f"v({name}{bank}_{bit})"]) > vdd / 2 for bit in range(4)]
+            columns.append(numpy.stack(bits, axis=1).reshape(-1))
+        streams[bank] = numpy.stack(columns, axis=1).astype(numpy.uint8)
+    return moments, streams
+
+
+def interleave(streams, first_bank):
+    """Received Gray bits with the banks taken in the trained order."""
+    order = (first_bank, 1 - first_bank)
+    decisions = numpy.stack([streams[order[0]], streams[order[1]]], axis=1).reshape(-1, 3)
+    return prbs.decode(decisions[:, 0], decisions[:, 1], decisions[:, 2])
 
 
 def sampling_instants(time, table, vdd, start):
-    """Both edges of the slicer clock after start: bank 0 on one, bank 1 on the other."""
-    instants = numpy.sort(numpy.concatenate([measure.crossings(time, table["v(clk)"], vdd / 2, rising=edge)
-                                             for edge in (True, False)]))
-    return instants[(instants > start) & (instants < time[-1] - UI)]
+    """Slicer clock edges after start: bank 0 samples as clk rises, bank 1 as it falls."""
+    instants = {}
+    for bank, rising in ((0, True), (1, False)):
+        edges = measure.crossings(time, table["v(clk)"], vdd / 2, rising=rising)
+        instants[bank] = edges[(edges > start) & (edges < time[-1] - 2 * UI)]
+    return instants
 
 
-def lane_figures(time, table, vdd, symbols, timing):
+def slicer_decisions(time, table, vdd, instants, bank):
+    """Each slicer's latched decision 1.5 UI after its clock edge, before it evaluates again."""
+    columns = [numpy.interp(instants + 1.5 * UI, time, table[f"v(xrxd.{name}{bank})"]) > vdd / 2
+               for name in SLICER_OUTPUTS]
+    return numpy.stack(columns, axis=1).astype(numpy.uint8)
+
+
+def trace_capture(decisions, captured, depth=48):
+    """Offset p at which the deserialiser's k-th decision is the slicer's (k + p)-th.
+
+    The deserialiser only delays the slicer's decisions, so the offset is found on the
+    receiver's own data with no reference to the sent pattern. Returns (offset,
+    decisions that the deserialiser captured differently at that offset).
+    """
+    best = None
+    for offset in range(-depth, depth + 1):
+        first = max(0, -offset)
+        last = min(len(captured), len(decisions) - offset)
+        if last - first < len(captured) // 2:
+            continue
+        wrong = int(numpy.count_nonzero(numpy.any(captured[first:last] != decisions[first + offset:last + offset], axis=1)))
+        if best is None or wrong < best[1]:
+            best = (offset, wrong, last - first)
+    if best is None or best[1] > best[2] // 4:
+        raise measure.MeasureError("the deserialiser's words do not follow the slicers' decisions")
+    return best[0], best[1]
+
+
+def lane_figures(time, table, vdd, symbols, timing, codes):
+    """Bits, errors and energy over the compared words, and what they need for the eye."""
     sent = prbs.bits_of(symbols)
     start = timing["settle_ns"] * 1e-9
-    moments, orders = received_bits(time, table, vdd, timing["capture_edge"], start)
-    best = None
-    for order, bits in orders.items():
-        found = measure.compare(sent, bits, range(len(symbols)))
-        if best is None or found[1] < best[1]:
-            best = found + (order,)
-    compared, errors, offset, order = best
+    moments, streams = received_bits(time, table, vdd, timing["capture_edge"], start)
+    compared, errors = measure.compare(sent, interleave(streams, codes["bank_swap"]), timing["latency_symbols"])
 
     window = (moments[0], moments[-1])
-    instants = sampling_instants(time, table, vdd, start)
-    eye = None
-    for shift in range(len(symbols) - instants.size):
-        found = measure.eyes(time, table["v(rxpad)"], instants, symbols[shift:shift + instants.size], UI)
-        height, width = measure.worst_eye(found)
-        if eye is None or height > eye[0]:
-            eye = (height, width, found)
-
     data_current = -(table["i(vtxd)"] + table["i(vrxd)"])
     clock_current = -(table["i(vtxc)"] + table["i(vrxc)"])
     energy = measure.energy_per_bit(time, data_current, vdd, *window, BIT_RATE)
     clock_power = measure.energy_per_bit(time, clock_current, vdd, *window, 1.0)
     return {
-        "bits": compared, "errors": errors, "latency_symbols": offset,
-        "bank_order": order[0],
-        "eye_height_mv": eye[0] * 1e3, "eye_width_ui": eye[1],
-        "eye_centre_ui": (min((abs(one[2]), one[2]) for one in eye[2])[1] + 0.5) % 1.0 - 0.5,
+        "bits": compared, "errors": errors,
         "energy_pj_per_bit": energy * 1e12, "data_path_mw": energy * BIT_RATE * 1e3,
         "clock_path_mw": clock_power * 1e3,
-    }
+        "startup_ns": (time[-1] - compared / 2 * UI) * 1e9,
+    }, streams
+
+
+def sampled_eye(time, table, vdd, symbols, streams, timing, codes):
+    """Worst eye at the slicer input about the clock edges that sampled the compared symbols."""
+    latency, first_bank = timing["latency_symbols"], codes["bank_swap"]
+    instants = sampling_instants(time, table, vdd, 0.0)
+    sampled_times, sampled_levels, capture_errors = [], [], 0
+    for position, bank in enumerate((first_bank, 1 - first_bank)):
+        decisions = slicer_decisions(time, table, vdd, instants[bank], bank)
+        offset, wrong = trace_capture(decisions, streams[bank])
+        capture_errors += wrong
+        indices = numpy.arange(len(streams[bank])) + offset
+        inside = (indices >= 0) & (indices < len(instants[bank]))
+        sampled_times.append(instants[bank][indices[inside]])
+        sampled_levels.append(symbols[latency + 2 * numpy.flatnonzero(inside) + position])
+    sampled_times = numpy.concatenate(sampled_times)
+    sampled_levels = numpy.concatenate(sampled_levels)
+    order = numpy.argsort(sampled_times)
+    found = measure.eyes(time, table["v(rxpad)"], sampled_times[order], sampled_levels[order], UI)
+    height, width = measure.worst_eye(found)
+    return {
+        "capture_errors": capture_errors, "eye_height_mv": height * 1e3, "eye_width_ui": width,
+        "eye_centre_ui": min((abs(eye[2]), eye[2]) for eye in found)[1],
+    }, (sampled_times[order], sampled_levels[order])
 
 
 # ----------------------------------------------------------------------------
@@ -226,39 +281,55 @@ def lane_figures(time, table, vdd, symbols, timing):
 # ----------------------------------------------------------------------------
 
 def patterns(words):
+    """Victim PRBS7 and two aggressors on other polynomials, so no shift of either is the victim's."""
     count = 8 * words
     victim = prbs.symbols(prbs.prbs7(2 * count))
-    first = prbs.symbols(prbs.prbs7(2 * count, state=0x35))
-    second = prbs.symbols(prbs.prbs7(2 * count, state=0x4A))
+    first = prbs.symbols(prbs.lfsr(2 * count, prbs.PRBS9, 0x1FF))
+    second = prbs.symbols(prbs.lfsr(2 * count, prbs.PRBS11, 0x7FF))
     return victim, [first, second]
 
 
-def run_lane(settings, plot=None):
-    where = spice.corner()
+def run_lane(settings, plot=None, waveforms=None):
+    where, log = spice.corner(), None
     codes, timing = settings["codes"], settings["timing"]
     symbols, aggressors = patterns(timing["words"])
     text, probes, _ = deck(where, codes, timing, symbols, aggressors)
-    folder = where["folder"] / "lane"
-    spice.run(text, folder, "lane")
-    time, table = read_table(folder / "lane.txt", probes)
-    figures = lane_figures(time, table, where["vdd"], symbols, timing)
+    sources = [where["netlist"].read_text()] + [(spice.ROOT / "spice" / level).read_text() for level in LEVELS]
+    devices = spice.device_count(sources + [text])
+    if waveforms is None:
+        folder = where["folder"] / "lane"
+        log = spice.run(text, folder, "lane")
+        waveforms = folder / "lane.txt"
+    time, table = read_table(waveforms, probes)
+    figures, streams = lane_figures(time, table, where["vdd"], symbols, timing, codes)
+    figures["devices"] = devices
+    if log is not None:
+        figures["analysis_s"] = spice.analysis_seconds(log)
+
+    # A receiver whose words cannot be traced to its slicers has no eye to report, and
+    # its eye rows then fail as unmeasured while the bits are still counted.
+    try:
+        eye, sampled = sampled_eye(time, table, where["vdd"], symbols, streams, timing, codes)
+    except measure.MeasureError as failure:
+        print(f"eye not measured: {failure}", file=sys.stderr)
+        return figures
+    figures.update(eye)
     if plot:
-        plot_eye(time, table, where, timing, plot)
+        plot_eye(time, table, where, sampled, plot)
     return figures
 
 
-def plot_eye(time, table, where, timing, path):
+def plot_eye(time, table, where, sampled, path):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    instants = sampling_instants(time, table, where["vdd"], timing["settle_ns"] * 1e-9)
     figure, axes = pyplot.subplots(figsize=(5, 3.4), dpi=100)
-    for instant in instants:
+    for instant in sampled[0]:
         inside = (time > instant - UI) & (time < instant + UI)
         axes.plot((time[inside] - instant) / UI, table["v(rxpad)"][inside], color="tab:blue", linewidth=0.4, alpha=0.5)
     axes.set_xlim(-1, 1)
-    axes.set_xlabel("phase from the slicer clock edges, both banks (UI)")
+    axes.set_xlabel("phase from the slicer clock edge that sampled each symbol (UI)")
     axes.set_ylabel("slicer input (V)")
     axes.set_title(f"Received DQ at {where['name']}, transistor lane (schematic)")
     axes.grid(alpha=0.3)
@@ -272,13 +343,14 @@ def main(argv=None):
     parser.add_argument("--defaults", default=str(DEFAULTS))
     parser.add_argument("--words", type=int, help="a shorter run while designing")
     parser.add_argument("--plot", help="write the eye as a PNG")
+    parser.add_argument("--waveforms", help="measure a saved lane.txt of this corner instead of simulating")
     arguments = parser.parse_args(argv)
     with open(arguments.defaults, "rb") as handle:
         settings = tomllib.load(handle)
     if arguments.words:
         settings["timing"]["words"] = arguments.words
     try:
-        figures = run_lane(settings, arguments.plot)
+        figures = run_lane(settings, arguments.plot, arguments.waveforms)
     except (spice.SimulationError, measure.MeasureError, OSError, ValueError) as failure:
         print(f"lane failed: {failure}", file=sys.stderr)
         return 1

@@ -35,29 +35,21 @@ def crossings(time, volts, level, rising=True):
 # Bit comparison
 # ----------------------------------------------------------------------------
 
-def compare(sent, received, offsets):
-    """Errors of received symbols' bits against the sent ones, at the best offset.
+def compare(sent, received, offset):
+    """Bits compared and bit errors of received symbols against the sent ones.
 
-    sent and received are bit vectors, two bits a symbol. received[k] is compared with
-    sent[k + 2 * offset], for each offset tried; the offset with fewest errors wins.
-    Returns (bits compared, errors, offset in symbols).
+    received[k] is compared with sent[k + 2 * offset], offset in symbols; it is the
+    lane's fixed latency, never searched.
     """
     sent = numpy.asarray(sent)
     received = numpy.asarray(received)
     for name, bits in (("sent", sent), ("received", received)):
         if bits.ndim != 1 or bits.size == 0 or bits.size % 2 or not numpy.isin(bits, (0, 1)).all():
             raise MeasureError(f"{name} must be a non-empty, even-length vector of 0/1 bits")
-    best = None
-    for offset in offsets:
-        start = 2 * offset
-        if offset < 0 or start + received.size > sent.size:
-            continue
-        errors = int(numpy.count_nonzero(sent[start:start + received.size] != received))
-        if best is None or errors < best[1]:
-            best = (received.size, errors, offset)
-    if best is None:
-        raise MeasureError("no offset leaves the received bits inside the sent ones")
-    return best
+    start = 2 * int(offset)
+    if start < 0 or start + received.size > sent.size:
+        raise MeasureError(f"latency {offset} leaves the received bits outside the sent ones")
+    return received.size, int(numpy.count_nonzero(sent[start:start + received.size] != received))
 
 
 # ----------------------------------------------------------------------------
@@ -69,13 +61,14 @@ def eyes(time, volts, instants, levels, unit, points=200):
 
     instants are the sampling times of successive symbols and levels the sent level
     (0 to 3) that each instant samples. Phase runs one unit interval either side of the
-    instant, so an eye away from the instant is still found whole. Returns one
-    (height, width, centre) a eye: width is the longest span of phase (in units of unit)
-    over which the eye is open, centre its middle (0 at the instant) and height the
-    opening there. An eye that never opens has width 0 and its least-bad
-    opening as height.
+    instant. Returns one (height, width, centre) a eye for the open span of phase that
+    holds the instant itself: width in units of unit, centre its middle (0 at the
+    instant) and height the opening there. An eye that is shut at the instant has
+    width 0 and the opening at the instant as height, however wide it is elsewhere.
     """
     time, volts = _vector(time, "time"), _vector(volts, "volts")
+    if time.size != volts.size or numpy.any(numpy.diff(time) <= 0):
+        raise MeasureError("time must rise strictly and match volts")
     instants = _vector(instants, "instants")
     levels = numpy.asarray(levels, dtype=int)
     if levels.shape != instants.shape or not numpy.isin(levels, (0, 1, 2, 3)).all():
@@ -92,27 +85,23 @@ def eyes(time, volts, instants, levels, unit, points=200):
         if not upper.any() or not lower.any():
             raise MeasureError(f"eye {eye} has no symbols on one side")
         opening = sampled[upper].min(axis=0) - sampled[lower].max(axis=0)
-        span = _longest_run(opening > 0)
-        if span is None:
-            found.append((float(opening.max()), 0.0, float(phases[opening.argmax()])))
+        if opening[points] <= 0:
+            found.append((float(opening[points]), 0.0, 0.0))
             continue
-        first, length = span
-        centre = first + (length - 1) // 2
-        found.append((float(opening[centre]), (length - 1) / points, float(phases[centre])))
+        first, last = _run_around(opening > 0, points)
+        centre = (first + last) // 2
+        found.append((float(opening[centre]), (last - first) / points, float(phases[centre])))
     return found
 
 
-def _longest_run(flags):
-    """(first index, length) of the longest run of True."""
-    best, start = None, None
-    for index, flag in enumerate(list(flags) + [False]):
-        if flag and start is None:
-            start = index
-        elif not flag and start is not None:
-            if best is None or index - start > best[1]:
-                best = (start, index - start)
-            start = None
-    return best
+def _run_around(flags, index):
+    """First and last index of the run of True that holds index."""
+    first = last = index
+    while first > 0 and flags[first - 1]:
+        first -= 1
+    while last < len(flags) - 1 and flags[last + 1]:
+        last += 1
+    return first, last
 
 
 def worst_eye(found):
@@ -129,7 +118,9 @@ def worst_eye(found):
 def energy_per_bit(time, current, vdd, start, stop, bit_rate):
     """Mean supply energy per bit over [start, stop]; current is what the supply delivers."""
     time, current = _vector(time, "time"), _vector(current, "current")
-    if time.size != current.size or not time[0] <= start < stop <= time[-1]:
+    if time.size != current.size or numpy.any(numpy.diff(time) <= 0):
+        raise MeasureError("time must rise strictly and match current")
+    if not time[0] <= start < stop <= time[-1]:
         raise MeasureError("the window must lie inside the waveform")
     if vdd <= 0 or bit_rate <= 0:
         raise MeasureError("vdd and bit rate must be positive")

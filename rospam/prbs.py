@@ -1,26 +1,38 @@
 # ----------------------------------------------------------------------------
-# prbs.py    PRBS7 patterns and the Gray map of PAM4 symbols
+# prbs.py    PRBS patterns and the Gray map of PAM4 symbols
 # ----------------------------------------------------------------------------
 
 import numpy
 
 PERIOD = 127
 
+# Feedback taps (x^n + x^k + 1) as (n, k)
+PRBS7  = (7, 6)
+PRBS9  = (9, 5)
+PRBS11 = (11, 9)
+
 # (msb, lsb) to level, Gray coded
 LEVEL = {(0, 0): 0, (0, 1): 1, (1, 1): 2, (1, 0): 3}
 PAIR = {level: pair for pair, level in LEVEL.items()}
 
 
-def prbs7(count, state=0x7F):
-    """x^7 + x^6 + 1, as the logic's generator runs it."""
-    if not 0 < state < 128:
-        raise ValueError(f"PRBS7 state {state} must be 1 to 127")
+def lfsr(count, taps, state):
+    """Fibonacci LFSR of x^n + x^k + 1, one new bit a shift."""
+    length, tap = taps
+    mask = (1 << length) - 1
+    if not 0 < state <= mask:
+        raise ValueError(f"PRBS{length} state {state} must be 1 to {mask}")
     bits = numpy.empty(count, dtype=numpy.uint8)
     for index in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
+        new = ((state >> (length - 1)) ^ (state >> (tap - 1))) & 1
+        state = ((state << 1) | new) & mask
         bits[index] = new
     return bits
+
+
+def prbs7(count, state=0x7F):
+    """x^7 + x^6 + 1, as the logic's generator runs it."""
+    return lfsr(count, PRBS7, state)
 
 
 def symbols(bits):

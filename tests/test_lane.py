@@ -5,7 +5,7 @@
 import numpy
 import pytest
 
-from rospam import lane, measure, prbs
+from rospam import lane, measure, prbs, spice
 
 
 def test_pwl_holds_each_value_one_period():
@@ -44,22 +44,45 @@ def word_clock_table(levels, swap):
 
 
 @pytest.mark.parametrize("swap", [0, 1])
-def test_received_bits_in_either_bank_order(swap):
+def test_received_bits_in_the_trained_bank_order(swap):
     levels = prbs.symbols(prbs.prbs7(2 * 80))
     time, table = word_clock_table(levels, swap)
-    moments, orders = lane.received_bits(time, table, 1.8, "rising", 0.0)
+    moments, streams = lane.received_bits(time, table, 1.8, "rising", 0.0)
     sent = prbs.bits_of(levels)
-    found = [measure.compare(sent, bits[:sent.size - 32], range(8)) for bits in orders.values()]
-    assert min(errors for _, errors, _ in found) == 0
-    assert max(errors for _, errors, _ in found) > 20
+    right = lane.interleave(streams, swap)
+    wrong = lane.interleave(streams, 1 - swap)
+    assert measure.compare(sent, right[:sent.size - 32], 0)[1] == 0
+    assert measure.compare(sent, wrong[:sent.size - 32], 0)[1] > 20
 
 
-def test_received_bits_refuses_a_dead_word_clock():
+def test_received_bits_refuses_a_dead_word_clock_or_an_unknown_edge():
     levels = prbs.symbols(prbs.prbs7(2 * 40))
     time, table = word_clock_table(levels, 0)
+    with pytest.raises(measure.MeasureError):
+        lane.received_bits(time, table, 1.8, "rise", 0.0)
     table["v(rclk250)"] = numpy.zeros(time.shape)
     with pytest.raises(measure.MeasureError):
         lane.received_bits(time, table, 1.8, "rising", 0.0)
+
+
+def test_trace_capture_finds_the_pipeline_and_its_faults():
+    decisions = prbs.thermometer(prbs.symbols(prbs.prbs7(2 * 120)))
+    captured = decisions[9:9 + 80].copy()
+    assert lane.trace_capture(decisions, captured) == (9, 0)
+    captured[[5, 40]] ^= 1
+    assert lane.trace_capture(decisions, captured) == (9, 2)
+    with pytest.raises(measure.MeasureError):
+        lane.trace_capture(decisions, 1 - captured)
+
+
+def test_aggressor_patterns_are_not_the_victim():
+    victim, aggressors = lane.patterns(20)
+    sent = prbs.bits_of(victim)
+    for pattern in aggressors:
+        bits = prbs.bits_of(pattern)
+        for offset in range(24):
+            compared, errors = measure.compare(sent, bits[2 * offset:2 * offset + 256], offset)
+            assert errors > 0.3 * compared
 
 
 def test_read_table_drops_repeated_times(tmp_path):
@@ -77,3 +100,28 @@ def test_read_table_refuses_backward_time_and_missing_columns(tmp_path):
         lane.read_table(path, ["v(a)"])
     with pytest.raises(measure.MeasureError):
         lane.read_table(path, ["v(a)", "v(b)"])
+
+
+def test_device_count_expands_the_hierarchy():
+    cell = """.subckt inv a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 pd='2 * (W + 0.29)'
++ m=4
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Cw y vss 2f
+.ends
+.subckt buf a y vdd vss
+x1 a m vdd vss inv
+x2 m y vdd vss inv
+.ends
+"""
+    top = "x1 in out vdd 0 buf\nx2 out in2 vdd 0 inv\nxr in2 0 sky130_fd_pr__res_generic_po W=1 L=2\n"
+    assert spice.device_count([cell, top]) == 7
+    with pytest.raises(spice.SimulationError):
+        spice.device_count([cell, "x1 a b vdd 0 nand2\n"])
+
+
+def test_analysis_time_from_rusage():
+    log = "Total elapsed time (seconds) = 12.5\nTransient analysis time = 9.25\n"
+    assert spice.analysis_seconds(log) == 9.25
+    with pytest.raises(spice.SimulationError):
+        spice.analysis_seconds("no rusage here")

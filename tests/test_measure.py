@@ -50,28 +50,38 @@ def test_crossings_refuses_garbled_time():
 # Bit comparison
 # ----------------------------------------------------------------------------
 
-def test_compare_finds_offset_and_counts_errors():
+def test_compare_counts_errors_at_the_latency():
     sent = prbs.prbs7(400)
     received = sent[14:14 + 260].copy()
     received[[3, 100, 201]] ^= 1
-    bits, errors, offset = measure.compare(sent, received, range(40))
-    assert (bits, errors, offset) == (260, 3, 7)
+    assert measure.compare(sent, received, 7) == (260, 3)
+    assert measure.compare(sent, received, 6)[1] > 60
 
 
 def test_compare_counts_bits_not_symbols():
     sent = prbs.prbs7(300)
-    bits, errors, offset = measure.compare(sent, sent[:254], range(10))
-    assert bits == 254 and errors == 0 and offset == 0
+    assert measure.compare(sent, sent[:254], 0) == (254, 0)
+
+
+def test_compare_fails_on_an_aggressor_pattern():
+    victim = prbs.bits_of(prbs.symbols(prbs.prbs7(2 * 200)))
+    for taps, state in ((prbs.PRBS9, 0x1FF), (prbs.PRBS11, 0x7FF)):
+        aggressor = prbs.bits_of(prbs.symbols(prbs.lfsr(2 * 200, taps, state)))
+        for offset in range(30):
+            bits, errors = measure.compare(victim, aggressor[2 * offset:2 * offset + 256], offset)
+            assert errors > 0.3 * bits
 
 
 def test_compare_refuses_missing_or_garbled_bits():
     sent = prbs.prbs7(100)
     with pytest.raises(measure.MeasureError):
-        measure.compare(sent, [], range(4))
+        measure.compare(sent, [], 0)
     with pytest.raises(measure.MeasureError):
-        measure.compare(sent, [0, 2, 1, 0], range(4))
+        measure.compare(sent, [0, 2, 1, 0], 0)
     with pytest.raises(measure.MeasureError):
-        measure.compare(sent[:10], sent[:20], range(4))
+        measure.compare(sent[:10], sent[:20], 0)
+    with pytest.raises(measure.MeasureError):
+        measure.compare(sent, sent[:20], -1)
 
 
 # ----------------------------------------------------------------------------
@@ -119,6 +129,27 @@ def test_worst_eye_in_either_order(squeezed):
     assert width < found[1][1]
 
 
+def test_eye_of_known_width():
+    levels = random_levels()
+    time, volts = pam4_wave(levels, voltages=(0.40, 0.65, 0.90, 1.15), ramp=80e-12, step=1e-12)
+    instants, sampled = centres(levels)
+    for height, width, centre in measure.eyes(time, volts, instants + 0.1 * UI, sampled, UI):
+        assert width == pytest.approx(0.92, abs=0.011)
+        assert height == pytest.approx(0.25, abs=1e-3)
+        assert centre == pytest.approx(-0.1, abs=0.011)
+
+
+def test_eye_off_its_instant_is_shut():
+    levels = random_levels()
+    time, volts = pam4_wave(levels, ramp=40e-12, step=1e-12)
+    instants, sampled = centres(levels)
+    for late in (0.6, -0.6):
+        for height, width, _ in measure.eyes(time, volts, instants + late * UI, sampled, UI):
+            assert width == 0 and height < 0
+    for height, width, _ in measure.eyes(time, volts, instants[1:], sampled[:-1], UI):
+        assert width == 0 and height < 0
+
+
 def test_closed_eye_has_no_width():
     levels = random_levels()
     time, volts = pam4_wave(levels, ramp=UI * 1.5)
@@ -139,6 +170,10 @@ def test_eye_refuses_bad_input():
         measure.eyes(time, volts, instants, numpy.zeros_like(sampled), UI)
     with pytest.raises(measure.MeasureError):
         measure.worst_eye([(0.1, 0.5, 0.0)])
+    backward = time.copy()
+    backward[100], backward[101] = backward[101], backward[100]
+    with pytest.raises(measure.MeasureError):
+        measure.eyes(backward, volts, instants, sampled, UI)
 
 
 # ----------------------------------------------------------------------------
@@ -169,3 +204,7 @@ def test_energy_refuses_sign_and_window_faults():
         measure.energy_per_bit(time, numpy.full(time.shape, 1e-3), 1.8, 50e-9, 150e-9, 4e9)
     with pytest.raises(measure.MeasureError):
         measure.energy_per_bit(time, numpy.full(time.shape, numpy.nan), 1.8, 0, 50e-9, 4e9)
+    backward = time.copy()
+    backward[500], backward[501] = backward[501], backward[500]
+    with pytest.raises(measure.MeasureError):
+        measure.energy_per_bit(backward, numpy.full(time.shape, 1e-3), 1.8, 0, 50e-9, 4e9)
