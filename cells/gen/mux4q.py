@@ -7,12 +7,26 @@ import pathlib
 from sheet import *  # noqa: F401,F403
 
 
+def slot(sheet, data, opening, closing, opening_b, closing_b, tag):
+    # The slot node between the two pass gates is driven from the data inverter for the
+    # whole window before its own, so it carries no charge from earlier windows into
+    # the merge node when the opening gate turns on.
+    inverter(sheet, data, f"{tag}_x", *SLOT_INVERTER, "slot data inverter, its p side sets the merge rise")
+    gate_pair(sheet, f"{tag}_x", f"{tag}_m", closing, closing_b, *CLOSING_GATE,
+              "closing pass gate, off the merge node")
+    gate_pair(sheet, f"{tag}_m", "merge", opening, opening_b, *OPENING_GATE,
+              "opening pass gate, small to keep the merge node light")
+
 
 # ----------------------------------------------------------------------------
 # mux4q
 # ----------------------------------------------------------------------------
 
 PHASES = ["p0", "p90", "p180", "p270"]
+PHASE_BUFFER = (2, 4)
+SLOT_INVERTER = (1, 4)
+CLOSING_GATE = (1.5, 4)
+OPENING_GATE = (0.6, 1.2)
 
 
 def build():
@@ -22,24 +36,26 @@ def build():
     sheet.pins("iopin", ["vdd", "vss"], -200)
 
     # phase buffers
+    # The pass gates' channel charge depends on the data, so the buffers are strong
+    # against their load and the phase edges barely move with the pattern.
     for phase in PHASES:
         inverter(sheet, phase, f"{phase}b", 0.5, 1, "input buffer, one gate on the phase net")
-        inverter(sheet, f"{phase}b", f"{phase}i", 0.84, 1.68, "drives two window gates")
+        inverter(sheet, f"{phase}b", f"{phase}i", *PHASE_BUFFER, "drives four pass gates, holds data-dependent load")
 
-    # window gates
+    # slots
     # Window k is open while phase k and the phase 270 degrees behind it are both high.
-    # The closing edge is the falling edge of that phase, so a window closes at the
-    # same instant as the next one opens and equal neighbours pass without a glitch.
+    # Slot k passes the complement of d[k] onto the merge node through a closing gate
+    # on the earlier phase and an opening gate on phase k. Every slot is the same on
+    # rotated phases, so each phase net carries the same load, and one phase edge
+    # closes a slot as it opens the next.
     for bit in range(4):
-        opening = f"{PHASES[bit]}i"
-        holding = f"{PHASES[(bit + 3) % 4]}i"
-        nand(sheet, [opening, holding, f"d[{bit}]"], f"n{bit}", 1, 0.84,
-             "window gate, three-high stack", f"n{bit}")
+        rotated = [f"{PHASES[(bit + shift) % 4]}i" for shift in range(4)]
+        slot(sheet, f"d[{bit}]", rotated[0], rotated[3], rotated[2], rotated[1], f"s{bit}")
 
-    # merge and output
-    nand(sheet, ["n0", "n1", "n2", "n3"], "merge", 1.5, 1, "merge gate, four-high stack", "merge")
-    inverter(sheet, "merge", "yb", 0.84, 1.68, "output stage, fan-out of three")
-    inverter(sheet, "yb", "y", 1.5, 3, "drives therm_enc input and route")
+    # output
+    inverter(sheet, "merge", "yb", 0.5, 1, "output stage, light load on the merge node")
+    inverter(sheet, "yb", "yc", 1, 2, "output stage, fan-out of two")
+    inverter(sheet, "yc", "y", 1.5, 3, "drives therm_enc input and route")
 
     return sheet
 
