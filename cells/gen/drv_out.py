@@ -14,7 +14,7 @@ SEGMENT_OHM   = 150.0
 UNIT          = 0.0225      # weight-1 leg, fraction of a segment conductance
 BASE          = 0.642       # fixed leg, fraction of a segment conductance
 CODE_BITS     = 5
-POLY_WIDTH    = 1.0
+POLY_WIDTH    = 0.45
 TRIM_WIDTH    = 0.35
 SHEET_OHM     = 48.2
 POLY_DW       = 0.056       # kit width loss of res_generic_po
@@ -23,9 +23,18 @@ LENGTH        = 0.15
 GATE_WIRE_FF  = 10
 PAD_WIRE_FF   = 30
 
+# Poly to substrate over field oxide, the kit's extraction coefficients
+POLY_AREA_AF  = 106.13      # aF/um2
+POLY_EDGE_AF  = 55.27       # aF/um of edge
+
 # Poly share and on-resistance times width at the leg's own drain voltage (tt)
 POLY_SHARE = {"pu": 0.74, "pd": 0.88}
 RON_WIDTH  = {"pu": 4350.0, "pd": 1040.0}
+
+# Narrow poly spreads further from ss to ff, so the base legs conduct this many
+# code steps more to keep the 50 ohm codes of ss and ff inside the range.  Only
+# their poly is shortened, and the switches keep the size the pre-driver serves.
+BASE_SHIFT = {"pu": 1, "pd": 2}
 
 # Weight-1 trim leg resistance, set for 3 mV a step at the far end.  The leg
 # sees VDD minus the level (pull-up) or the level itself (pull-down), so the
@@ -40,6 +49,13 @@ GATE_BITS = 24
 
 def poly_length(ohm, width, mult=1):
     return ohm * mult * (width - POLY_DW) / SHEET_OHM
+
+
+def poly_cap_ff(leg):
+    """Capacitance of one leg's poly to substrate in fF, all parallel copies."""
+    width, length = leg["res_w"], leg["res_l"]
+    one = POLY_AREA_AF * width * length + POLY_EDGE_AF * 2 * (width + length)
+    return leg["res_mult"] * one / 1000
 
 
 def fingers(width):
@@ -63,8 +79,10 @@ def legs():
             weight = 2 ** i if i < CODE_BITS else BASE / UNIT
             for side in ("pu", "pd"):
                 leg_ohm = SEGMENT_OHM / (UNIT * weight)
-                poly_ohm = POLY_SHARE[side] * leg_ohm
-                fet_ohm = leg_ohm - poly_ohm
+                fet_ohm = (1 - POLY_SHARE[side]) * leg_ohm
+                if i == CODE_BITS:
+                    leg_ohm = SEGMENT_OHM / (BASE + BASE_SHIFT[side] * UNIT)
+                poly_ohm = leg_ohm - fet_ohm
                 mult = max(1, round(weight / 4)) if i >= 2 else 1
                 fet_mult = 2 ** i if i < CODE_BITS else 1
                 fet_w = RON_WIDTH[side] / fet_ohm / fet_mult
@@ -75,7 +93,7 @@ def legs():
                     fet_w=round(fet_w, 2), fet_mult=fet_mult,
                     res_w=POLY_WIDTH, res_mult=mult,
                     res_l=round(poly_length(poly_ohm, POLY_WIDTH, mult), 2),
-                    leg_ohm=leg_ohm, code=code))
+                    leg_ohm=leg_ohm, share=poly_ohm / leg_ohm, code=code))
     for t, trim in enumerate(("trim1", "trim2")):
         for j in range(3):
             for side in ("pu", "pd"):
@@ -86,7 +104,7 @@ def legs():
                     fet_w=max(0.42, round(RON_WIDTH[side] / (leg_ohm - poly_ohm), 2)), fet_mult=1,
                     res_w=TRIM_WIDTH, res_mult=1,
                     res_l=round(poly_length(poly_ohm, TRIM_WIDTH), 2),
-                    leg_ohm=leg_ohm, code=f"{trim}[{j}]"))
+                    leg_ohm=leg_ohm, share=TRIM_SHARE, code=f"{trim}[{j}]"))
     return table
 
 
@@ -158,7 +176,17 @@ def schematic():
         for dy, net in ((-30, rtop), (30, rbottom)):
             count += 1
             lines.append(label(x + 20, ry + dy, net, count, True))
-        share = POLY_SHARE[leg["side"]] if leg["group"] in SEGMENTS else TRIM_SHARE
+        # The kit's res_generic_po has no capacitance, so each leg carries its
+        # poly estimate as two halves, one on the pad and one on the switch node.
+        half = poly_cap_ff(leg) / 2
+        for dx, end, net in ((80, "pad", "pad"), (140, "sw", node)):
+            lines.append(f"C {{devices/capa.sym}} {x + dx} {ry} 0 0 {{name=Cp_{leg['side']}_{leg['name']}_{end} m=1 "
+                         f"value=\"'{half * 1e-15:.4e}*sw_fox_poly_cap'\" footprint=1206 device=\"poly estimate\"}}")
+            for dy, pin in ((-30, net), (30, "vss")):
+                count += 1
+                lines.append(label(x + dx, ry + dy, pin, count))
+        lines.append(text(f"poly estimate {2 * half:.1f} fF", x + 40, ry + 60))
+        share = leg["share"]
         lines.append(text(f"{leg['leg_ohm']:.0f} ohm leg on {leg['code']},", x + 40, y - 20))
         lines.append(text(f"switch takes {100 - 100 * share:.0f} %", x + 40, y))
         lines.append(text(f"poly {100 * share:.0f} % of the leg", x + 40, ry - 10))
@@ -183,10 +211,18 @@ def schematic():
     lines.append(label(-300, 430, "vss", count))
     lines.append(text(f"Cw_pad is a wire estimate, {PAD_WIRE_FF} fF for the pad bus over the legs", -400, 480, 0.2))
 
+    # Poly estimates
+    pad_ff = sum(poly_cap_ff(leg) for leg in legs()) / 2
+    lines.append(text(f"Cp_* are poly estimates until extraction: {POLY_AREA_AF:g} aF/um2 and {POLY_EDGE_AF:g} aF/um of edge "
+                      "to substrate (the kit's field poly coefficients), scaled by the kit's sw_fox_poly_cap,", -400, 1000, 0.2))
+    lines.append(text(f"half of each leg at its pad end and half at its switch end, {pad_ff:.1f} fF on the pad in all.",
+                      -400, 1030, 0.2))
+
     # Gate map
     lines.append(text("Gate bits 6s+i drive segment s (a, b, c) with i = 0..4 on code bit i, i = 5 the base leg.", -400, -600, 0.2))
     lines.append(text("Bits 18..20 are trim1 magnitude bits 0..2, bits 21..23 trim2. pg pulls up, ng pulls down.", -400, -570, 0.2))
-    lines.append(text("Segment poly is 1 um wide, because narrower poly widens the spread that the code range must cover.",
+    lines.append(text(f"Segment poly is {POLY_WIDTH:g} um wide, so that the pad carries at most 150 fF of poly at the kit's "
+                      "high capacitance corner. Narrower poly widens the spread that the code range must cover.",
                       -400, -540, 0.2))
     lines.append(text("Binary switches are multiples of the weight-1 switch, so the code steps stay even at every corner.",
                       -400, -510, 0.2))

@@ -23,6 +23,7 @@ P_RATIO           = 2.5
 STACK             = 2.0         # series device over its inverter equivalent
 SEGMENT_WIRE      = 10          # fF, data net across the six legs of a segment
 TRIM_WIRE         = 5           # fF, data net across three trim legs
+INPUT_WIRE        = 10          # fF, 50 um of metal 2 from therm_enc, matched on all five inputs
 
 # Last stage of the legs
 FANOUT_LEG        = {"pu": 1.8, "pd": 1.6, "base_pu": 1.8, "base_pd": 1.6, "trim_pd": 1.3}
@@ -334,6 +335,14 @@ def schematic():
                 sheet.nand(f"G{tag}", data, [f"{segment}[{j}]"], f"{segment}_gate{j}", n * first, p * first,
                            f"trim gate, fanout {TRIM_GATE_FANOUT:g}")
                 sheet.inv(f"L{tag}", f"{segment}_gate{j}", out, wn, P_RATIO * wn, why)
+
+    # Input wires
+    sheet.row("Input wire estimates")
+    for net in ("a", "b", "c", "mid1", "mid2"):
+        sheet.wire(net, INPUT_WIRE)
+    sheet.add(drv_out.text("Inputs from therm_enc run 50 um at 0.2 fF/um, matched so that a, b and c keep their skew. "
+                           "The run is short against the encoder's drive, so it carries no resistance.",
+                           3000, sheet.y - 160, 0.2))
     return sheet
 
 
