@@ -18,9 +18,18 @@ T {d[7:0]} -75 -66 0 0 0.12 0.12 {}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=clk250 dir=in}
 L 4 -100 -40 -80 -40 {}
 T {clk250} -75 -46 0 0 0.12 0.12 {}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=ck0 dir=in}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=p0 dir=in}
 L 4 -100 -20 -80 -20 {}
-T {ck0} -75 -26 0 0 0.12 0.12 {}
+T {p0} -75 -26 0 0 0.12 0.12 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=p90 dir=in}
+L 4 -100 0 -80 0 {}
+T {p90} -75 -6 0 0 0.12 0.12 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=p180 dir=in}
+L 4 -100 20 -80 20 {}
+T {p180} -75 14 0 0 0.12 0.12 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=p270 dir=in}
+L 4 -100 40 -80 40 {}
+T {p270} -75 34 0 0 0.12 0.12 {}
 B 5 97.5 -62.5 102.5 -57.5 {name=q[3:0] dir=out}
 L 4 80 -60 100 -60 {}
 T {q[3:0]} 75 -66 0 1 0.12 0.12 {}

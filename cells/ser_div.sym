@@ -12,12 +12,12 @@ L 4 -80 -80 80 -80 {}
 L 4 80 -80 80 80 {}
 L 4 80 80 -80 80 {}
 L 4 -80 80 -80 -80 {}
-B 5 -102.5 -62.5 -97.5 -57.5 {name=ck0 dir=in}
+B 5 -102.5 -62.5 -97.5 -57.5 {name=p0 dir=in}
 L 4 -100 -60 -80 -60 {}
-T {ck0} -75 -66 0 0 0.12 0.12 {}
-B 5 -102.5 -42.5 -97.5 -37.5 {name=ck180 dir=in}
+T {p0} -75 -66 0 0 0.12 0.12 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=p180 dir=in}
 L 4 -100 -40 -80 -40 {}
-T {ck180} -75 -46 0 0 0.12 0.12 {}
+T {p180} -75 -46 0 0 0.12 0.12 {}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=rst_n dir=in}
 L 4 -100 -20 -80 -20 {}
 T {rst_n} -75 -26 0 0 0.12 0.12 {}

@@ -75,7 +75,7 @@ def deck(where, codes, timing, symbols, aggressors):
     lsb_bits = numpy.array([prbs.PAIR[int(level)][1] for level in symbols])
     first = timing["first_word_ns"] * 1e-9
     launch = timing["word_launch_ns"] * 1e-9
-    stop = first + launch + words * WORD
+    stop = first + launch + words * WORD + timing["tail_ns"] * 1e-9
 
     lines = ["* rospam lane", spice.preamble(where, LEVELS), ""]
     lines += [f"vhigh high 0 {vdd}", f"vtxd vdd_txd 0 {vdd}", f"vtxc vdd_txc 0 {vdd}",
@@ -88,7 +88,7 @@ def deck(where, codes, timing, symbols, aggressors):
                   poly(f"r{phase}", f"{phase}_s", phase, 50)]
     lines += [f"vrst rst_s 0 pwl(0 0 {timing['reset_release_ns']}n 0 "
               f"{timing['reset_release_ns'] + 0.1}n {vdd})", poly("rrst", "rst_s", "rst_n", 1000), ""]
-    lines += ["xdiv ck0 ck180 rst_n clk250 clk250_n vdd_txd 0 ser_div"]
+    lines += ["xdiv txp0 txp180 rst_n clk250 clk250_n vdd_txd 0 ser_div"]
 
     # victim words from the RTL, one PWL a bit through the flop's output resistance
     for name, stream in (("dm", msb_bits), ("dl", lsb_bits)):
@@ -101,7 +101,7 @@ def deck(where, codes, timing, symbols, aggressors):
 
     # data and clock lanes, transmit side
     lines += ["xtxd " + " ".join([bus("dm", 8), bus("dl", 8), "clk250 ck0 ck90 ck180 ck270",
-                                  "0 0 high", bus("zpu", 5), bus("zpd", 5), bus("t1", 4),
+                                  "0 0 txp0 txp180 high", bus("zpu", 5), bus("zpd", 5), bus("t1", 4),
                                   bus("t2", 4), "txpad vdd_txd 0 tx_dq"])]
     lines += static_code("zpu", 5, codes["zpu"], "high") + static_code("zpd", 5, codes["zpd"], "high")
     lines += static_code("t1", 4, signed_trim(codes["trim1"]), "high")
