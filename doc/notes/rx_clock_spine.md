@@ -9,6 +9,5 @@ later at the farthest slicer, and the clk to clkb skew there grows from 2.5 ps t
 3.5 ps, over ck_split's 3 ps budget (scratch transient of rx_clk and rx_dq with the
 clock pad driven through 50 ohm, delay code 27, schematic).
 
-Not fixed here: ck_split's last stages were sized for 44 fF of gate and 30 fF of wire
-and need resizing for the spine, and its own 30 fF estimates then stand only for the
-run from ck_split and the stubs, as the receive levels now assume.
+Fix: ck_split's drivers and predrivers were resized for the spine, and the skew at the
+farthest taps is within 1.8 ps at tt, ss and ff (see the note on ck_split's spine load).
