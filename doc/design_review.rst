@@ -10,8 +10,8 @@ rospam design review
 ========
 
 The plan was reviewed before design work by reviewers who had no part in it and were
-given only the requirements and the plan. They worked concrete cases through it by hand
-(headroom, range, stability and start-up at the worst corner with real loads, the
+given only the requirements and the plan. They worked concrete cases through it by reading
+and calculation (headroom, range, stability and start-up at the worst corner with real loads, the
 logic's sequences, the CPU time of the longest run) and reported only faults they could
 show with a failing case. Each fault was checked against the kit's model files or
 recomputed before the plan was changed. No limit was eased. A second reading of the
@@ -168,3 +168,130 @@ affected path, not by a separate review.
      - Same string, window, step and power. Kickback and settling from idle are
        measured again on the new cells.
      - Lane at tt; thr_dac scratch runs
+
+4 Review of the first transistor lane
+=====================================
+
+The first lane, with every data-path block as first-cut transistors at tt on the
+schematic, was read as netlists and as waveforms by a reviewer who had no part in it. Its
+tt run was repeated, single cells were simulated alone at tt, and the benches,
+measurements and sign-off files were read. A further reading of the fixes added R20 to
+R23. No limit was eased. The table below lists each fault, its fix and the test or run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 20 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Test exists
+   * - R10
+     - mux4q's NAND4 merge delayed each slot by its place in the stack (rising edges
+       67 ps peak to peak at tt), so the forwarded clock's period alternated 1048 and
+       952 ps.
+     - Blocks eye width and timing margin
+     - A merge symmetric in its four slots: an inverter and two pass gates a slot onto
+       one node.
+     - mux4q scratch slot-edge runs at tt, ss and ff; lane at tt (clock periods); tx
+       bench
+     - Scratch runs and lane yes; tx bench no
+   * - R11
+     - therm_enc's a, b, c skew is 27 ps at tt and 51 ps at ss against 10 ps.
+     - Blocks eye width at ss
+     - Skew held at the driver gates for every level transition at ss; encoding the
+       quarter-rate words ahead of identical final muxes is one way.
+     - tx bench at every corner
+     - No (budget_therm_enc_skew is pending)
+   * - R12
+     - The TX had three timing references, and ser2 had about 200 ps of setup at ss, so
+       the ss lane lost an LSB symbol.
+     - Blocks the lane at ss
+     - The p phases of a lean ck_phase clock ser_div, ser2 and mux4q; ser2 loads its
+       word in parts.
+     - tx bench at ss and ff; lane at ss
+     - See the pending list
+   * - R13
+     - The lane bench chose the eye's alignment by its height over 33 shifts, and on the
+       tt run it reported an eye cut by the edge of its window.
+     - Hides the real eye; can pass a closed one
+     - Each symbol is placed at the slicer clock edge that sampled it, from the compared
+       latency and the deserialiser's traced pipeline, and the eye is the open span that
+       holds that edge.
+     - Measurement tests (0.92 UI synthetic eye, an eye 0.6 UI off its instants, a
+       one-symbol misalignment); lane at every corner
+     - Yes
+   * - R14
+     - The aggressors' PRBS7 were shifts of the victim's and the comparison searched 33
+       offsets and both bank orders, so an aggressor's far end passed.
+     - A wiring slip would pass sign-off
+     - Aggressors carry PRBS9 and PRBS11. The bits are compared at one latency and one
+       bank order, the same at every corner.
+     - Measurement tests that feed both aggressor patterns at 24 offsets
+     - Yes
+   * - R15
+     - The lane took 28 CPU-minutes at tt with about 4,700 kit device instances.
+     - CI past its aim
+     - About 3,000 instances (thr_dac 204 to 41, mux4q 52 to 46, ser2 and ck_phase
+       leaner), tcmalloc and set skywaterpdk for the bench's ngspice runs.
+     - Lane bench prints its device count and analysis time
+     - Yes
+   * - R16
+     - res_generic_po carries no capacitance, so the driver's 3.4 mm of poly loaded the
+       pad with nothing; nets between cells had no wire load.
+     - The schematic lane is optimistic
+     - Poly legs 0.45 um wide with their estimated capacitance at both ends (124 fF on
+       the pad side); wire loads on a, b, c, the received pad run and the clock spines.
+     - Lane and scratch edge runs on the schematic
+     - Yes, except the p phases along a byte
+   * - R17
+     - thr_dac settled from idle in over 80 ns at ss for some codes, and kickback was 2.1
+       to 3 mV.
+     - Blocks the wake row
+     - A binary resistor DAC with a matched capacitor divider and no held charge.
+     - thr_dac scratch runs; transistor wake bench
+     - Scratch runs yes; wake bench no
+   * - R18
+     - The delay_line bench drove ck_rx from a clean source, measured rising edges only
+       and loaded each output lightly.
+     - The clock path's timing is unchecked
+     - The bench drives from tx_clk through chan_clk, pad and term with the lane's
+       loads and measures both edges at every code.
+     - delay_line bench at every corner
+     - No
+   * - R19
+     - A 10 mV input resolves in 415 to 581 ps at ss and deser4 captured at the end of
+       the same half-cycle.
+     - Blocks the lane at ss
+     - deser4 captures in the half-cycle after the slicer resolves.
+     - Slicer bench at ss; lane at ss (capture_errors)
+     - Lane prints capture_errors; slicer bench no
+   * - R20
+     - An 80 ns lane leaves 220 bits after a start-up of about 19 ns.
+     - Blocks prbs_bits
+     - About 90 ns: 20 words, 17 compared, and the bench prints its start-up.
+     - Lane bench at every corner
+     - Yes
+   * - R21
+     - The timing budget had no crosstalk line, which takes 0.06 UI.
+     - Blocks the timing margin at ss
+     - Crosstalk budgeted; the one-tap TX FFE is built before the driver is drawn.
+     - Model margin at ss
+     - No (model not built)
+   * - R22
+     - Equal-weight interpolation of two phases 500 ps apart needs a node slower than
+       the 250 ps insertion budget allowed.
+     - Fails the tx bench or delay coverage at ff
+     - No insertion limit with one timing reference; 40 ps shift error at ss and ff.
+     - ck_phase scratch runs; tx bench
+     - See the pending list
+   * - R23
+     - A decoupling capacitor held in idle loses charge to the string on wake and leaks.
+     - Blocks the 40 ns settling from idle
+     - No capacitor is held in idle: every node rests at vdd and the capacitor divider
+       matches the resistor one.
+     - thr_dac scratch runs; transistor wake bench
+     - Scratch runs yes; wake bench no

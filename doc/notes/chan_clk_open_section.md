@@ -1,6 +1,6 @@
 # chan_clk: open section
 
-The writer of the clock trace dropped the first resistor of every section, which left
+The first netlist of the clock trace had no first resistor in any section, which left
 the line open. A check of the clock trace's delay against the victim's found it.
 
 Fix: the section was corrected. At 1 GHz the clock trace's loss is 3.15 dB against the
