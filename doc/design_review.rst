@@ -196,24 +196,23 @@ that covers it.
      - Blocks eye width and timing margin
      - A merge symmetric in its four slots: an inverter and two pass gates a slot onto
        one node.
-     - mux4q scratch slot-edge runs at tt, ss and ff; lane at tt (clock periods); tx
-       bench
-     - Scratch runs and lane yes; tx bench no
+     - tx bench at every corner (slot error and clock periods at the pads); lane at tt
+     - Yes
    * - R11
      - therm_enc's a, b, c skew is 27 ps at tt and 51 ps at ss against 10 ps.
      - Blocks eye width at ss
      - Skew held at the driver gates for every level transition at ss; encoding the
        quarter-rate words ahead of identical final muxes is one way.
-     - tx bench at every corner
-     - No (budget_therm_enc_skew is pending)
+     - tx bench (abc_skew at ss)
+     - Yes; the row is pending at 58.6 ps
    * - R12
      - The TX had three timing references, and ser2 had about 200 ps of setup at ss, so
        the ss lane lost an LSB symbol.
      - Blocks the lane at ss
      - The p phases of a lean ck_phase clock ser_div, ser2 and mux4q; ser2 loads its
        word in parts.
-     - tx bench at ss and ff; lane at ss
-     - See the pending list
+     - tx bench (ser2 setup and hold at ss and ff); lane at ss
+     - Yes
    * - R13
      - The lane bench chose the eye's alignment by its height over 33 shifts, and on the
        tt run it reported an eye cut by the edge of its window.
@@ -286,8 +285,8 @@ that covers it.
        the 250 ps insertion budget allowed.
      - Fails the tx bench or delay coverage at ff
      - No insertion limit with one timing reference; 40 ps shift error at ss and ff.
-     - ck_phase scratch runs; tx bench
-     - See the pending list
+     - tx bench (shift error at ss and ff)
+     - Yes
    * - R23
      - A decoupling capacitor held in idle loses charge to the string on wake and leaks.
      - Blocks the 40 ns settling from idle

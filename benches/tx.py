@@ -1,0 +1,466 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# tx.py    Transmit lanes: slot edges, gate skew and serialiser margins
+# ----------------------------------------------------------------------------
+
+import pathlib
+import sys
+import tomllib
+
+import numpy
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from rospam import lane, prbs, spice  # noqa: E402
+from rospam.measure import MeasureError, crossings  # noqa: E402
+
+UI             = 500e-12
+WORD           = 8 * UI
+PHASE_PERIOD   = 4 * UI
+CLOCK_PERIOD   = 2 * UI
+SHIFT_STEP     = UI / 4
+WORDS          = 12
+SEGMENTS       = ["a", "b", "c"]
+LEGS           = 6
+ALWAYS_ON_LEG  = 5
+SOURCE_EDGE    = 50e-12
+PHASES         = ["ck0", "ck90", "ck180", "ck270"]
+PHASE_START    = {"ck0": 0.0, "ck90": 0.5e-9, "ck180": 1.0e-9, "ck270": 1.5e-9}
+SHIFT_STOP     = 8e-9
+SHIFT_CYCLES   = 2
+
+# Gate width on each p phase in tx_dq: two ser2, two mux4q and, on p0 and p180, ser_div.
+PHASE_LOAD_WN  = {"p0": 3.10, "p90": 2.68, "p180": 3.52, "p270": 2.68}
+
+# Each unit of five symbols walks the levels and holds one symbol, so in four units every
+# transition of the unit falls once in each slot with the same history. The first two
+# blocks hold every single-bit transition, the last two the two-segment ones.
+UNITS = [[0, 1, 2, 3, 0], [0, 3, 2, 1, 0], [0, 2, 0, 2, 0], [0, 1, 3, 1, 0]]
+
+
+# ----------------------------------------------------------------------------
+# Pattern
+# ----------------------------------------------------------------------------
+
+def pattern(words):
+    block = [symbol for unit in UNITS for symbol in unit * 4]
+    count = 8 * words
+    return numpy.array([block[index % len(block)] for index in range(count)], dtype=int)
+
+
+def defaults():
+    with open(lane.DEFAULTS, "rb") as handle:
+        settings = tomllib.load(handle)
+    return settings["codes"], settings["timing"]
+
+
+def gate_nets(codes):
+    """Driver gate nets that switch with the data, by leg, for each segment."""
+    nets = {}
+    for kind, code in (("pg", codes["zpu"]), ("ng", codes["zpd"])):
+        for leg in range(LEGS):
+            if leg == ALWAYS_ON_LEG or code >> leg & 1:
+                nets[(kind, leg)] = [f'"xtxd.{kind}[{LEGS * segment + leg}]"' for segment in range(len(SEGMENTS))]
+    return nets
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def phase_sources(vdd, start):
+    lines = []
+    for phase in PHASES:
+        delay = (start + PHASE_START[phase]) * 1e9
+        lines += [f"v{phase} {phase}_s 0 pulse(0 {vdd} {delay:.4f}n 50p 50p 950p 2n)",
+                  lane.poly(f"r{phase}", f"{phase}_s", phase, 50)]
+    return lines
+
+
+def pad_load(name, pad):
+    """50 ohm to vdd/2 as the termination makes it, two 100 ohm poly resistors."""
+    return [lane.poly(f"{name}up", "high", pad, 100), lane.poly(f"{name}dn", pad, "0", 100)]
+
+
+def inverter(name, a, y, wn):
+    lines = []
+    for kind, width, rail in (("p", 2 * wn, "high"), ("n", wn, "0")):
+        lines.append(f"x{name}{kind} {y} {a} {rail} {rail} sky130_fd_pr__{kind}fet_01v8 L=0.15 W={width:.2f} nf=1 "
+                     f"ad={width * 0.29:.4f} as={width * 0.29:.4f} pd={2 * (width + 0.29):.4f} "
+                     f"ps={2 * (width + 0.29):.4f} nrd={0.29 / width:.4f} nrs={0.29 / width:.4f} sa=0 sb=0 sd=0")
+    return lines
+
+
+def lane_probes(codes):
+    probes = ["v(txpad)", "v(txck)", "v(txp0)", "v(xtxd.p90)", "v(txp180)", "v(xtxd.p270)"]
+    probes += [f'"xtxd.q{bit}[{slot}]"' for bit in ("m", "l") for slot in range(4)]
+    probes += [net for nets in gate_nets(codes).values() for net in nets]
+    return probes
+
+
+def lane_deck(where, codes, timing, symbols):
+    vdd = where["vdd"]
+    words = len(symbols) // 8
+    first = timing["first_word_ns"] * 1e-9
+    launch = timing["word_launch_ns"] * 1e-9
+    stop = first + launch + (words + 1) * WORD
+
+    lines = ["* tx bench, data and clock lanes", spice.preamble(where, ["tx_dq.sp", "tx_clk.sp"]), ""]
+    lines += [f"vhigh high 0 {vdd}", f"vtxd vdd_txd 0 {vdd}", f"vtxc vdd_txc 0 {vdd}", ""]
+
+    # phases, reset and divider
+    lines += phase_sources(vdd, timing["phase_start_ns"] * 1e-9)
+    lines += [f"vrst rst_s 0 pwl(0 0 {timing['reset_release_ns']}n 0 "
+              f"{timing['reset_release_ns'] + 0.1}n {vdd})", lane.poly("rrst", "rst_s", "rst_n", 1000)]
+    lines += ["xdiv txp0 txp180 rst_n clk250 clk250_n vdd_txd 0 ser_div", ""]
+
+    # words as the RTL launches them
+    for name, position in (("dm", 0), ("dl", 1)):
+        for bit in range(8):
+            values = [vdd * prbs.PAIR[int(symbols[8 * word + bit])][position] for word in range(words)]
+            lines += [f"v{name}{bit} {name}s{bit} 0 pwl({lane.pwl(first - WORD + launch, WORD, [0.0] + values, 80e-12)})",
+                      lane.poly(f"r{name}{bit}", f"{name}s{bit}", f"{name}[{bit}]", 200)]
+    lines.append("")
+
+    # data lane at sel 0, clock lane at the lane's clock phase
+    lines += ["xtxd " + " ".join([lane.bus("dm", 8), lane.bus("dl", 8), "clk250 ck0 ck90 ck180 ck270",
+                                  "0 0 txp0 txp180 high", lane.bus("zpu", 5), lane.bus("zpd", 5),
+                                  lane.bus("t1", 4), lane.bus("t2", 4), "txpad vdd_txd 0 tx_dq"])]
+    lines += lane.static_code("zpu", 5, codes["zpu"], "high") + lane.static_code("zpd", 5, codes["zpd"], "high")
+    lines += lane.static_code("t1", 4, lane.signed_trim(codes["trim1"]), "high")
+    lines += lane.static_code("t2", 4, lane.signed_trim(codes["trim2"]), "high")
+    lines += ["xtxc " + " ".join(["ck0 ck90 ck180 ck270", lane.bus("csel", 2), "high",
+                                  lane.bus("zpu", 5), lane.bus("zpd", 5), "txck vdd_txc 0 tx_clk"])]
+    lines += lane.static_code("csel", 2, codes["clock_phase"], "high")
+    lines += pad_load("rtd", "txpad") + pad_load("rtc", "txck") + [""]
+
+    probes = lane_probes(codes)
+    lines += [".options klu", ".control", "save " + " ".join(probes), "set wr_singlescale", "set wr_vecnames",
+              "option numdgt=7", f"tran 20p {stop * 1e9:.3f}n", "wrdata tx.txt " + " ".join(probes),
+              "rusage all", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", probes
+
+
+def shift_deck(where):
+    """ck_phase at each sel, its phases loaded with the gates they drive in tx_dq."""
+    vdd = where["vdd"]
+    lines = ["* tx bench, ck_phase shifts", spice.preamble(where), "", f"vhigh high 0 {vdd}", ""]
+    lines += phase_sources(vdd, 0.0)
+    for sel in range(4):
+        lines += lane.static_code(f"sel{sel}", 2, sel, "high")
+        outputs = " ".join(f"{phase}_{sel}" for phase in PHASE_LOAD_WN)
+        lines += [f"xphase{sel} ck0 ck90 ck180 ck270 {lane.bus(f'sel{sel}', 2)} {outputs} high 0 ck_phase"]
+        for phase, width in PHASE_LOAD_WN.items():
+            lines += inverter(f"load{phase}_{sel}", f"{phase}_{sel}", f"sink{phase}_{sel}", width)
+    probes = [f"v(p0_{sel})" for sel in range(4)]
+    lines += ["", ".options klu", ".control", "save " + " ".join(probes), "set wr_singlescale", "set wr_vecnames",
+              "option numdgt=7", f"tran 10p {SHIFT_STOP * 1e9:.3f}n", "wrdata shift.txt " + " ".join(probes),
+              "rusage all", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", probes
+
+
+# ----------------------------------------------------------------------------
+# Measurements
+# ----------------------------------------------------------------------------
+
+def high_intervals(rises, falls):
+    """(rise, fall) of each whole high pulse; rises and falls must alternate."""
+    rises, falls = numpy.sort(rises), numpy.sort(falls)
+    intervals = []
+    for index, rise in enumerate(rises):
+        later = falls[falls > rise]
+        if later.size == 0:
+            break
+        if index + 1 < rises.size and rises[index + 1] < later[0]:
+            raise MeasureError("two rises without a fall between them")
+        intervals.append((rise, later[0]))
+    if not intervals:
+        raise MeasureError("no whole high pulse")
+    return intervals
+
+
+def windows(first, second):
+    """Spans in which two clocks, given as high intervals, are both high."""
+    spans = []
+    for start_a, end_a in first:
+        for start_b, end_b in second:
+            start, end = max(start_a, start_b), min(end_a, end_b)
+            if end > start:
+                spans.append((start, end))
+    if not spans:
+        raise MeasureError("the two clocks are never high together")
+    return numpy.array(sorted(spans))
+
+
+def align(received, sent):
+    """Index in received at which the sent symbols appear whole; it must be one place."""
+    received, sent = numpy.asarray(received), numpy.asarray(sent)
+    if sent.size == 0 or received.size < sent.size:
+        raise MeasureError("fewer received symbols than sent")
+    found = [start for start in range(received.size - sent.size + 1)
+             if numpy.array_equal(received[start:start + sent.size], sent)]
+    if len(found) != 1:
+        raise MeasureError(f"the sent symbols appear {len(found)} times in the serialised stream")
+    return found[0]
+
+
+def unique_edge(edges, expected, span):
+    near = edges[numpy.abs(numpy.asarray(edges) - expected) < span]
+    if near.size != 1:
+        raise MeasureError(f"{near.size} edges within {span * 1e12:.0f} ps of {expected * 1e9:.3f} ns")
+    return float(near[0])
+
+
+def slot_error(delays, slots, classes):
+    """Worst distance of a slot's mean delay from the mean of the four slots' means.
+
+    Delays are grouped by class (a transition between two levels, say); every class
+    must appear in every slot. Returns the worst slot mean's distance and the worst
+    single delay's distance from its class's mean of slot means.
+    """
+    delays, slots = numpy.asarray(delays, dtype=float), numpy.asarray(slots)
+    classes = numpy.asarray(classes)
+    if not delays.size or delays.shape != slots.shape or slots.shape != classes.shape[:1]:
+        raise MeasureError("one slot and one class are needed for each delay")
+    worst_slot, worst_edge = 0.0, 0.0
+    for kind in {tuple(numpy.atleast_1d(item)) for item in classes}:
+        mask = numpy.all(classes.reshape(len(delays), -1) == kind, axis=1)
+        means = []
+        for slot in range(4):
+            inside = mask & (slots == slot)
+            if not inside.any():
+                raise MeasureError(f"class {kind} has no edge in slot {slot}")
+            means.append(delays[inside].mean())
+        centre = numpy.mean(means)
+        worst_slot = max(worst_slot, float(numpy.max(numpy.abs(numpy.array(means) - centre))))
+        worst_edge = max(worst_edge, float(numpy.max(numpy.abs(delays[mask] - centre))))
+    return worst_slot, worst_edge
+
+
+def setup_hold(changes, spans):
+    """Worst setup and hold of data changes against the windows that show them.
+
+    Setup runs from a change to the opening of the first window that closes after it,
+    hold from the closing of the last window that opened before it to the change;
+    a change inside a window gives both negative.
+    """
+    spans = numpy.asarray(spans, dtype=float)
+    setups, holds = [], []
+    for change in numpy.asarray(changes, dtype=float):
+        serving = spans[spans[:, 1] > change]
+        previous = spans[spans[:, 0] < change]
+        if serving.size and previous.size:
+            setups.append(serving[0, 0] - change)
+            holds.append(change - previous[-1, 1])
+    if not setups:
+        raise MeasureError("no data change lies between two windows")
+    return min(setups), min(holds)
+
+
+def alternating(values):
+    """Means of the even and the odd members of a sequence."""
+    values = numpy.asarray(values, dtype=float)
+    if values.size < 2:
+        raise MeasureError("need at least two values")
+    return float(values[0::2].mean()), float(values[1::2].mean())
+
+
+def clock_timing(rises, falls):
+    """Even and odd periods from both edges and even and odd high times."""
+    intervals = high_intervals(rises, falls)
+    starts = numpy.array([rise for rise, _ in intervals])
+    ends = numpy.array([fall for _, fall in intervals])
+    return {
+        "rise_period": alternating(numpy.diff(numpy.sort(rises))),
+        "fall_period": alternating(numpy.diff(numpy.sort(falls))),
+        "high": alternating(ends - starts),
+    }
+
+
+def mean_phase(edges, origin, period):
+    """Mean delay of periodic edges after origin, taken within one period."""
+    edges = numpy.asarray(edges, dtype=float)
+    if edges.size == 0:
+        raise MeasureError("no edge")
+    delays = numpy.mod(edges - origin, period)
+    delays = delays[0] + numpy.mod(delays - delays[0] + period / 2, period) - period / 2
+    if numpy.ptp(delays) > period / 4:
+        raise MeasureError("edges are not periodic")
+    return float(numpy.mean(delays))
+
+
+def shift_errors(delays, step, period):
+    """Shift of each setting from setting 0 against its nominal multiple of step."""
+    delays = numpy.asarray(delays, dtype=float)
+    if delays.ndim != 1 or delays.size < 2 or not numpy.isfinite(delays).all():
+        raise MeasureError("need finite delays for two or more settings")
+    shifts = numpy.mod(delays[1:] - delays[0] + period / 2, period) - period / 2
+    return shifts - step * numpy.arange(1, delays.size)
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def serialised(time, table, vdd):
+    """Each mux window in time order: opening, closing, slot and the level that ser2 shows."""
+    phases = ["v(txp0)", "v(xtxd.p90)", "v(txp180)", "v(xtxd.p270)"]
+    highs = [high_intervals(crossings(time, table[phase], vdd / 2, True),
+                            crossings(time, table[phase], vdd / 2, False)) for phase in phases]
+    rows = []
+    for slot in range(4):
+        for start, end in windows(highs[slot], highs[(slot + 3) % 4]):
+            middle = (start + end) / 2
+            msb, lsb = (int(numpy.interp(middle, time, table[f'"xtxd.q{bit}[{slot}]"']) > vdd / 2) for bit in "ml")
+            rows.append((start, end, slot, prbs.LEVEL[(msb, lsb)]))
+    rows.sort()
+    return numpy.array(rows)
+
+
+def delay_after(edges, moment):
+    later = edges[edges > moment]
+    if later.size == 0:
+        raise MeasureError(f"no edge after {moment * 1e9:.3f} ns")
+    return later[0] - moment
+
+
+def data_figures(time, table, vdd, symbols, codes, timing):
+    rows = serialised(time, table, vdd)
+    start = align(rows[:, 3].astype(int), symbols)
+    shown = rows[start:start + len(symbols)]
+    slots = shown[:, 2].astype(int)
+
+    # ideal instants from the bench phases; every window opens within a phase period
+    origin = timing["phase_start_ns"] * 1e-9 + PHASE_START["ck0"] + SOURCE_EDGE / 2
+    first = origin + numpy.floor((shown[0, 0] - origin - slots[0] * UI) / PHASE_PERIOD) * PHASE_PERIOD
+    ideal = first + slots[0] * UI + UI * numpy.arange(len(symbols))
+    if numpy.any(shown[:, 0] <= ideal) or numpy.any(shown[:, 0] - ideal > PHASE_PERIOD):
+        raise MeasureError("the mux windows do not follow the bench phases one symbol a slot")
+
+    # pad levels: a first guess from the extremes, then the middle of each symbol
+    pad = table["v(txpad)"]
+    span = (time > ideal[0]) & (time < ideal[-1])
+    low, high = numpy.percentile(pad[span], [2, 98])
+    levels = low + (high - low) * numpy.arange(4) / 3
+    found = {}
+    moves = numpy.flatnonzero(numpy.diff(symbols)) + 1
+    step = moves[0]
+    threshold = (levels[symbols[step - 1]] + levels[symbols[step]]) / 2
+    latency = delay_after(crossings(time, pad, threshold, symbols[step] > symbols[step - 1]), ideal[step])
+    plateau = numpy.interp(ideal + latency + UI / 2, time, pad)
+    levels = numpy.array([numpy.median(plateau[symbols == level]) for level in range(4)])
+
+    # pad edges of the single-bit transitions
+    delays, edge_slots, classes = [], [], []
+    for index in moves:
+        before, after = symbols[index - 1], symbols[index]
+        changed = [first_bit != second_bit for first_bit, second_bit in zip(prbs.PAIR[before], prbs.PAIR[after])]
+        if sum(changed) != 1:
+            continue
+        key = (before, after)
+        if key not in found:
+            found[key] = crossings(time, pad, (levels[before] + levels[after]) / 2, after > before)
+        edge = unique_edge(found[key], ideal[index] + latency, UI / 2)
+        delays.append(edge - ideal[index])
+        edge_slots.append(slots[index])
+        classes.append(key)
+    worst_slot, worst_edge = slot_error(delays, edge_slots, classes)
+
+    # segment gates on the transitions that switch two or three segments
+    skews = []
+    for (kind, leg), nets in gate_nets(codes).items():
+        edges = [numpy.sort(numpy.concatenate([crossings(time, table[net], vdd / 2, rising=True),
+                                               crossings(time, table[net], vdd / 2, rising=False)])) for net in nets]
+        lags = {}
+        for segment in range(len(SEGMENTS)):
+            switching = [index for index in moves if min(symbols[index - 1], symbols[index]) <= segment
+                         < max(symbols[index - 1], symbols[index])]
+            lags[segment] = delay_after(edges[segment], ideal[switching[0]])
+        for index in moves:
+            switching = range(min(symbols[index - 1], symbols[index]), max(symbols[index - 1], symbols[index]))
+            if len(switching) < 2:
+                continue
+            moments = [unique_edge(edges[segment], ideal[index] + lags[segment], UI / 2) for segment in switching]
+            skews.append(max(moments) - min(moments))
+
+    # ser2 outputs against their windows
+    setups, holds = [], []
+    for slot in range(4):
+        spans = rows[rows[:, 2] == slot][:, :2]
+        for bit in "ml":
+            net = table[f'"xtxd.q{bit}[{slot}]"']
+            changes = numpy.concatenate([crossings(time, net, vdd / 2, True), crossings(time, net, vdd / 2, False)])
+            changes = changes[(changes > shown[0, 0] - PHASE_PERIOD) & (changes < shown[-1, 1])]
+            setup, hold = setup_hold(changes, spans)
+            setups.append(setup)
+            holds.append(hold)
+
+    return {
+        "slot_error_ps":   worst_slot * 1e12,
+        "edge_spread_ps":  worst_edge * 1e12,
+        "pad_latency_ps":  latency * 1e12,
+        "abc_skew_ps":     max(skews) * 1e12,
+        "ser2_setup_ps":   min(setups) * 1e12,
+        "ser2_hold_ps":    min(holds) * 1e12,
+        "level_span_mv":   (levels[3] - levels[0]) * 1e3,
+    }, ideal
+
+
+def clock_figures(time, table, ideal):
+    pad = table["v(txck)"]
+    span = (time > ideal[0]) & (time < ideal[-1])
+    low, high = numpy.percentile(pad[span], [2, 98])
+    rises = crossings(time[span], pad[span], (low + high) / 2, True)
+    falls = crossings(time[span], pad[span], (low + high) / 2, False)
+    timing = clock_timing(rises, falls)
+    periods = timing["rise_period"] + timing["fall_period"]
+    return {
+        "clock_period_even_ps": timing["rise_period"][0] * 1e12,
+        "clock_period_odd_ps":  timing["rise_period"][1] * 1e12,
+        "clock_high_even_ps":   timing["high"][0] * 1e12,
+        "clock_high_odd_ps":    timing["high"][1] * 1e12,
+        "clock_period_error_ps": max(abs(period - CLOCK_PERIOD) for period in periods) * 1e12,
+    }
+
+
+def shift_figures(time, table, vdd):
+    settled = time > SHIFT_STOP - SHIFT_CYCLES * PHASE_PERIOD
+    errors = []
+    for rising in (True, False):
+        delays = [mean_phase(crossings(time[settled], table[f"v(p0_{sel})"][settled], vdd / 2, rising),
+                             PHASE_START["ck0"], PHASE_PERIOD) for sel in range(4)]
+        errors.extend(shift_errors(delays, SHIFT_STEP, PHASE_PERIOD))
+    return {"shift_error_ps": float(numpy.max(numpy.abs(errors))) * 1e12}
+
+
+def main():
+    where = spice.corner()
+    folder = where["folder"].resolve()
+    codes, timing = defaults()
+    symbols = pattern(WORDS)
+    try:
+        text, probes = lane_deck(where, codes, timing, symbols)
+        log = spice.run(text, folder, "tx")
+        time, table = lane.read_table(folder / "tx.txt", probes)
+        result, ideal = data_figures(time, table, where["vdd"], symbols, codes, timing)
+        result.update(clock_figures(time, table, ideal))
+        seconds = spice.analysis_seconds(log)
+
+        text, probes = shift_deck(where)
+        log = spice.run(text, folder, "shift")
+        time, table = lane.read_table(folder / "shift.txt", probes)
+        result.update(shift_figures(time, table, where["vdd"]))
+        result["analysis_s"] = seconds + spice.analysis_seconds(log)
+    except (spice.SimulationError, MeasureError, OSError) as failure:
+        print(f"tx failed: {failure}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        if not numpy.isfinite(value):
+            print(f"tx failed: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
