@@ -24,7 +24,6 @@ SEGMENTS       = ["a", "b", "c"]
 LEGS           = 6
 ALWAYS_ON_LEG  = 5
 SOURCE_EDGE    = 50e-12
-PHASES         = ["ck0", "ck90", "ck180", "ck270"]
 PHASE_START    = {"ck0": 0.0, "ck90": 0.5e-9, "ck180": 1.0e-9, "ck270": 1.5e-9}
 SHIFT_STOP     = 8e-9
 SHIFT_CYCLES   = 2
@@ -68,15 +67,6 @@ def gate_nets(codes):
 # Decks
 # ----------------------------------------------------------------------------
 
-def phase_sources(vdd, start):
-    lines = []
-    for phase in PHASES:
-        delay = (start + PHASE_START[phase]) * 1e9
-        lines += [f"v{phase} {phase}_s 0 pulse(0 {vdd} {delay:.4f}n 50p 50p 950p 2n)",
-                  lane.poly(f"r{phase}", f"{phase}_s", phase, 50)]
-    return lines
-
-
 def pad_load(name, pad):
     """50 ohm to vdd/2 as the termination makes it, two 100 ohm poly resistors."""
     return [lane.poly(f"{name}up", "high", pad, 100), lane.poly(f"{name}dn", pad, "0", 100)]
@@ -108,30 +98,7 @@ def lane_deck(where, codes, timing, symbols):
     lines = ["* tx bench, data and clock lanes", spice.preamble(where, ["tx_dq.sp", "tx_clk.sp"]), ""]
     lines += [f"vhigh high 0 {vdd}", f"vtxd vdd_txd 0 {vdd}", f"vtxc vdd_txc 0 {vdd}", ""]
 
-    # phases, reset and divider
-    lines += phase_sources(vdd, timing["phase_start_ns"] * 1e-9)
-    lines += [f"vrst rst_s 0 pwl(0 0 {timing['reset_release_ns']}n 0 "
-              f"{timing['reset_release_ns'] + 0.1}n {vdd})", lane.poly("rrst", "rst_s", "rst_n", 1000)]
-    lines += ["xdiv txp0 txp180 rst_n clk250 clk250_n vdd_txd 0 ser_div", ""]
-
-    # words as the RTL launches them
-    for name, position in (("dm", 0), ("dl", 1)):
-        for bit in range(8):
-            values = [vdd * prbs.PAIR[int(symbols[8 * word + bit])][position] for word in range(words)]
-            lines += [f"v{name}{bit} {name}s{bit} 0 pwl({lane.pwl(first - WORD + launch, WORD, [0.0] + values, 80e-12)})",
-                      lane.poly(f"r{name}{bit}", f"{name}s{bit}", f"{name}[{bit}]", 200)]
-    lines.append("")
-
-    # data lane at sel 0, clock lane at the lane's clock phase
-    lines += ["xtxd " + " ".join([lane.bus("dm", 8), lane.bus("dl", 8), "clk250 ck0 ck90 ck180 ck270",
-                                  "0 0 txp0 txp180 high", lane.bus("zpu", 5), lane.bus("zpd", 5),
-                                  lane.bus("t1", 4), lane.bus("t2", 4), "txpad vdd_txd 0 tx_dq"])]
-    lines += lane.static_code("zpu", 5, codes["zpu"], "high") + lane.static_code("zpd", 5, codes["zpd"], "high")
-    lines += lane.static_code("t1", 4, lane.signed_trim(codes["trim1"]), "high")
-    lines += lane.static_code("t2", 4, lane.signed_trim(codes["trim2"]), "high")
-    lines += ["xtxc " + " ".join(["ck0 ck90 ck180 ck270", lane.bus("csel", 2), "high",
-                                  lane.bus("zpu", 5), lane.bus("zpd", 5), "txck vdd_txc 0 tx_clk"])]
-    lines += lane.static_code("csel", 2, codes["clock_phase"], "high")
+    lines += lane.transmit_side(vdd, codes, timing, symbols)
     lines += pad_load("rtd", "txpad") + pad_load("rtc", "txck") + [""]
 
     probes = lane_probes(codes)
@@ -145,7 +112,7 @@ def shift_deck(where):
     """ck_phase at each sel, its phases loaded with the gates they drive in tx_dq."""
     vdd = where["vdd"]
     lines = ["* tx bench, ck_phase shifts", spice.preamble(where), "", f"vhigh high 0 {vdd}", ""]
-    lines += phase_sources(vdd, 0.0)
+    lines += lane.phase_sources(vdd, 0.0)
     for sel in range(4):
         lines += lane.static_code(f"sel{sel}", 2, sel, "high")
         outputs = " ".join(f"{phase}_{sel}" for phase in PHASE_LOAD_WN)

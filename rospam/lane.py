@@ -68,30 +68,30 @@ def probe_names():
     return probes + ["i(vtxd)", "i(vrxd)", "i(vtxc)", "i(vrxc)"]
 
 
-def deck(where, codes, timing, symbols, aggressors):
-    vdd = where["vdd"]
+def phase_sources(vdd, start_ns):
+    """The four 500 MHz bench phases behind 50 ohm, 50 ps edges."""
+    lines = []
+    for phase, delay in (("ck0", 0), ("ck90", 0.5), ("ck180", 1.0), ("ck270", 1.5)):
+        lines += [f"v{phase} {phase}_s 0 pulse(0 {vdd} {start_ns + delay}n 50p 50p 950p 2n)",
+                  poly(f"r{phase}", f"{phase}_s", phase, 50)]
+    return lines
+
+
+def transmit_side(vdd, codes, timing, symbols):
+    """Phases, reset, ser_div, the RTL words and the data and clock transmit lanes."""
     words = len(symbols) // 8
-    msb_bits = numpy.array([prbs.PAIR[int(level)][0] for level in symbols])
-    lsb_bits = numpy.array([prbs.PAIR[int(level)][1] for level in symbols])
     first = timing["first_word_ns"] * 1e-9
     launch = timing["word_launch_ns"] * 1e-9
-    stop = first + launch + words * WORD + timing["tail_ns"] * 1e-9
-
-    lines = ["* rospam lane", spice.preamble(where, LEVELS), ""]
-    lines += [f"vhigh high 0 {vdd}", f"vtxd vdd_txd 0 {vdd}", f"vtxc vdd_txc 0 {vdd}",
-              f"vrxd vdd_rxd 0 {vdd}", f"vrxc vdd_rxc 0 {vdd}", f"vagg vdd_agg 0 {vdd}", ""]
 
     # phases and reset
-    for phase, delay in (("ck0", 0), ("ck90", 0.5), ("ck180", 1.0), ("ck270", 1.5)):
-        start = timing["phase_start_ns"] + delay
-        lines += [f"v{phase} {phase}_s 0 pulse(0 {vdd} {start}n 50p 50p 950p 2n)",
-                  poly(f"r{phase}", f"{phase}_s", phase, 50)]
+    lines = phase_sources(vdd, timing["phase_start_ns"])
     lines += [f"vrst rst_s 0 pwl(0 0 {timing['reset_release_ns']}n 0 "
               f"{timing['reset_release_ns'] + 0.1}n {vdd})", poly("rrst", "rst_s", "rst_n", 1000), ""]
     lines += ["xdiv txp0 txp180 rst_n clk250 clk250_n vdd_txd 0 ser_div"]
 
     # victim words from the RTL, one PWL a bit through the flop's output resistance
-    for name, stream in (("dm", msb_bits), ("dl", lsb_bits)):
+    for name, position in (("dm", 0), ("dl", 1)):
+        stream = numpy.array([prbs.PAIR[int(level)][position] for level in symbols])
         for bit in range(8):
             values = [vdd * stream[8 * word + bit] for word in range(words)]
             start = first - WORD + launch
@@ -109,6 +109,21 @@ def deck(where, codes, timing, symbols, aggressors):
     lines += ["xtxc " + " ".join(["ck0 ck90 ck180 ck270", bus("csel", 2), "high",
                                   bus("zpu", 5), bus("zpd", 5), "txck vdd_txc 0 tx_clk"])]
     lines += static_code("csel", 2, codes["clock_phase"], "high")
+    return lines
+
+
+def deck(where, codes, timing, symbols, aggressors):
+    vdd = where["vdd"]
+    words = len(symbols) // 8
+    first = timing["first_word_ns"] * 1e-9
+    launch = timing["word_launch_ns"] * 1e-9
+    stop = first + launch + words * WORD + timing["tail_ns"] * 1e-9
+
+    lines = ["* rospam lane", spice.preamble(where, LEVELS), ""]
+    lines += [f"vhigh high 0 {vdd}", f"vtxd vdd_txd 0 {vdd}", f"vtxc vdd_txc 0 {vdd}",
+              f"vrxd vdd_rxd 0 {vdd}", f"vrxc vdd_rxc 0 {vdd}", f"vagg vdd_agg 0 {vdd}", ""]
+
+    lines += transmit_side(vdd, codes, timing, symbols)
     lines.append("")
 
     # aggressors: PAM4 drivers behind 50 ohm with 60 ps edges

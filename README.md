@@ -59,7 +59,7 @@ clock edges that sampled the compared symbols.
 | Data path energy with termination | 9.40 pJ/bit | | | at most 24 pJ/bit at tt | lane bench, schematic |
 | Forwarded-clock path power | 42.4 mW | | | reported | lane bench, schematic |
 | Kit device instances in the lane deck | 2,862 | 2,862 | 2,862 | | lane bench |
-| ngspice transient analysis time | 16.0 min | 14.4 min | 19.7 min | | lane bench |
+| ngspice transient analysis time | 14.1 min | 12.4 min | 16.6 min | | lane bench, clean-clone CI run |
 | TX slot error at the pad, worst | 4.08 ps | 4.65 ps | 4.31 ps | at most 5 ps | tx bench, schematic |
 | Forwarded clock period error at the pad | 0.38 ps | 0.19 ps | 0.64 ps | at most 10 ps | tx bench, schematic |
 | a, b, c skew at the driver gates | 35.0 ps | 58.6 ps, open | 23.3 ps | at most 10 ps at ss | tx bench, schematic |
