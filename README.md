@@ -104,7 +104,9 @@ tcmalloc library that the benches preload for ngspice:
 `make channel` and `make delay_line` run those benches alone, and `CORNER=ss make lane`
 runs the lane at another corner.
 
-CI_TIMES
+A whole CI run (.ci/run on a clean clone, 8 cores, every bench at every corner in
+parallel) took 19.9 minutes and 66 CPU-minutes, most of it in the three whole-lane runs.
+`signoff run` with -j 2 on a clean clone took 32.9 minutes on the same machine.
 
 ## 4 Open items
 
