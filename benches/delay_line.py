@@ -117,15 +117,6 @@ def skew(clk_rises, clk_falls, clkb_rises, clkb_falls):
 # Deck
 # ----------------------------------------------------------------------------
 
-def inverter(name, a, y, supply, wn, wp):
-    lines = []
-    for kind, width, rail in (("p", wp, supply), ("n", wn, "0")):
-        lines.append(f"x{name}{kind} {y} {a} {rail} {rail} sky130_fd_pr__{kind}fet_01v8 L=0.15 W={width} nf=1 "
-                     f"ad={width * 0.29:.4f} as={width * 0.29:.4f} pd={2 * (width + 0.29):.4f} "
-                     f"ps={2 * (width + 0.29):.4f} nrd={0.29 / width:.4f} nrs={0.29 / width:.4f} sa=0 sb=0 sd=0")
-    return "\n".join(lines)
-
-
 def segment(code):
     begin = SETTLE + code * SEGMENT
     return begin + SKIP, begin + SEGMENT
@@ -177,14 +168,14 @@ def deck(where, folder):
         "xsplit delayed clk clkb vdd_split 0 ck_split",
         "",
         "* slicer, deserialiser and divider clock gates, 44 fF on each output",
-        inverter("loadclk", "clk", "sinkclk", "vdd_fix", SLICER_GATE_WN, SLICER_GATE_WP),
-        inverter("loadclkb", "clkb", "sinkclkb", "vdd_fix", SLICER_GATE_WN, SLICER_GATE_WP),
+        spice.inverter("loadclk", "clk", "sinkclk", "vdd_fix", SLICER_GATE_WN, SLICER_GATE_WP),
+        spice.inverter("loadclkb", "clkb", "sinkclkb", "vdd_fix", SLICER_GATE_WN, SLICER_GATE_WP),
         "",
         "* code, one step every segment after the receiver has settled",
     ]
     for bit in range(BITS):
         lines.append(code_source(bit, vdd))
-        lines.append(inverter(f"code{bit}", f"codeb{bit}", f"code{bit}", "vdd_fix", 1, 3))
+        lines.append(spice.inverter(f"code{bit}", f"codeb{bit}", f"code{bit}", "vdd_fix", 1, 3))
     nodes = " ".join(f"v({node})" for node in NODES)
     lines += [
         "",

@@ -72,15 +72,6 @@ def pad_load(name, pad):
     return [lane.poly(f"{name}up", "high", pad, 100), lane.poly(f"{name}dn", pad, "0", 100)]
 
 
-def inverter(name, a, y, wn):
-    lines = []
-    for kind, width, rail in (("p", 2 * wn, "high"), ("n", wn, "0")):
-        lines.append(f"x{name}{kind} {y} {a} {rail} {rail} sky130_fd_pr__{kind}fet_01v8 L=0.15 W={width:.2f} nf=1 "
-                     f"ad={width * 0.29:.4f} as={width * 0.29:.4f} pd={2 * (width + 0.29):.4f} "
-                     f"ps={2 * (width + 0.29):.4f} nrd={0.29 / width:.4f} nrs={0.29 / width:.4f} sa=0 sb=0 sd=0")
-    return lines
-
-
 def lane_probes(codes):
     probes = ["v(txpad)", "v(txck)", "v(txp0)", "v(xtxd.p90)", "v(txp180)", "v(xtxd.p270)"]
     probes += [f'"xtxd.q{bit}[{slot}]"' for bit in ("m", "l") for slot in range(4)]
@@ -118,7 +109,8 @@ def shift_deck(where):
         outputs = " ".join(f"{phase}_{sel}" for phase in PHASE_LOAD_WN)
         lines += [f"xphase{sel} ck0 ck90 ck180 ck270 {lane.bus(f'sel{sel}', 2)} {outputs} high 0 ck_phase"]
         for phase, width in PHASE_LOAD_WN.items():
-            lines += inverter(f"load{phase}_{sel}", f"{phase}_{sel}", f"sink{phase}_{sel}", width)
+            lines.append(spice.inverter(f"load{phase}_{sel}", f"{phase}_{sel}", f"sink{phase}_{sel}", "high",
+                                        width, round(2 * width, 2)))
     probes = [f"v(p0_{sel})" for sel in range(4)]
     lines += ["", ".options klu", ".control", "save " + " ".join(probes), "set wr_singlescale", "set wr_vecnames",
               "option numdgt=7", f"tran 10p {SHIFT_STOP * 1e9:.3f}n", "wrdata shift.txt " + " ".join(probes),

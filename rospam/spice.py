@@ -34,6 +34,16 @@ def corner():
         raise SimulationError(f"{missing} is not set: run this bench through signoff") from None
 
 
+def inverter(name, a, y, supply, wn, wp):
+    """A kit inverter for a bench's load or code driver, with junction areas."""
+    lines = []
+    for kind, width, rail in (("p", wp, supply), ("n", wn, "0")):
+        lines.append(f"x{name}{kind} {y} {a} {rail} {rail} sky130_fd_pr__{kind}fet_01v8 L=0.15 W={width} nf=1 "
+                     f"ad={width * 0.29:.4f} as={width * 0.29:.4f} pd={2 * (width + 0.29):.4f} "
+                     f"ps={2 * (width + 0.29):.4f} nrd={0.29 / width:.4f} nrs={0.29 / width:.4f} sa=0 sb=0 sd=0")
+    return "\n".join(lines)
+
+
 def preamble(where, levels=()):
     lines = [f'.include "{where["header"]}"', f'.include "{where["netlist"]}"']
     lines += [f'.include "{ROOT / "spice" / level}"' for level in levels]
