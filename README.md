@@ -65,8 +65,8 @@ clock edges that sampled the compared symbols.
 | a, b, c skew at the driver gates | 35.0 ps | 58.6 ps, open | 23.3 ps | at most 10 ps at ss | tx bench, schematic |
 | ser2 setup / hold to its mux window | 750 / 679 ps | 678 / 736 ps | 798 / 634 ps | at least 300 ps at ss and ff | tx bench, schematic |
 | ck_phase shift error, worst of sel 1 to 3 | 14.1 ps | 17.2 ps | 26.5 ps | at most 40 ps at ss and ff | tx bench, schematic |
-| Victim insertion loss at 1 GHz | 3.25 dB | | | at least 3.0 dB | channel bench |
-| Far-end crosstalk at 1 GHz, weaker aggressor | -28.5 dB | | | at least -30 dB | channel bench |
+| Victim insertion loss at 1 GHz | 3.25 dB | | | at least 3.0 dB | channel bench, package model |
+| Far-end crosstalk at 1 GHz, weaker aggressor | -28.5 dB | | | at least -30 dB | channel bench, package model |
 | Pad capacitance at 0.9 V | 235.5 fF | 265.6 fF | 205.4 fF | at least 200 fF | channel bench, schematic |
 | PAM4 worst-case eye from the pulse | 124 mV | 133 mV | 113 mV | 80 mV brings the FFE tap forward | channel bench, schematic |
 | Delay line largest step | | 23.8 ps | | at most 25 ps at ss | delay_line bench, schematic |
@@ -81,7 +81,8 @@ find each corner's codes, and until then these rows stand in signoff/pending. Th
 compared are met at every corner.
 
 The received eye at tt (doc/plots/eye_tt.png) was drawn by the lane bench's --plot
-option from the tt run in the table. The channel's loss and pulse response
+option from a tt run of the same netlists and codes, whose figures equal those in the
+table (schematic). The channel's loss and pulse response
 (doc/plots/channel_loss.png) come from the channel bench's --plot option at tt.
 
 ## 3 Use
