@@ -59,7 +59,7 @@ clock edges that sampled the compared symbols.
 | Data path energy with termination | 9.40 pJ/bit | | | at most 24 pJ/bit at tt | lane bench, schematic |
 | Forwarded-clock path power | 42.4 mW | | | reported | lane bench, schematic |
 | Kit device instances in the lane deck | 2,862 | 2,862 | 2,862 | | lane bench |
-| ngspice transient analysis time | 14.1 min | 12.4 min | 16.6 min | | lane bench, clean-clone CI run |
+| ngspice transient analysis time | 14.4 min | 13.1 min | 17.6 min | | lane bench, last clean-clone CI run |
 | TX slot error at the pad, worst | 4.08 ps | 4.65 ps | 4.31 ps | at most 5 ps | tx bench, schematic |
 | Forwarded clock period error at the pad | 0.38 ps | 0.19 ps | 0.64 ps | at most 10 ps | tx bench, schematic |
 | a, b, c skew at the driver gates | 35.0 ps | 58.6 ps, open | 23.3 ps | at most 10 ps at ss | tx bench, schematic |
@@ -106,7 +106,8 @@ tcmalloc library that the benches preload for ngspice:
 runs the lane at another corner.
 
 A whole CI run (.ci/run on a clean clone, 8 cores, every bench at every corner in
-parallel) took 19.9 minutes and 66 CPU-minutes, most of it in the three whole-lane runs.
+parallel) took 19.9 and 21.2 minutes in two runs, 66 CPU-minutes in the first, most of it
+in the three whole-lane runs.
 `signoff run` with -j 2 on a clean clone took 32.9 minutes on the same machine.
 
 ## 4 Open items
