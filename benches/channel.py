@@ -22,6 +22,7 @@ PAD_BIAS      = 0.9
 PAD_FREQUENCY = 100e6
 TRAN_STOP     = 10e-9
 TIME_STEP     = 5e-12
+PULSE_LIMIT   = 2.0
 
 # ----------------------------------------------------------------------------
 # Decks
@@ -165,8 +166,9 @@ def figures(where):
 
     result = {}
     result["loss_db"] = channel.loss_db(at_frequency(frequency, ac["loss"], 1e9), 1.0)
-    result["fext_db"] = channel.weaker_coupling_db(
-        [channel.transmission_db(at_frequency(frequency, ac[name], 1e9), 1.0) for name in ("a1", "a2")])
+    for name in ("a1", "a2"):
+        result[f"fext_{name}_db"] = channel.transmission_db(at_frequency(frequency, ac[name], 1e9), 1.0)
+    result["fext_db"] = channel.weaker_coupling_db([result["fext_a1_db"], result["fext_a2_db"]])
     pad_current = at_frequency(frequency, ac["pad"], PAD_FREQUENCY)
     result["pad_ff"] = -numpy.imag(pad_current) / (2 * numpy.pi * PAD_FREQUENCY) * 1e15
 
@@ -227,6 +229,10 @@ def main():
         print(f"{name} = {value:.4g}")
     if options.plot:
         plot(where, traces, spice.ROOT / "doc" / "plots" / "channel_loss.png")
+
+    # The cursors and the eye come from the transient pulse, so a pulse that strays from
+    # its own S21 fails the bench after the figures are printed.
+    channel.check_pulse_error(result["pulse_error_pct"], PULSE_LIMIT)
 
 
 if __name__ == "__main__":

@@ -92,11 +92,25 @@ def peak_error_pct(time, waveform, reference_time, reference):
     inside = (reference_time >= time[0]) & (reference_time <= time[-1])
     if inside.sum() < 10:
         raise ChannelError("waveform and reference hardly overlap")
-    peak = numpy.max(numpy.abs(reference[inside]))
+    crest = int(numpy.argmax(numpy.abs(reference)))
+    peak = abs(reference[crest])
     if peak == 0:
         raise ChannelError("reference is zero")
+    if not inside[crest]:
+        raise ChannelError("waveform does not span the reference peak")
     difference = numpy.interp(reference_time[inside], time, waveform) - reference[inside]
     return 100 * numpy.max(numpy.abs(difference)) / peak
+
+
+def check_pulse_error(error_pct, limit_pct):
+    """The transient pulse agrees with the inverse FFT of S21 within limit_pct of its peak."""
+    error_pct = float(_finite("pulse error", [error_pct])[0])
+    if limit_pct <= 0:
+        raise ChannelError("pulse error limit must be positive")
+    if error_pct > limit_pct:
+        raise ChannelError(f"transient pulse differs from the inverse FFT of S21 by {error_pct:.3g} % "
+                           f"of its peak, more than {limit_pct:g} %")
+    return error_pct
 
 
 # ----------------------------------------------------------------------------

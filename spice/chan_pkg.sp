@@ -11,6 +11,9 @@
 * R-C pairs fitted to a loss tangent of 0.025 over the same band. Each fit is within
 * 8 %. The fitted branches carry the internal inductance of the skin effect, so the
 * external inductance is smaller than Z0 and the delay alone would suggest.
+* km and cm set -29.9 dB far-end crosstalk at 1 GHz from each aggressor. Each line's
+* ground and coupling capacitance add up to 172.17 fF, the clock trace's cg, so a
+* change of coupling must move cg_outer and cg_inner with it.
 
 .subckt chan_pkg_mm in_a1 in_v in_a2 out_a1 out_v out_a2 gnd
 .param rdc      = 0.24
@@ -23,10 +26,10 @@
 .param ls2      = 103.67p
 .param ls3      = 5.0771p
 .param lext     = 250p
-.param cg_outer = 160.88f
-.param cg_inner = 149.59f
-.param cm       = 11.289f
-.param km       = 0.27482
+.param cg_outer = 162.60f
+.param cg_inner = 153.02f
+.param cm       = 9.5731f
+.param km       = 0.23305
 .param rd0      = 6.483e+05
 .param rd1      = 67321
 .param rd2      = 6353

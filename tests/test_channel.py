@@ -150,3 +150,64 @@ def test_peak_error_rejects_disjoint_windows():
     time, waveform = flat_pulse()
     with pytest.raises(channel.ChannelError):
         channel.peak_error_pct(time + 1.0, waveform, time, waveform)
+
+
+# ----------------------------------------------------------------------------
+# Pulse against the inverse FFT of S21
+# ----------------------------------------------------------------------------
+
+def rc_pulse(time, tau, height=1.8, width=UI, edge=60e-12, start=1e-9):
+    """Closed-form response of a single-pole RC channel to the bench's trapezoid."""
+    def ramp(t):
+        t = numpy.maximum(t, 0)
+        return t - tau * (1 - numpy.exp(-t / tau))
+    return height / edge * (ramp(time - start) - ramp(time - start - edge)
+                            - ramp(time - start - width) + ramp(time - start - width - edge))
+
+
+def rc_reference(tau):
+    frequency = 50e6 * numpy.arange(1, 401)
+    transfer = 1 / (1 + 2j * numpy.pi * frequency * tau)
+    return channel.predicted_pulse(frequency, transfer, 1.0, 1.8, UI, 60e-12, 1e-9)
+
+
+def test_rc_channel_matches_its_closed_form():
+    reference_time, reference = rc_reference(100e-12)
+    time = numpy.arange(0, 10e-9, 1e-12)
+    error = channel.peak_error_pct(time, rc_pulse(time, 100e-12), reference_time, reference)
+    assert error < 0.25
+    assert channel.check_pulse_error(error, 2.0) == error
+
+
+def test_late_pulse_fails_the_check():
+    reference_time, reference = rc_reference(100e-12)
+    time = numpy.arange(0, 10e-9, 1e-12)
+    error = channel.peak_error_pct(time + 20e-12, rc_pulse(time, 100e-12), reference_time, reference)
+    assert error > 10
+    with pytest.raises(channel.ChannelError):
+        channel.check_pulse_error(error, 2.0)
+
+
+@pytest.mark.parametrize("gain, passes", [(1.019, True), (1.021, False)])
+def test_pulse_limit_at_a_known_gain_error(gain, passes):
+    time, waveform = flat_pulse()
+    error = channel.peak_error_pct(time, gain * waveform, time, waveform)
+    assert error == pytest.approx(100 * (gain - 1), rel=1e-6)
+    if passes:
+        channel.check_pulse_error(error, 2.0)
+    else:
+        with pytest.raises(channel.ChannelError):
+            channel.check_pulse_error(error, 2.0)
+
+
+def test_window_must_span_the_peak():
+    time, waveform = flat_pulse()
+    late = time > 3e-9
+    with pytest.raises(channel.ChannelError):
+        channel.peak_error_pct(time[late], waveform[late], time, waveform)
+
+
+@pytest.mark.parametrize("error, limit", [(float("nan"), 2.0), (0.5, 0.0)])
+def test_check_rejects_bad_figures(error, limit):
+    with pytest.raises(channel.ChannelError):
+        channel.check_pulse_error(error, limit)
