@@ -1,0 +1,146 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# logic.py    Logic bench around the model front end, and its cell count
+# ----------------------------------------------------------------------------
+
+import argparse
+import json
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import tempfile
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+SOURCES = ["prbs7_pkg", "reset_sync", "bit_sync", "prbs7_tx", "rx_lane", "prbs7_check", "calibrator",
+           "trainer", "code_bank", "sequencer", "reg_file", "rospam_logic"]
+RTL = [ROOT / "rtl" / f"{name}.sv" for name in SOURCES]
+BENCH_TOP = ROOT / "tests" / "logic" / "logic_bench.sv"
+TESTS = ROOT / "tests" / "logic"
+PARAMS = ROOT / "tests" / "cases" / "corner_tt.json"
+LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+FIGURES = ["failures", "cases", "wake_word_clocks", "wake_code_changes", "timeout_flagged",
+           "reset_unknown_outputs", "reset_outputs_checked"]
+
+
+class LogicBenchError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Simulation
+# ----------------------------------------------------------------------------
+
+def simulate(testcase, settings, folder):
+    """Builds the bench in Icarus and runs one cocotb test; returns its results file."""
+    from cocotb_tools.runner import get_runner
+
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    results = folder / f"{testcase}.json"
+    results.unlink(missing_ok=True)
+    options = folder / f"{testcase}_options.json"
+    options.write_text(json.dumps(dict(settings, results=str(results))))
+
+    runner = get_runner("icarus")
+    build = folder / "build"
+    runner.build(sources=[*RTL, BENCH_TOP], hdl_toplevel="logic_bench", build_args=["-g2012"],
+                 build_dir=build, timescale=("1ps", "1ps"), always=True, log_file=folder / "build.log")
+    # The runner hands its own sys.path to the simulator's Python as PYTHONPATH
+    if str(TESTS) not in sys.path:
+        sys.path.insert(0, str(TESTS))
+    environment = {"LOGIC_OPTIONS": str(options)}
+    runner.test(test_module="test_logic", hdl_toplevel="logic_bench", testcase=testcase, build_dir=build,
+                test_dir=folder, extra_env=environment, log_file=folder / f"{testcase}.log",
+                results_xml=str(folder / f"{testcase}.xml"))
+    if not results.exists():
+        raise LogicBenchError(f"the simulation left no results; see {folder / f'{testcase}.log'}")
+    return json.loads(results.read_text())
+
+
+def parameter_set(path):
+    with open(path) as handle:
+        params = json.load(handle)
+    if "replica" not in params:
+        raise LogicBenchError(f"{path} holds no replica tables, which the calibration cases need")
+    return params
+
+
+def train(params, dqs=(0,), reference_ohm=150.0, ffe_max=0, seed=1, folder=None):
+    """Full bring-up in Icarus on one parameter set; the codes the logic found.
+
+    params is a parameter set (dict or path). Without replica tables in it the logic
+    skips calibration and its impedance and trim codes stay at their reset values.
+    Returns zpu, zpd, trim1, trim2 (signed), ck_sel, ffe, and per trained DQ dly,
+    bank_swap and thresholds {low, mid, high: [[bank 0, bank 1], ..]}, with flags.
+    """
+    with tempfile.TemporaryDirectory() as scratch:
+        where = pathlib.Path(folder or scratch)
+        where.mkdir(parents=True, exist_ok=True)
+        if isinstance(params, (str, pathlib.Path)):
+            path = pathlib.Path(params).resolve()
+        else:
+            path = where / "params.json"
+            path.write_text(json.dumps(params, default=lambda value: value.tolist()))
+        settings = {"params": str(path), "dqs": sorted(dqs), "reference_ohm": reference_ohm,
+                    "ffe_max": ffe_max, "seed": seed}
+        found = simulate("train_only", settings, where / "train")
+    if len(found["dly"]) == 1:
+        found["dly"], found["bank_swap"] = found["dly"][0], found["bank_swap"][0]
+        found["thresholds"] = {name: values[0] for name, values in found["thresholds"].items()}
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Cell count
+# ----------------------------------------------------------------------------
+
+def cell_count(folder):
+    """sky130hd cells of the logic after Yosys synthesis and ABC mapping."""
+    liberty = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / LIBERTY
+    script = (f"read_slang {' '.join(str(path) for path in RTL)}; synth -top rospam_logic -flatten; "
+              f"dfflibmap -liberty {liberty}; abc -liberty {liberty}; opt_clean; stat -liberty {liberty}")
+    environment = dict(os.environ, TMPDIR="/tmp", TERM=os.environ.get("TERM", "dumb"))
+    run = subprocess.run(["yosys", "-p", script], capture_output=True, text=True, env=environment, cwd=folder)
+    (pathlib.Path(folder) / "yosys.log").write_text(run.stdout + run.stderr)
+    counts = re.findall(r"^\s+(\d+)\s+\S+\s+cells$", run.stdout, re.MULTILINE)
+    if run.returncode or not counts:
+        raise LogicBenchError("Yosys did not synthesise the logic; see yosys.log")
+    return int(counts[-1])
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Logic bench around the model front end")
+    parser.add_argument("--params", default=str(PARAMS), help="corner parameter set with replica tables")
+    parser.add_argument("--folder", default=str(ROOT / "build" / "logic"))
+    parser.add_argument("--cases", nargs="*", help="run only these cases")
+    arguments = parser.parse_args(argv)
+    arguments.params = str(pathlib.Path(arguments.params).resolve())
+    folder = pathlib.Path(arguments.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    try:
+        parameter_set(arguments.params)
+        found = simulate("logic_cases", {"params": arguments.params, "cases": arguments.cases}, folder)
+        cells = cell_count(folder)
+    except Exception as failure:
+        print(f"logic bench cannot run: {failure}", file=sys.stderr)
+        return 2
+
+    for note in found["notes"]:
+        print(f"# {note}")
+    for name in FIGURES:
+        print(f"{name} = {found['figures'][name]}")
+    print(f"cells = {cells}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

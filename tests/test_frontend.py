@@ -1,0 +1,79 @@
+# ----------------------------------------------------------------------------
+# test_frontend.py    Model front end of the logic bench
+# ----------------------------------------------------------------------------
+
+import copy
+import json
+import pathlib
+
+import numpy
+import pytest
+
+from rospam import frontend, model, prbs
+
+PARAMS = pathlib.Path(__file__).resolve().parent / "cases" / "corner_tt.json"
+
+
+def parameter_set():
+    with open(PARAMS) as handle:
+        return json.load(handle)
+
+
+def words_of(levels):
+    """Levels (dqs, 8 k) to TX msb and lsb words (dqs, k)."""
+    pairs = numpy.array([[prbs.PAIR[int(level)] for level in row] for row in levels])
+    weights = 1 << numpy.arange(8)
+    msb = (pairs[..., 0].reshape(len(levels), -1, 8) * weights).sum(axis=-1)
+    lsb = (pairs[..., 1].reshape(len(levels), -1, 8) * weights).sum(axis=-1)
+    return msb, lsb
+
+
+def codes_for(dqs, ffe=0, ck_sel=1, dly=9):
+    return {"ffe": ffe, "ck_sel": ck_sel, "dly": numpy.full(dqs, dly),
+            "thr_lo": numpy.full(dqs, 32 * 65), "thr_mid": numpy.full(dqs, 32 * 65),
+            "thr_hi": numpy.full(dqs, 32 * 65)}
+
+
+def test_matches_model_received():
+    params = parameter_set()
+    levels = numpy.random.default_rng(5).integers(0, 4, size=(3, 256))
+    front = frontend.FrontEnd(params, dqs=3, noise=False)
+    front.send(*words_of(levels))
+    for ffe in (0, 2):
+        volts, _ = front.sampled(codes_for(3, ffe), numpy.full(3, 40), 24)
+        instants = [model.instant(params, bank, slicer, 1, 9) + 1e-9 * (40 + numpy.arange(24))
+                    for bank in (0, 1) for slicer in model.SLICERS]
+        expected = [model.received(params, levels[1], [levels[0], levels[2]], times, weight=ffe / 24)
+                    for times in instants]
+        assert numpy.allclose(volts[1].reshape(6, 24), expected, atol=1e-9)
+
+
+def test_swapped_clock_edges_swap_the_banks():
+    params = parameter_set()
+    swapped = copy.deepcopy(params)
+    clock = swapped["clock"]
+    clock["rise_s"], clock["fall_s"] = clock["fall_s"], clock["rise_s"]
+    clock["delay_rise_s"], clock["delay_fall_s"] = clock["delay_fall_s"], clock["delay_rise_s"]
+    levels = prbs.symbols(prbs.prbs7(2 * 8 * 64))[None]
+    received = []
+    for values in (params, swapped):
+        front = frontend.FrontEnd(values, dqs=1, noise=False)
+        front.send(*words_of(levels))
+        received.append(front.receive(codes_for(1), 20, groups=8)[0])
+    normal, exchanged = received
+    assert (exchanged == ((normal & 15) << 4 | normal >> 4)).all()
+    assert (normal != exchanged).any()
+
+
+def test_refuses_missing_inputs():
+    params = parameter_set()
+    del params["pulse_v"]
+    with pytest.raises(model.ModelError):
+        frontend.FrontEnd(params)
+    front = frontend.FrontEnd(parameter_set(), dqs=2, noise=False)
+    with pytest.raises(frontend.FrontEndError):
+        front.compare(0, 0, 16, 16, 0, 0)
+    with pytest.raises(frontend.FrontEndError):
+        front.send(numpy.zeros((3, 1), dtype=int), numpy.zeros((3, 1), dtype=int))
+    with pytest.raises(frontend.FrontEndError):
+        front.receive(codes_for(2), 4)
