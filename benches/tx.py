@@ -21,6 +21,8 @@ CLOCK_PERIOD   = 2 * UI
 SHIFT_STEP     = UI / 4
 WORDS          = 12
 SEGMENTS       = ["a", "b", "c"]
+SER2_OUTPUTS   = ["qm", "ql"]
+ENCODED_WORDS  = ["qa", "qb", "qc", "qmid1", "qmid2"]
 LEGS           = 6
 ALWAYS_ON_LEG  = 5
 SOURCE_EDGE    = 50e-12
@@ -28,8 +30,10 @@ PHASE_START    = {"ck0": 0.0, "ck90": 0.5e-9, "ck180": 1.0e-9, "ck270": 1.5e-9}
 SHIFT_STOP     = 8e-9
 SHIFT_CYCLES   = 2
 
-# Gate width on each p phase in tx_dq: two ser2, two mux4q and, on p0 and p180, ser_div.
-PHASE_LOAD_WN  = {"p0": 3.10, "p90": 2.68, "p180": 3.52, "p270": 2.68}
+# Gate width on each p phase in tx_dq: two ser2, five mux4q, and ser_div or its matching
+# gates. Each load is one inverter whose n side stays out of the kit's 5 to 7 um bin.
+PHASE_LOAD_UM  = {"p0": 15.06, "p90": 15.06, "p180": 15.06, "p270": 15.06}
+LOAD_P_RATIO   = 2.5
 
 # Each unit of five symbols walks the levels and holds one symbol, so in four units every
 # transition of the unit falls once in each slot with the same history. The first two
@@ -74,7 +78,7 @@ def pad_load(name, pad):
 
 def lane_probes(codes):
     probes = ["v(txpad)", "v(txck)", "v(txp0)", "v(xtxd.p90)", "v(txp180)", "v(xtxd.p270)"]
-    probes += [f'"xtxd.q{bit}[{slot}]"' for bit in ("m", "l") for slot in range(4)]
+    probes += [f'"xtxd.{word}[{slot}]"' for word in SER2_OUTPUTS + ENCODED_WORDS for slot in range(4)]
     probes += [net for nets in gate_nets(codes).values() for net in nets]
     return probes
 
@@ -106,11 +110,12 @@ def shift_deck(where):
     lines += lane.phase_sources(vdd, 0.0)
     for sel in range(4):
         lines += lane.static_code(f"sel{sel}", 2, sel, "high")
-        outputs = " ".join(f"{phase}_{sel}" for phase in PHASE_LOAD_WN)
+        outputs = " ".join(f"{phase}_{sel}" for phase in PHASE_LOAD_UM)
         lines += [f"xphase{sel} ck0 ck90 ck180 ck270 {lane.bus(f'sel{sel}', 2)} {outputs} high 0 ck_phase"]
-        for phase, width in PHASE_LOAD_WN.items():
+        for phase, width in PHASE_LOAD_UM.items():
+            wn = round(width / (1 + LOAD_P_RATIO), 2)
             lines.append(spice.inverter(f"load{phase}_{sel}", f"{phase}_{sel}", f"sink{phase}_{sel}", "high",
-                                        width, round(2 * width, 2)))
+                                        wn, round(LOAD_P_RATIO * wn, 2)))
     probes = [f"v(p0_{sel})" for sel in range(4)]
     lines += ["", ".options klu", ".control", "save " + " ".join(probes), "set wr_singlescale", "set wr_vecnames",
               "option numdgt=7", f"tran 10p {SHIFT_STOP * 1e9:.3f}n", "wrdata shift.txt " + " ".join(probes),
@@ -276,11 +281,20 @@ def serialised(time, table, vdd):
     return numpy.array(rows)
 
 
-def delay_after(edges, moment):
-    later = edges[edges > moment]
-    if later.size == 0:
-        raise MeasureError(f"no edge after {moment * 1e9:.3f} ns")
-    return later[0] - moment
+def steady_delay(edges, instants):
+    """The delay after the instants that puts an edge beside the most of them.
+
+    Every edge within two phase periods after the first instant is a candidate. An edge
+    left by the start-up words ahead of the pattern can come first when the delay is
+    long, but it lines up with few of the later instants.
+    """
+    edges, instants = numpy.asarray(edges, dtype=float), numpy.asarray(instants, dtype=float)
+    candidates = edges[(edges > instants[0]) & (edges < instants[0] + 2 * PHASE_PERIOD)] - instants[0]
+    if candidates.size == 0:
+        raise MeasureError(f"no edge after {instants[0] * 1e9:.3f} ns")
+    counts = [numpy.count_nonzero(numpy.min(numpy.abs(edges[None, :] - (instants + delay)[:, None]), axis=1) < UI / 4)
+              for delay in candidates]
+    return float(candidates[int(numpy.argmax(counts))])
 
 
 def data_figures(time, table, vdd, symbols, codes, timing):
@@ -304,8 +318,9 @@ def data_figures(time, table, vdd, symbols, codes, timing):
     found = {}
     moves = numpy.flatnonzero(numpy.diff(symbols)) + 1
     step = moves[0]
+    alike = [index for index in moves if (symbols[index - 1], symbols[index]) == (symbols[step - 1], symbols[step])]
     threshold = (levels[symbols[step - 1]] + levels[symbols[step]]) / 2
-    latency = delay_after(crossings(time, pad, threshold, symbols[step] > symbols[step - 1]), ideal[step])
+    latency = steady_delay(crossings(time, pad, threshold, symbols[step] > symbols[step - 1]), ideal[alike])
     plateau = numpy.interp(ideal + latency + UI / 2, time, pad)
     levels = numpy.array([numpy.median(plateau[symbols == level]) for level in range(4)])
 
@@ -334,7 +349,7 @@ def data_figures(time, table, vdd, symbols, codes, timing):
         for segment in range(len(SEGMENTS)):
             switching = [index for index in moves if min(symbols[index - 1], symbols[index]) <= segment
                          < max(symbols[index - 1], symbols[index])]
-            lags[segment] = delay_after(edges[segment], ideal[switching[0]])
+            lags[segment] = steady_delay(edges[segment], ideal[switching])
         for index in moves:
             switching = range(min(symbols[index - 1], symbols[index]), max(symbols[index - 1], symbols[index]))
             if len(switching) < 2:
@@ -342,12 +357,12 @@ def data_figures(time, table, vdd, symbols, codes, timing):
             moments = [unique_edge(edges[segment], ideal[index] + lags[segment], UI / 2) for segment in switching]
             skews.append(max(moments) - min(moments))
 
-    # ser2 outputs against their windows
+    # ser2 outputs and the thermometer words against their windows
     setups, holds = [], []
     for slot in range(4):
         spans = rows[rows[:, 2] == slot][:, :2]
-        for bit in "ml":
-            net = table[f'"xtxd.q{bit}[{slot}]"']
+        for word in SER2_OUTPUTS + ENCODED_WORDS:
+            net = table[f'"xtxd.{word}[{slot}]"']
             changes = numpy.concatenate([crossings(time, net, vdd / 2, True), crossings(time, net, vdd / 2, False)])
             changes = changes[(changes > shown[0, 0] - PHASE_PERIOD) & (changes < shown[-1, 1])]
             setup, hold = setup_hold(changes, spans)

@@ -9,13 +9,14 @@
 + zpu[4] zpu[3] zpu[2] zpu[1] zpu[0] zpd[4] zpd[3] zpd[2] zpd[1] zpd[0]
 + pad vdd vss
 
-* phases and mux; q[0] and q[2] carry the ones
+* phases and muxes; q[0] and q[2] carry the ones
 xphase ck0 ck90 ck180 ck270 sel[1] sel[0] p0 p90 p180 p270 vdd vss ck_phase
-xmuxm vss vdd vss vdd p0 p90 p180 p270 msb vdd vss mux4q
+xmuxa vss vdd vss vdd p0 p90 p180 p270 a vdd vss mux4q
+xmuxb vss vdd vss vdd p0 p90 p180 p270 b vdd vss mux4q
+xmuxc vss vdd vss vdd p0 p90 p180 p270 c vdd vss mux4q
 
-* encoder and driver, two-level
-xenc msb vss a b c mid1 mid2 vdd vss therm_enc
-xpre a b c mid1 mid2 en
+* driver, two-level, with its trims off and the level flags held low
+xpre a b c vss vss en
 + zpu[4] zpu[3] zpu[2] zpu[1] zpu[0] zpd[4] zpd[3] zpd[2] zpd[1] zpd[0]
 + vss vss vss vss vss vss vss vss
 + pg[23] pg[22] pg[21] pg[20] pg[19] pg[18] pg[17] pg[16] pg[15] pg[14] pg[13] pg[12]

@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* tx_dq.sp    Transmit slice: serialisers, encoder and driver
+* tx_dq.sp    Transmit slice: serialisers, encoder, muxes and driver
 * ----------------------------------------------------------------------------
 
 * Data slices hold sel at zero, so their path delay matches the clock lane's. The
@@ -17,11 +17,28 @@
 xphase ck0 ck90 ck180 ck270 sel[1] sel[0] p0 p90 p180 p270 vdd vss ck_phase
 xserm dm[7] dm[6] dm[5] dm[4] dm[3] dm[2] dm[1] dm[0] clk250 p0 p90 p180 p270 qm[3] qm[2] qm[1] qm[0] vdd vss ser2
 xserl dl[7] dl[6] dl[5] dl[4] dl[3] dl[2] dl[1] dl[0] clk250 p0 p90 p180 p270 ql[3] ql[2] ql[1] ql[0] vdd vss ser2
-xmuxm qm[3] qm[2] qm[1] qm[0] p0 p90 p180 p270 msb vdd vss mux4q
-xmuxl ql[3] ql[2] ql[1] ql[0] p0 p90 p180 p270 lsb vdd vss mux4q
 
-* encoder and driver
-xenc msb lsb a b c mid1 mid2 vdd vss therm_enc
+* ser_div's clock inputs, one inverter on p0 and two on p180, make p180 late by about
+* 4 ps at ss, so matching gates hang on p0, p90 and p270 to keep the four slots even.
+xbal0p   sink0   p0   vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0
+xbal0n   sink0   p0   vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
+xbal90p  sink90  p90  vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 m=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0
+xbal90n  sink90  p90  vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
+xbal270p sink270 p270 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 m=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0
+xbal270n sink270 p270 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
+
+* thermometer words and final muxes
+* The level flags take muxes of their own, so the trim legs switch with the segments.
+xenc qm[3] qm[2] qm[1] qm[0] ql[3] ql[2] ql[1] ql[0]
++ qa[3] qa[2] qa[1] qa[0] qb[3] qb[2] qb[1] qb[0] qc[3] qc[2] qc[1] qc[0]
++ qmid1[3] qmid1[2] qmid1[1] qmid1[0] qmid2[3] qmid2[2] qmid2[1] qmid2[0] vdd vss therm_enc
+xmuxa qa[3] qa[2] qa[1] qa[0] p0 p90 p180 p270 a vdd vss mux4q
+xmuxb qb[3] qb[2] qb[1] qb[0] p0 p90 p180 p270 b vdd vss mux4q
+xmuxc qc[3] qc[2] qc[1] qc[0] p0 p90 p180 p270 c vdd vss mux4q
+xmux1 qmid1[3] qmid1[2] qmid1[1] qmid1[0] p0 p90 p180 p270 mid1 vdd vss mux4q
+xmux2 qmid2[3] qmid2[2] qmid2[1] qmid2[0] p0 p90 p180 p270 mid2 vdd vss mux4q
+
+* driver
 xpre a b c mid1 mid2 en
 + zpu[4] zpu[3] zpu[2] zpu[1] zpu[0] zpd[4] zpd[3] zpd[2] zpd[1] zpd[0]
 + trim1[3] trim1[2] trim1[1] trim1[0] trim2[3] trim2[2] trim2[1] trim2[0]

@@ -157,16 +157,21 @@ LATENCY    = 1600e-12
 GATE_DELAY = 1100e-12
 FIRST      = 40
 SETUP      = 700e-12
+ENCODE     = 120e-12
 SLOT_LAG   = {2: 4e-12}
 B_LAG      = 6e-12
 
 
-def synthetic_lane(symbols, codes, timing, held=None):
-    """Phases, ser2 outputs, gates and pads of a lane; the pad repeats a symbol at held."""
+def synthetic_lane(symbols, codes, timing, held=None, encode=None, latency=LATENCY, lead=0):
+    """Phases, ser2 outputs, words, gates and pads of a lane; the pad repeats a symbol at held.
+
+    lead is the start-up symbol just ahead of the pattern.
+    """
     origin = timing["phase_start_ns"] * 1e-9 + tx.SOURCE_EDGE / 2
     count = FIRST + len(symbols) + 12
     stream = numpy.zeros(count, dtype=int)
     stream[FIRST:FIRST + len(symbols)] = symbols
+    stream[FIRST - 1] = lead
     ideal = origin + tx.UI * numpy.arange(count)
     time = numpy.arange(0, ideal[-1] + 3e-9, 2e-12)
     table = {}
@@ -179,13 +184,17 @@ def synthetic_lane(symbols, codes, timing, held=None):
         for bit, position in (("m", 0), ("l", 1)):
             values = [VDD * prbs.PAIR[int(level)][position] for level in shown]
             table[f'"xtxd.q{bit}[{slot}]"'] = ramp(time, changes[1:], values)
+        for word, levels in (("qa", (1, 2, 3)), ("qb", (2, 3)), ("qc", (3,)), ("qmid1", (1,)), ("qmid2", (2,))):
+            values = [VDD * (level in levels) for level in shown]
+            delay = (encode or {}).get((word, slot), ENCODE)
+            table[f'"xtxd.{word}[{slot}]"'] = ramp(time, changes[1:] + delay, values)
 
     # pad and gates follow the symbols
     moments = ideal[1:] + numpy.array([SLOT_LAG.get(index % 4, 0.0) for index in range(1, count)])
     sent = stream.copy()
     if held is not None:
         sent[FIRST + held] = sent[FIRST + held - 1]
-    table["v(txpad)"] = ramp(time, moments + LATENCY, list(0.45 + 0.3 * sent), 60e-12)
+    table["v(txpad)"] = ramp(time, moments + latency, list(0.45 + 0.3 * sent), 60e-12)
     table["v(txck)"] = clock(time, origin, 0.49e-9, 1e-9, count // 2)
     for nets in tx.gate_nets(codes).values():
         for segment, net in enumerate(nets):
@@ -202,12 +211,39 @@ def test_figures_of_a_synthetic_lane():
     assert result["slot_error_ps"] == pytest.approx(3.0, abs=0.05)
     assert result["pad_latency_ps"] == pytest.approx(1600.0, abs=0.05)
     assert result["abc_skew_ps"] == pytest.approx(6.0, abs=0.05)
-    assert result["ser2_setup_ps"] == pytest.approx(700.0, abs=0.5)
+    assert result["ser2_setup_ps"] == pytest.approx(580.0, abs=0.5)
     assert result["ser2_hold_ps"] == pytest.approx(800.0, abs=0.5)
     assert result["level_span_mv"] == pytest.approx(900.0, abs=0.5)
     clock_result = tx.clock_figures(time, table, ideal)
     assert clock_result["clock_period_error_ps"] == pytest.approx(0.0, abs=0.05)
     assert clock_result["clock_high_even_ps"] == pytest.approx(490.0, abs=0.05)
+
+
+def test_a_late_thermometer_word_sets_the_setup():
+    codes, timing = tx.defaults()
+    symbols = tx.pattern(tx.WORDS)
+    time, table = synthetic_lane(symbols, codes, timing, encode={("qmid2", 2): 450e-12})
+    result, _ = tx.data_figures(time, table, VDD, symbols, codes, timing)
+    assert result["ser2_setup_ps"] == pytest.approx(250.0, abs=0.5)
+    assert result["ser2_hold_ps"] == pytest.approx(800.0, abs=0.5)
+
+
+def test_a_start_up_symbol_ahead_of_a_long_latency():
+    codes, timing = tx.defaults()
+    symbols = tx.pattern(tx.WORDS)
+    time, table = synthetic_lane(symbols, codes, timing, latency=2300e-12, lead=2)
+    result, _ = tx.data_figures(time, table, VDD, symbols, codes, timing)
+    assert result["pad_latency_ps"] == pytest.approx(2300.0, abs=0.05)
+    assert result["slot_error_ps"] == pytest.approx(3.0, abs=0.05)
+    assert result["abc_skew_ps"] == pytest.approx(6.0, abs=0.05)
+
+
+def test_steady_delay_passes_over_a_lone_early_edge():
+    instants = numpy.arange(5) * 2e-9
+    edges = numpy.concatenate([[0.4e-9], instants + 1.1e-9])
+    assert tx.steady_delay(edges, instants) == pytest.approx(1.1e-9)
+    with pytest.raises(MeasureError):
+        tx.steady_delay(edges, instants + 20e-9)
 
 
 def test_a_lost_symbol_fails():
