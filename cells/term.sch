@@ -33,25 +33,25 @@ C {devices/lab_pin.sym} -180 310 0 1 {name=l17 lab=vss}
 C {devices/lab_pin.sym} -180 280 0 1 {name=l18 lab=vss}
 T {W = 160 um: 6.0 ohm at tt, 8.2 ohm at ss} -140 270 0 0 0.15 0.15 {}
 T {Enable buffers} 300 -180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 0 {name=M3 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 0 {name=M3 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=l19 lab=en}
 C {devices/lab_pin.sym} 420 -130 0 1 {name=l20 lab=vdd}
 C {devices/lab_pin.sym} 420 -70 0 1 {name=l21 lab=en_b}
 C {devices/lab_pin.sym} 420 -100 0 1 {name=l22 lab=vdd}
-T {drives 1 pF of M1 gate in about 3 ns, enough for a static enable} 460 -110 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M4 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {8 um: M1 fully on within 1 ns of a wake at ss, so the clock pad settles before rx_div counts} 460 -110 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M4 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l23 lab=en}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l24 lab=en_b}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l26 lab=vss}
-T {half of M3 for a centred trip point} 460 -10 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 140 0 0 {name=M5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {equal to M3: M1's gate falls at wake as fast as it rises at idle} 460 -10 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 140 0 0 {name=M5 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 140 0 0 {name=l27 lab=en_b}
 C {devices/lab_pin.sym} 420 110 0 1 {name=l28 lab=vdd}
 C {devices/lab_pin.sym} 420 170 0 1 {name=l29 lab=en_n}
 C {devices/lab_pin.sym} 420 140 0 1 {name=l30 lab=vdd}
-T {drives 0.3 pF of M2 gate} 460 130 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 240 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {8 um: M2 on within 1 ns of a wake at ss, with M1} 460 130 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 240 0 0 {name=M6 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 240 0 0 {name=l31 lab=en_b}
 C {devices/lab_pin.sym} 420 210 0 1 {name=l32 lab=en_n}
 C {devices/lab_pin.sym} 420 270 0 1 {name=l33 lab=vss}

@@ -19,9 +19,9 @@ up to 35 %. With the trace at 0.45 V or 1.35 V the ringing is smaller and all 9 
 were clean at ss. With the trace at 1.35 V the first pulse was 657 ps high at tt and 665
 ps at ff, and 8 were clean.
 
-Fix, in term and not made here: wider enable inverters, 8 / 8 um for en_b and 8 / 4 um
-for en_n (PMOS / NMOS), with no device added. In a scratch wake run at ss with the trace
-at 0 V and those widths in a copy of the netlist, en_b crossed mid-rail 0.46 ns after
-the wake and all 9 pulses before rx_div's start were clean, with the same start, framing
-and first good word. The other way is in the logic, which can release rx_div's reset one
-word clock after it raises en.
+Fix: wider enable inverters in term, 8 / 8 um for en_b and 8 / 4 um for en_n (PMOS /
+NMOS), with no device added. In a scratch wake run at ss with the trace at 0 V and those
+widths in a copy of the netlist, en_b crossed mid-rail 0.46 ns after the wake and all 9
+pulses before rx_div's start were clean. The wake bench on the changed term at ss then
+counted 9 clean pulses at every pad level, with the same start (10.10 ns), framing and
+first good word (14.10 ns) as before.
