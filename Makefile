@@ -8,7 +8,7 @@ CONFIGS  = $(wildcard signoff/*.toml)
 CELLS    = $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS = $(patsubst %,build/cells/%.spice,$(CELLS))
 
-.PHONY: all cells lane channel delay_line test check clean
+.PHONY: all cells lane bringup channel delay_line tx slicer logic wake calibration_mismatch test check clean
 
 all: cells
 
@@ -30,8 +30,24 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 
 CORNER ?= tt
 
-lane channel delay_line: cells
+lane bringup channel delay_line tx slicer: cells
 	signoff sim signoff/rospam.toml $@ --corner $(CORNER)
+
+logic:
+	signoff sim signoff/rospam.toml logic
+
+# ----------------------------------------------------------------------------
+# Longer runs outside CI, results recorded in the README
+# ----------------------------------------------------------------------------
+
+# benches/longer.toml holds these benches beside the corners of the lock, so that
+# signoff sim can run them without adding them to the CI configuration.
+wake calibration_mismatch: cells
+	@mkdir -p build/runs
+	@for corner in tt ss ff; do \
+	  signoff sim benches/longer.toml $@ --corner $$corner > build/runs/$@_$$corner.txt 2>&1; \
+	  status=$$?; cat build/runs/$@_$$corner.txt; [ $$status = 0 ] || exit 1; \
+	done
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -13,17 +13,25 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from rospam import spice  # noqa: E402
 
 PERIOD         = 1e-9
-EDGE           = 100e-12
-PAD_SWING      = 0.35
+EDGE           = 60e-12
+CODE_EDGE      = 100e-12
 CODES          = 32
 BITS           = 5
 SETTLE         = 16e-9
 SEGMENT        = 4e-9
 SKIP           = 2e-9
 STEP           = 5e-12
-SLICER_GATE_WN = 7
-SLICER_GATE_WP = 21
-NODES          = ["pad", "received", "delayed", "clk", "clkb"]
+COLUMNS        = 6
+SPINE_CAP_FF   = [4, 8, 8, 8, 8, 4]
+
+# Clock gates at each slicer column of the data slice, as rx_dq wires them: slicer_n
+# (3 / 4 um), slicer_p (3 / 10 um), deser4 (0.42 / 0.6 um) and rx_div (1.26 / 1.26 um
+# on each clock), NMOS / PMOS widths lumped into one inverter per column.
+TAP_GATES      = {"clk":  {1: (1.68, 1.86), 2: (3.42, 4.6), 3: (3.42, 4.6), 4: (3, 10)},
+                  "clkb": {1: (4.26, 11.26), 4: (0.42, 0.6), 5: (3.42, 4.6), 6: (3.42, 4.6)}}
+SLICER_TAPS    = {"clk": [2, 3, 4], "clkb": [1, 5, 6]}
+TAPS           = [f"{clock}{column}" for clock in ("clk", "clkb") for column in SLICER_TAPS[clock]]
+NODES          = ["pad", "received", "delayed", "clk", "clkb"] + TAPS
 
 
 # ----------------------------------------------------------------------------
@@ -128,26 +136,40 @@ def code_source(bit, vdd):
     for code in range(CODES):
         value = 0.0 if (code >> bit) & 1 else vdd
         if value != level:
-            time = max(SETTLE + code * SEGMENT - EDGE, 0.0) if code else 0.0
+            time = max(SETTLE + code * SEGMENT - CODE_EDGE, 0.0) if code else 0.0
             if level is not None:
                 points.append(f"{time:.4g} {level}")
-                time += EDGE
+                time += CODE_EDGE
             points.append(f"{time:.4g} {value}")
             level = value
     return f"vcode{bit} codeb{bit} 0 pwl({' '.join(points)})"
+
+
+def spine(clock):
+    """60 um of metal 3 from ck_split, then the column sections of rx_dq with their loads."""
+    metal = "sky130_fd_pr__res_generic_m3 w=0.5"
+    lines = [f"rwire{clock} {clock} {clock}1 {metal} l=60"]
+    for column in range(2, COLUMNS + 1):
+        lines.append(f"rwire{clock}{column} {clock}{column - 1} {clock}{column} {metal} l=40")
+    for column, cap in enumerate(SPINE_CAP_FF, start=1):
+        lines.append(f"cwire{clock}{column} {clock}{column} 0 {cap}f")
+    for column, (wn, wp) in TAP_GATES[clock].items():
+        tap = f"{clock}{column}"
+        lines.append(spice.inverter(f"gate{tap}", tap, f"sink{tap}", "vdd_fix", wn, wp))
+    return lines
 
 
 def deck(where, folder):
     vdd = where["vdd"]
     stop = SETTLE + CODES * SEGMENT
     code_bus = " ".join(f"code{bit}" for bit in reversed(range(BITS)))
-    high, low, mid = f"{{vdd/2+{2 * PAD_SWING}}}", f"{{vdd/2-{2 * PAD_SWING}}}", "{vdd/2}"
+    high, low, mid = "{vdd}", "0", "{vdd/2}"
     half = PERIOD / 2
     source = (f"pwl(0 {mid} {EDGE / 2:.4g} {high} {half:.4g} {high} {half + EDGE:.4g} {low} "
               f"{PERIOD:.4g} {low} {PERIOD + EDGE:.4g} {high} {PERIOD + half:.4g} {high}) r={half:.4g}")
     lines = [
         "* delay_line bench",
-        spice.preamble(where),
+        spice.preamble(where, ["chan_clk.sp"]),
         "",
         "* supplies, one per block",
         "vrx      vdd_rx     0  {vdd}",
@@ -155,9 +177,12 @@ def deck(where, folder):
         "vsplit   vdd_split  0  {vdd}",
         "vfixture vdd_fix    0  {vdd}",
         "",
-        "* pad: 50 ohm source, centre-tapped termination, pad capacitance",
+        "* clock lane's driver: rail to rail behind 50 ohm into the matched clock trace",
         f"vsource source 0 {source}",
-        "xsource source pad sky130_fd_pr__res_generic_po w=5 l=5.2",
+        "xsource source launch sky130_fd_pr__res_generic_po w=5 l=5.2",
+        "xtrace launch pad 0 chan_clk",
+        "",
+        "* pad: centre-tapped termination, pad capacitance",
         "xtermup vdd_fix pad sky130_fd_pr__res_generic_po w=5 l=10.4",
         "xtermdn pad 0 sky130_fd_pr__res_generic_po w=5 l=10.4",
         "xpad pad 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
@@ -167,9 +192,9 @@ def deck(where, folder):
         f"xline received {code_bus} delayed vdd_line 0 dly_line",
         "xsplit delayed clk clkb vdd_split 0 ck_split",
         "",
-        "* slicer, deserialiser and divider clock gates, 44 fF on each output",
-        spice.inverter("loadclk", "clk", "sinkclk", "vdd_fix", SLICER_GATE_WN, SLICER_GATE_WP),
-        spice.inverter("loadclkb", "clkb", "sinkclkb", "vdd_fix", SLICER_GATE_WN, SLICER_GATE_WP),
+        "* clock spines and the slicer, deserialiser and divider clock gates at each column",
+        *spine("clk"),
+        *spine("clkb"),
         "",
         "* code, one step every segment after the receiver has settled",
     ]
@@ -203,20 +228,28 @@ def figures(where, folder, log):
     rises = {node: crossings(time, wave[node], vdd / 2, True) for node in NODES}
     falls = {node: crossings(time, wave[node], vdd / 2, False) for node in NODES}
 
-    hops, duty, skews = [], {}, []
+    hops, duty, skews = {True: [], False: []}, [], []
     for code in range(CODES):
         begin, end = segment(code)
         rise = {node: edges[(edges >= begin) & (edges < end)] for node, edges in rises.items()}
         fall = {node: edges[(edges >= begin) & (edges < end)] for node, edges in falls.items()}
-        hops.append([delay_modulo(rise[start], rise[stop], PERIOD) for start, stop in zip(NODES, NODES[1:4])])
-        duty[code] = duty_error(rise["clk"], fall["clk"])
-        skews.append(skew(rise["clk"], fall["clk"], rise["clkb"], fall["clkb"]))
+        for rising, edges in ((True, rise), (False, fall)):
+            hops[rising].append([delay_modulo(edges[start], edges[stop], PERIOD)
+                                 for start, stop in zip(NODES, NODES[1:4])])
+        duty.append(max((duty_error(rise[tap], fall[tap]) for tap in TAPS), key=abs))
+
+        # clkb's edges come from the whole run, so a clk edge at the start of a segment
+        # still pairs with its clkb edge just before the segment instead of one a period on.
+        skews.append(skew(rise["clk"], fall["clk"], rises["clkb"], falls["clkb"]))
 
     # Each hop is measured within one period and only the line's hop can pass
     # a period, so it alone is unwrapped over the codes.
-    hops = numpy.array(hops)
-    delays = hops[:, 0] + unwrap(hops[:, 1], PERIOD) + hops[:, 2]
-    step = steps(delays)
+    delays = {}
+    for rising, table in hops.items():
+        table = numpy.array(table)
+        delays[rising] = table[:, 0] + unwrap(table[:, 1], PERIOD) + table[:, 2]
+    step = numpy.concatenate([steps(line) for line in delays.values()])
+    duty = numpy.abs(duty)
 
     power = {}
     for block in ("rx", "line", "split"):
@@ -226,11 +259,13 @@ def figures(where, folder, log):
     return {
         "step_min_ps":          step.min() * 1e12,
         "step_max_ps":          step.max() * 1e12,
-        "range_ps":             delay_range(delays) * 1e12,
-        "delay_code0_ps":       delays[0] * 1e12,
-        "duty_error_code0_ps":  abs(duty[0]) * 1e12,
-        "duty_error_code15_ps": abs(duty[15]) * 1e12,
-        "duty_error_code31_ps": abs(duty[31]) * 1e12,
+        "range_ps":             min(delay_range(line) for line in delays.values()) * 1e12,
+        "delay_code0_ps":       delays[True][0] * 1e12,
+        "duty_error_ps":        duty.max() * 1e12,
+        "duty_worst_code":      float(duty.argmax()),
+        "duty_error_code0_ps":  duty[0] * 1e12,
+        "duty_error_code15_ps": duty[15] * 1e12,
+        "duty_error_code31_ps": duty[31] * 1e12,
         "skew_ps":              abs(max(skews, key=abs)) * 1e12,
         "rx_power_mw":          power["rx"] * 1e3,
         "clock_path_mw":        sum(power.values()) * 1e3,

@@ -30,9 +30,20 @@ PHASE_START    = {"ck0": 0.0, "ck90": 0.5e-9, "ck180": 1.0e-9, "ck270": 1.5e-9}
 SHIFT_STOP     = 8e-9
 SHIFT_CYCLES   = 2
 
-# Gate width on each p phase in tx_dq: two ser2, five mux4q, and ser_div or its matching
-# gates. Each load is one inverter whose n side stays out of the kit's 5 to 7 um bin.
-PHASE_LOAD_UM  = {"p0": 15.06, "p90": 15.06, "p180": 15.06, "p270": 15.06}
+# The serialisers and muxes take their phases at the far end of the run along the
+# byte, which tx_dq.sp and tx_clk.sp model in these metal 3 sections.
+PHASE_NETS     = ["v(xtxd.p0_end)", "v(xtxd.p90_end)", "v(xtxd.p180_end)", "v(xtxd.p270_end)"]
+RUN_SECTIONS   = 4
+RUN_WIDTH      = 0.65
+RUN_LENGTH     = 1700
+RUN_FF         = 340
+
+# Gate width on each p phase in tx_dq: two ser2 and five mux4q at the far end of the run,
+# ser_div or its matching gates at the near end. Each load is one inverter whose n side
+# stays out of the kit's 5 to 7 um bin.
+PHASES         = ["p0", "p90", "p180", "p270"]
+FAR_LOAD_UM    = 12.54
+NEAR_LOAD_UM   = 2.52
 LOAD_P_RATIO   = 2.5
 
 # Each unit of five symbols walks the levels and holds one symbol, so in four units every
@@ -77,7 +88,7 @@ def pad_load(name, pad):
 
 
 def lane_probes(codes):
-    probes = ["v(txpad)", "v(txck)", "v(txp0)", "v(xtxd.p90)", "v(txp180)", "v(xtxd.p270)"]
+    probes = ["v(txpad)", "v(txck)"] + PHASE_NETS
     probes += [f'"xtxd.{word}[{slot}]"' for word in SER2_OUTPUTS + ENCODED_WORDS for slot in range(4)]
     probes += [net for nets in gate_nets(codes).values() for net in nets]
     return probes
@@ -103,19 +114,33 @@ def lane_deck(where, codes, timing, symbols):
     return "\n".join(lines) + "\n", probes
 
 
+def phase_run(near, far):
+    """A p phase's run along the byte, as tx_dq.sp models it."""
+    nodes = [near] + [f"{near}_{index}" for index in range(1, RUN_SECTIONS)] + [far]
+    lines = [f"rw{nodes[index]} {nodes[index]} {nodes[index + 1]} sky130_fd_pr__res_generic_m3 "
+             f"W={RUN_WIDTH} L={RUN_LENGTH / RUN_SECTIONS:g} m=1" for index in range(RUN_SECTIONS)]
+    for index, node in enumerate(nodes):
+        share = 0.5 if index in (0, RUN_SECTIONS) else 1.0
+        lines.append(f"cw{node} {node} 0 {RUN_FF * share / RUN_SECTIONS:g}f")
+    return lines
+
+
 def shift_deck(where):
-    """ck_phase at each sel, its phases loaded with the gates they drive in tx_dq."""
+    """ck_phase at each sel, its phases loaded with the run and the gates they drive in tx_dq."""
     vdd = where["vdd"]
     lines = ["* tx bench, ck_phase shifts", spice.preamble(where), "", f"vhigh high 0 {vdd}", ""]
     lines += lane.phase_sources(vdd, 0.0)
     for sel in range(4):
         lines += lane.static_code(f"sel{sel}", 2, sel, "high")
-        outputs = " ".join(f"{phase}_{sel}" for phase in PHASE_LOAD_UM)
+        outputs = " ".join(f"{phase}_{sel}" for phase in PHASES)
         lines += [f"xphase{sel} ck0 ck90 ck180 ck270 {lane.bus(f'sel{sel}', 2)} {outputs} high 0 ck_phase"]
-        for phase, width in PHASE_LOAD_UM.items():
-            wn = round(width / (1 + LOAD_P_RATIO), 2)
-            lines.append(spice.inverter(f"load{phase}_{sel}", f"{phase}_{sel}", f"sink{phase}_{sel}", "high",
-                                        wn, round(LOAD_P_RATIO * wn, 2)))
+        for phase in PHASES:
+            near, far = f"{phase}_{sel}", f"{phase}_{sel}_end"
+            lines += phase_run(near, far)
+            for place, node, width in (("near", near, NEAR_LOAD_UM), ("far", far, FAR_LOAD_UM)):
+                wn = round(width / (1 + LOAD_P_RATIO), 2)
+                lines.append(spice.inverter(f"load{place}{phase}_{sel}", node, f"sink{place}{phase}_{sel}", "high",
+                                            wn, round(LOAD_P_RATIO * wn, 2)))
     probes = [f"v(p0_{sel})" for sel in range(4)]
     lines += ["", ".options klu", ".control", "save " + " ".join(probes), "set wr_singlescale", "set wr_vecnames",
               "option numdgt=7", f"tran 10p {SHIFT_STOP * 1e9:.3f}n", "wrdata shift.txt " + " ".join(probes),
@@ -268,9 +293,8 @@ def shift_errors(delays, step, period):
 
 def serialised(time, table, vdd):
     """Each mux window in time order: opening, closing, slot and the level that ser2 shows."""
-    phases = ["v(txp0)", "v(xtxd.p90)", "v(txp180)", "v(xtxd.p270)"]
     highs = [high_intervals(crossings(time, table[phase], vdd / 2, True),
-                            crossings(time, table[phase], vdd / 2, False)) for phase in phases]
+                            crossings(time, table[phase], vdd / 2, False)) for phase in PHASE_NETS]
     rows = []
     for slot in range(4):
         for start, end in windows(highs[slot], highs[(slot + 3) % 4]):

@@ -13,12 +13,12 @@ C {devices/iopin.sym} -400 -240 0 0 {name=p5 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=in}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 lab=x}
-T {14 x 14 um, about 0.4 pF: coupling ratio near 0.9 against the inverter gate, tau = Rf Cc near 3.3 ns} 40 -10 0 0 0.15 0.15 {}
+T {14 x 14 um, about 0.4 pF: coupling ratio near 0.8 against the receiver's gate, tau = Rf Cc near 3.3 ns} 40 -10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 650 0 0 0 {name=R2 W=1 L=24 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 650 -30 0 1 {name=l3 lab=y}
+C {devices/lab_pin.sym} 650 -30 0 1 {name=l3 lab=bias}
 C {devices/lab_pin.sym} 650 30 0 1 {name=l4 lab=feedback}
 C {devices/lab_pin.sym} 630 0 0 0 {name=l5 lab=vss}
-T {L = 24 um, about 8.2 kohm: sets tau with Cc, 4.4 ns at ss} 690 -10 0 0 0.15 0.15 {}
+T {L = 24 um, about 8.2 kohm: holds x at the replica's trip point, tau with Cc 4.4 ns at ss} 690 -10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=M1 L=0.15 W=4 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -30 0 1 {name=l6 lab=x}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l7 lab=en}
@@ -43,30 +43,30 @@ C {devices/lab_pin.sym} 630 300 0 0 {name=l19 lab=en}
 C {devices/lab_pin.sym} 670 330 0 1 {name=l20 lab=in}
 C {devices/lab_pin.sym} 670 300 0 1 {name=l21 lab=vdd}
 T {W = 0.42 um: preset switch, PMOS half of the pair} 710 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 300 0 0 {name=M5 L=0.15 W=19 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 300 0 0 {name=M5 L=0.15 W=76 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 270 0 1 {name=l22 lab=vdd}
 C {devices/lab_pin.sym} 1280 300 0 0 {name=l23 lab=enb}
 C {devices/lab_pin.sym} 1320 330 0 1 {name=l24 lab=head}
 C {devices/lab_pin.sym} 1320 300 0 1 {name=l25 lab=vdd}
-T {W = 19 um: idle header, twice the inverter PMOS so it barely moves the trip point} 1360 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1950 300 0 0 {name=M6 L=0.15 W=9.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W = 76 um: idle header, twice the receiver PMOS so it barely moves the trip point} 1360 290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1950 300 0 0 {name=M6 L=0.15 W=38 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1970 270 0 1 {name=l26 lab=head}
 C {devices/lab_pin.sym} 1930 300 0 0 {name=l27 lab=x}
 C {devices/lab_pin.sym} 1970 330 0 1 {name=l28 lab=y}
 C {devices/lab_pin.sym} 1970 300 0 1 {name=l29 lab=vdd}
-T {W = 9.5 um: receiver PMOS, ratio to the NMOS puts the loop at 50 % duty} 2010 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M7 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W = 38 um: receiver PMOS, strong against the load on y so y's edges stay short at ss and the crossing of x sets the duty} 2010 290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M7 L=0.15 W=8 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l30 lab=y}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l31 lab=x}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l32 lab=foot}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l33 lab=vss}
-T {W = 2 um: receiver NMOS, gain above 5 at 1 GHz with y loaded} 60 590 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 650 600 0 0 {name=M8 L=0.15 W=4 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W = 8 um: receiver NMOS, P to N 4.75} 60 590 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 650 600 0 0 {name=M8 L=0.15 W=16 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 670 570 0 1 {name=l34 lab=foot}
 C {devices/lab_pin.sym} 630 600 0 0 {name=l35 lab=en}
 C {devices/lab_pin.sym} 670 630 0 1 {name=l36 lab=vss}
 C {devices/lab_pin.sym} 670 600 0 1 {name=l37 lab=vss}
-T {W = 4 um: idle footer, twice the inverter NMOS} 710 590 0 0 0.15 0.15 {}
+T {W = 16 um: idle footer, twice the receiver NMOS} 710 590 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 600 0 0 {name=M9 L=0.15 W=0.42 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 570 0 1 {name=l38 lab=vdd}
 C {devices/lab_pin.sym} 1280 600 0 0 {name=l39 lab=en}
@@ -121,3 +121,15 @@ C {devices/lab_pin.sym} 1280 1200 0 0 {name=l71 lab=y3}
 C {devices/lab_pin.sym} 1320 1230 0 1 {name=l72 lab=vss}
 C {devices/lab_pin.sym} 1320 1200 0 1 {name=l73 lab=vss}
 T {W = 4 um: drives the delay line input and its wire} 1360 1190 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 650 1500 0 0 {name=M18 L=0.15 W=17 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 670 1470 0 1 {name=l74 lab=head}
+C {devices/lab_pin.sym} 630 1500 0 0 {name=l75 lab=bias}
+C {devices/lab_pin.sym} 670 1530 0 1 {name=l76 lab=bias}
+C {devices/lab_pin.sym} 670 1500 0 1 {name=l77 lab=vdd}
+T {W = 17 um: replica PMOS, P to N 4.25 against the receiver's 4.75 puts x a little below the receiver's static trip point, where its rise and fall balance} 710 1490 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1500 0 0 {name=M19 L=0.15 W=4 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1470 0 1 {name=l78 lab=bias}
+C {devices/lab_pin.sym} 1280 1500 0 0 {name=l79 lab=bias}
+C {devices/lab_pin.sym} 1320 1530 0 1 {name=l80 lab=foot}
+C {devices/lab_pin.sym} 1320 1500 0 1 {name=l81 lab=vss}
+T {W = 4 um: replica NMOS, half the receiver's width, on the same header and footer so the replica's trip point follows the receiver's over corners and is off in idle} 1360 1490 0 0 0.15 0.15 {}

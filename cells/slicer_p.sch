@@ -25,12 +25,12 @@ C {devices/lab_pin.sym} 420 0 0 0 {name=l6 lab=ref}
 C {devices/lab_pin.sym} 460 -30 0 1 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 460 0 0 1 {name=l8 lab=vdd}
 T {matched to M1} 550 -20 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 880 0 0 0 {name=M3 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 880 0 0 0 {name=M3 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 30 0 1 {name=l9 lab=tail}
 C {devices/lab_pin.sym} 860 0 0 0 {name=l10 lab=clk}
 C {devices/lab_pin.sym} 900 -30 0 1 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 900 0 0 1 {name=l12 lab=vdd}
-T {W = 10 um: sets aperture, evaluates on clk low} 990 -20 0 0 0.15 0.15 {}
+T {W = 20 um: evaluates on clk low, aperture between the NMOS slicers at 0.9 and 1.2 V} 990 -20 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1320 0 0 0 {name=M4 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 30 0 1 {name=l13 lab=oa}
 C {devices/lab_pin.sym} 1300 0 0 0 {name=l14 lab=ob}

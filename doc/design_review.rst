@@ -121,8 +121,8 @@ covers it. The last column says whether that test exists in the project now.
      - Each DQ is captured on its own rx_div clock and passed to the word clock through
        a small FIFO, re-centred at each wake. The logic bench sweeps the phase between
        the two clocks.
-     - Logic bench phase sweep
-     - No (logic not built)
+     - Logic bench phase case (16 rx_div phases over one word clock)
+     - Yes
    * - C2
      - ck_phase shifts the one forwarded clock that all 16 DQs share, but training takes
        the DQs in turn. A later DQ that picks another TX phase moves an earlier DQ's
@@ -131,8 +131,8 @@ covers it. The last column says whether that test exists in the project now.
      - All 16 DQs are scanned at each TX phase, one phase that suits all is chosen and
        locked, and only then are delay codes and thresholds searched. The logic bench
        gives the DQs unequal skews.
-     - Logic bench with unequal DQ skews
-     - No (logic not built)
+     - Logic bench skew case (16 DQs, skews up to 80 ps)
+     - Yes
    * - C3
      - The DAC strings are off in idle, so vth drifts to a rail. With kickback
        decoupling sized alone, the settling time constant can reach 22 ns and settling
@@ -140,8 +140,8 @@ covers it. The last column says whether that test exists in the project now.
      - Blocks the wake requirement in transistors
      - thr_dac gets its own settling limit from idle at ss (40 ns to within 2 mV), and
        the transistor wake bench includes thr_dac, term and the slicers.
-     - thr_dac settling row; transistor wake bench
-     - No (wake bench not built)
+     - Transistor wake bench (make wake): 4.2 ns at ss
+     - Yes, outside CI
 
 3 Changes after the review
 ==========================
@@ -201,10 +201,11 @@ that covers it.
    * - R11
      - therm_enc's a, b, c skew is 27 ps at tt and 51 ps at ss against 10 ps.
      - Blocks eye width at ss
-     - Skew held at the driver gates for every level transition at ss; encoding the
-       quarter-rate words ahead of identical final muxes is one way.
-     - tx bench (abc_skew at ss)
-     - Yes; the row is pending at 58.6 ps
+     - The Gray-to-thermometer encode moved ahead of five identical final muxes (a, b, c
+       and the two level flags), with matching gates that even out ser_div's load on the
+       phases.
+     - tx bench (abc_skew 0.74 ps at ss)
+     - Yes
    * - R12
      - The TX had three timing references, and ser2 had about 200 ps of setup at ss, so
        the ss lane lost an LSB symbol.
@@ -217,19 +218,24 @@ that covers it.
      - The lane bench chose the eye's alignment by its height over 33 shifts, and on the
        tt run it reported an eye cut by the edge of its window.
      - Hides the real eye; can pass a closed one
-     - Each symbol is placed at the slicer clock edge that sampled it, from the compared
-       latency and the deserialiser's traced pipeline, and the eye is the open span that
-       holds that edge.
-     - Measurement tests (0.92 UI synthetic eye, an eye 0.6 UI off its instants, a
-       one-symbol misalignment); lane at every corner
+     - Each deserialised decision is traced to the slicer clock edge that sampled it on
+       the receiver's own data, and the symbol of that edge is the one whose eye centre
+       the model places nearest it. The eye is the open span that holds those edges.
+     - Measurement tests (0.92 UI synthetic eye, an eye 0.6 UI off its instants, the
+       model's alignment in both bank orders and with a centre half a UI off); lane at
+       every corner
      - Yes
    * - R14
      - The aggressors' PRBS7 were shifts of the victim's and the comparison searched 33
        offsets and both bank orders, so an aggressor's far end passed.
      - A wiring slip would pass sign-off
      - Aggressors carry PRBS9 and PRBS11. The bits are compared at one latency and one
-       bank order, the same at every corner.
-     - Measurement tests that feed both aggressor patterns at 24 offsets
+       bank order, which the model's timing at the trained codes gives and which are
+       never searched on the received bits. The TX and channel delay moves the data by
+       about a symbol between corners, so that latency is 12 symbols at tt and ss and
+       11 at ff in the lane runs made so far.
+     - Measurement tests that feed both aggressor patterns at 24 offsets; lane tests of
+       the alignment
      - Yes
    * - R15
      - The lane took 28 CPU-minutes at tt with about 4,700 kit device instances.
@@ -243,31 +249,36 @@ that covers it.
        pad with nothing; nets between cells had no wire load.
      - The schematic lane is optimistic
      - Poly legs 0.45 um wide with their estimated capacitance at both ends (124 fF on
-       the pad side); wire loads on a, b, c, the received pad run and the clock spines.
-     - Lane and scratch edge runs on the schematic
-     - Yes, except the p phases along a byte
+       the pad side); wire loads on a, b, c, the received pad run, the clock spines and
+       the p phases' run along a byte, which ck_phase's larger output stage drives.
+     - Lane and tx bench on the schematic
+     - Yes
    * - R17
      - thr_dac settled from idle in over 80 ns at ss for some codes, and kickback was 2.1
        to 3 mV.
      - Blocks the wake row
      - A binary resistor DAC with a matched capacitor divider and no held charge.
-     - thr_dac scratch runs; transistor wake bench
-     - Scratch runs yes; wake bench no
+     - Slicer bench (kickback at most 1.49 mV); transistor wake bench (4.2 ns at ss)
+     - Yes
    * - R18
      - The delay_line bench drove ck_rx from a clean source, measured rising edges only
        and loaded each output lightly.
      - The clock path's timing is unchecked
-     - The bench drives from tx_clk through chan_clk, pad and term with the lane's
-       loads and measures both edges at every code.
-     - delay_line bench at every corner
-     - No
+     - The bench drives the pad through chan_clk from a 60 ps source behind 50 ohm, with
+       the lane's spines and clock gates, and measures both edges and the duty-cycle
+       error at all six slicer taps at every code. ck_rx biases its coupling node from a
+       replica of its own inverter, which brought the duty-cycle error to 5 ps or less.
+     - delay_line bench at every corner; the transmit clock lane itself is in the tx
+       bench, not in this one
+     - Yes, from the channel on
    * - R19
      - A 10 mV input resolves in 415 to 581 ps at ss and deser4 captured at the end of
        the same half-cycle.
      - Blocks the lane at ss
      - deser4 captures in the half-cycle after the slicer resolves.
-     - Slicer bench at ss; lane at ss (capture_errors)
-     - Lane prints capture_errors; slicer bench no
+     - Slicer bench (deser4 setup 144 ps at ss, hold 57 ps at ff); lane at ss
+       (capture_errors)
+     - Yes; the 400 ps resolve budget itself is pending at 526 ps
    * - R20
      - An 80 ns lane leaves 220 bits after a start-up of about 19 ns.
      - Blocks prbs_bits
@@ -278,8 +289,9 @@ that covers it.
      - The timing budget had no crosstalk line, which takes 0.06 UI.
      - Blocks the timing margin at ss
      - Crosstalk budgeted; the one-tap TX FFE is built before the driver is drawn.
-     - Model margin at ss
-     - No (model not built)
+     - Model margin at ss (bringup bench)
+     - Yes; pending, the model's eye at 1e-12 is shut at the aggressors' worst phase
+       without the FFE tap
    * - R22
      - Equal-weight interpolation of two phases 500 ps apart needs a node slower than
        the 250 ps insertion budget allowed.
@@ -292,5 +304,5 @@ that covers it.
      - Blocks the 40 ns settling from idle
      - No capacitor is held in idle: every node rests at vdd and the capacitor divider
        matches the resistor one.
-     - thr_dac scratch runs; transistor wake bench
-     - Scratch runs yes; wake bench no
+     - Transistor wake bench (make wake)
+     - Yes, outside CI

@@ -2,13 +2,11 @@
 # lane.py    Whole transistor lane: PRBS7 through pads and channel
 # ----------------------------------------------------------------------------
 
-import argparse
 import sys
-import tomllib
 
 import numpy
 
-from rospam import measure, prbs, spice
+from rospam import measure, model, prbs, spice
 
 UI = 500e-12
 WORD = 8 * UI
@@ -16,6 +14,8 @@ BIT_RATE = 4e9
 LEVELS = ["tx_dq.sp", "tx_clk.sp", "rx_dq.sp", "rx_clk.sp", "chan_pkg.sp", "chan_clk.sp"]
 SLICER_OUTPUTS = ["ql", "qm", "qh"]
 DEFAULTS = spice.ROOT / "config" / "lane_defaults.toml"
+SUPPLY_RAMP = 100e-12
+RX_WAKE = 2.0e-9
 
 
 # ----------------------------------------------------------------------------
@@ -112,7 +112,7 @@ def transmit_side(vdd, codes, timing, symbols):
     return lines
 
 
-def deck(where, codes, timing, symbols, aggressors):
+def deck(where, codes, timing, symbols, aggressors, extra=()):
     vdd = where["vdd"]
     words = len(symbols) // 8
     first = timing["first_word_ns"] * 1e-9
@@ -120,8 +120,12 @@ def deck(where, codes, timing, symbols, aggressors):
     stop = first + launch + words * WORD + timing["tail_ns"] * 1e-9
 
     lines = ["* rospam lane", spice.preamble(where, LEVELS), ""]
-    lines += [f"vhigh high 0 {vdd}", f"vtxd vdd_txd 0 {vdd}", f"vtxc vdd_txc 0 {vdd}",
-              f"vrxd vdd_rxd 0 {vdd}", f"vrxc vdd_rxc 0 {vdd}", f"vagg vdd_agg 0 {vdd}", ""]
+    # The slice powers up from zero with the supplies ramped, because its dividers and
+    # latches give the operating point several solutions, and Newton found none of
+    # them at ff with some clock codes.
+    supply = f"pwl(0 0 {SUPPLY_RAMP * 1e9:.3f}n {vdd})"
+    lines += [f"vhigh high 0 {supply}", f"vtxd vdd_txd 0 {supply}", f"vtxc vdd_txc 0 {supply}",
+              f"vrxd vdd_rxd 0 {supply}", f"vrxc vdd_rxc 0 {supply}", f"vagg vdd_agg 0 {supply}", ""]
 
     lines += transmit_side(vdd, codes, timing, symbols)
     lines.append("")
@@ -152,13 +156,17 @@ def deck(where, codes, timing, symbols, aggressors):
     # copies of the deserialiser outputs are named without them.
     outputs = " ".join(f"{name}{bank}_{bit}" for bank in (0, 1) for name in ("lo", "mid", "hi")
                        for bit in reversed(range(4)))
-    lines += ["xrxd rxpad clk clkb rst_n high " + " ".join(thresholds) + " " + outputs +
+    # The receive slice wakes from idle after the supplies are up, so its DAC strings
+    # start from their idle state, every node at vdd, and settle as they do at a wake.
+    lines += [f"vrxen rx_en_s 0 pwl(0 0 {RX_WAKE * 1e9:.3f}n 0 {RX_WAKE * 1e9 + 0.1:.3f}n {vdd})",
+              poly("rrxen", "rx_en_s", "rx_en", 1000)]
+    lines += ["xrxd rxpad clk clkb rst_n rx_en " + " ".join(thresholds) + " " + outputs +
               " rclk250 vdd_rxd 0 rx_dq", ""]
 
-    probes = probe_names()
+    probes = probe_names() + list(extra)
     saved = " ".join(probe[2:-1] + "#branch" if probe.startswith("i(") else probe for probe in probes)
     lines += [".options klu", ".control", "save " + saved, "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-              f"tran 20p {stop * 1e9:.3f}n", "wrdata lane.txt " + " ".join(probes), "rusage all", "quit", ".endc", ".end"]
+              f"tran 20p {stop * 1e9:.3f}n uic", "wrdata lane.txt " + " ".join(probes), "rusage all", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", probes, stop
 
 
@@ -247,12 +255,54 @@ def trace_capture(decisions, captured, depth=48):
     return best[0], best[1]
 
 
-def lane_figures(time, table, vdd, symbols, timing, codes):
-    """Bits, errors and energy over the compared words, and what they need for the eye."""
+def symbol_centre(params):
+    """Middle of the victim pulse's top on the model's axis: where symbol 0 is best sampled."""
+    pulse = numpy.asarray(params["pulse_v"], dtype=float)
+    above = numpy.flatnonzero(pulse > pulse.max() / 2)
+    if above.size == 0 or numpy.any(numpy.diff(above) != 1):
+        raise measure.MeasureError("the model's pulse has no single top")
+    return (above[0] + above[-1]) / 2 * params["step_s"]
+
+
+def alignment(time, table, vdd, streams, origin, centre):
+    """Symbol that each deserialised decision sampled, by the model's timing.
+
+    Each bank's words are traced back to its slicers' clock edges on the receiver's own
+    data; the symbol of an edge is the one whose eye centre the model places nearest it,
+    so the latency and the bank order come from the model, never from the sent bits.
+    Returns (latency in symbols, first bank, capture errors, sampling instants and
+    symbol indices of each bank's decisions).
+    """
+    instants = sampling_instants(time, table, vdd, 0.0)
+    moments, symbols_of, capture_errors = {}, {}, 0
+    for bank in (0, 1):
+        decisions = slicer_decisions(time, table, vdd, instants[bank], bank)
+        offset, wrong = trace_capture(decisions, streams[bank])
+        capture_errors += wrong
+        indices = numpy.arange(len(streams[bank])) + offset
+        if indices[0] < 0 or indices[-1] >= len(instants[bank]):
+            raise measure.MeasureError("a deserialised word has no slicer clock edge in the run")
+        moments[bank] = instants[bank][indices]
+        symbols_of[bank] = numpy.rint((moments[bank] - origin - centre) / UI).astype(int)
+    first, second = symbols_of[0][0], symbols_of[1][0]
+    if second == first + 1:
+        first_bank, latency = 0, int(first)
+    elif first == second + 1:
+        first_bank, latency = 1, int(second)
+    else:
+        raise measure.MeasureError(f"the banks' first decisions sample symbols {first} and {second}")
+    return latency, first_bank, capture_errors, moments, symbols_of
+
+
+def lane_figures(time, table, vdd, symbols, timing, params):
+    """Bits, errors and energy over the compared words, and the alignment the eye needs."""
     sent = prbs.bits_of(symbols)
     start = timing["settle_ns"] * 1e-9
+    origin = timing["first_word_ns"] * 1e-9
     moments, streams = received_bits(time, table, vdd, timing["capture_edge"], start)
-    compared, errors = measure.compare(sent, interleave(streams, codes["bank_swap"]), timing["latency_symbols"])
+    aligned = alignment(time, table, vdd, streams, origin, symbol_centre(params))
+    latency, first_bank = aligned[0], aligned[1]
+    compared, errors = measure.compare(sent, interleave(streams, first_bank), latency)
 
     window = (moments[0], moments[-1])
     data_current = -(table["i(vtxd)"] + table["i(vrxd)"])
@@ -261,32 +311,26 @@ def lane_figures(time, table, vdd, symbols, timing, codes):
     clock_power = measure.energy_per_bit(time, clock_current, vdd, *window, 1.0)
     return {
         "bits": compared, "errors": errors,
+        "latency_symbols": latency, "first_bank": first_bank, "capture_errors": aligned[2],
         "energy_pj_per_bit": energy * 1e12, "data_path_mw": energy * BIT_RATE * 1e3,
         "clock_path_mw": clock_power * 1e3,
         "startup_ns": (time[-1] - compared / 2 * UI) * 1e9,
-    }, streams
+    }, aligned
 
 
-def sampled_eye(time, table, vdd, symbols, streams, timing, codes):
+def sampled_eye(time, table, symbols, aligned):
     """Worst eye at the slicer input about the clock edges that sampled the compared symbols."""
-    latency, first_bank = timing["latency_symbols"], codes["bank_swap"]
-    instants = sampling_instants(time, table, vdd, 0.0)
-    sampled_times, sampled_levels, capture_errors = [], [], 0
-    for position, bank in enumerate((first_bank, 1 - first_bank)):
-        decisions = slicer_decisions(time, table, vdd, instants[bank], bank)
-        offset, wrong = trace_capture(decisions, streams[bank])
-        capture_errors += wrong
-        indices = numpy.arange(len(streams[bank])) + offset
-        inside = (indices >= 0) & (indices < len(instants[bank]))
-        sampled_times.append(instants[bank][indices[inside]])
-        sampled_levels.append(symbols[latency + 2 * numpy.flatnonzero(inside) + position])
-    sampled_times = numpy.concatenate(sampled_times)
-    sampled_levels = numpy.concatenate(sampled_levels)
+    _, _, _, moments, symbols_of = aligned
+    for bank in (0, 1):
+        if symbols_of[bank].min() < 0 or symbols_of[bank].max() >= len(symbols):
+            raise measure.MeasureError("a sampled symbol lies outside the sent pattern")
+    sampled_times = numpy.concatenate([moments[0], moments[1]])
+    sampled_levels = symbols[numpy.concatenate([symbols_of[0], symbols_of[1]])]
     order = numpy.argsort(sampled_times)
     found = measure.eyes(time, table["v(rxpad)"], sampled_times[order], sampled_levels[order], UI)
     height, width = measure.worst_eye(found)
     return {
-        "capture_errors": capture_errors, "eye_height_mv": height * 1e3, "eye_width_ui": width,
+        "eye_height_mv": height * 1e3, "eye_width_ui": width,
         "eye_centre_ui": min((abs(eye[2]), eye[2]) for eye in found)[1],
     }, (sampled_times[order], sampled_levels[order])
 
@@ -304,7 +348,7 @@ def patterns(words):
     return victim, [first, second]
 
 
-def run_lane(settings, plot=None, waveforms=None):
+def run_lane(settings, params, plot=None, waveforms=None):
     where, log = spice.corner(), None
     codes, timing = settings["codes"], settings["timing"]
     symbols, aggressors = patterns(timing["words"])
@@ -316,22 +360,35 @@ def run_lane(settings, plot=None, waveforms=None):
         log = spice.run(text, folder, "lane")
         waveforms = folder / "lane.txt"
     time, table = read_table(waveforms, probes)
-    figures, streams = lane_figures(time, table, where["vdd"], symbols, timing, codes)
+    figures, aligned = lane_figures(time, table, where["vdd"], symbols, timing, params)
     figures["devices"] = devices
     if log is not None:
         figures["analysis_s"] = spice.analysis_seconds(log)
 
-    # A receiver whose words cannot be traced to its slicers has no eye to report, and
-    # its eye rows then fail as unmeasured while the bits are still counted.
+    # A receiver whose eye cannot be measured leaves its eye and model rows
+    # unmeasured, and they fail, while the bits are still counted.
     try:
-        eye, sampled = sampled_eye(time, table, where["vdd"], symbols, streams, timing, codes)
-    except measure.MeasureError as failure:
+        eye, sampled = sampled_eye(time, table, symbols, aligned)
+        origin = timing["first_word_ns"] * 1e-9
+        height, width = model.same_pattern_eye(params, symbols, aggressors, sampled[0] - origin, sampled[1])
+    except (measure.MeasureError, model.ModelError) as failure:
         print(f"eye not measured: {failure}", file=sys.stderr)
         return figures
     figures.update(eye)
+    figures["model_eye_height_mv"] = height * 1e3
+    figures["model_eye_width_ui"] = width
+    figures["model_height_error_pct"] = agreement(height * 1e3, eye["eye_height_mv"])
+    figures["model_width_error_pct"] = agreement(width, eye["eye_width_ui"])
     if plot:
         plot_eye(time, table, where, sampled, plot)
     return figures
+
+
+def agreement(model_value, lane_value):
+    """Model against transistors in per cent of the transistors' figure."""
+    if lane_value <= 0:
+        raise measure.MeasureError("the transistor eye is shut, so the model has nothing to agree with")
+    return abs(model_value - lane_value) / lane_value * 100
 
 
 def plot_eye(time, table, where, sampled, path):
@@ -350,29 +407,3 @@ def plot_eye(time, table, where, sampled, path):
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(path)
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="rospam lane bench")
-    parser.add_argument("bench", choices=["lane"])
-    parser.add_argument("--defaults", default=str(DEFAULTS))
-    parser.add_argument("--words", type=int, help="a shorter run while designing")
-    parser.add_argument("--plot", help="write the eye as a PNG")
-    parser.add_argument("--waveforms", help="measure a saved lane.txt of this corner instead of simulating")
-    arguments = parser.parse_args(argv)
-    with open(arguments.defaults, "rb") as handle:
-        settings = tomllib.load(handle)
-    if arguments.words:
-        settings["timing"]["words"] = arguments.words
-    try:
-        figures = run_lane(settings, arguments.plot, arguments.waveforms)
-    except (spice.SimulationError, measure.MeasureError, OSError, ValueError) as failure:
-        print(f"lane failed: {failure}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -9,11 +9,61 @@
 + zpu[4] zpu[3] zpu[2] zpu[1] zpu[0] zpd[4] zpd[3] zpd[2] zpd[1] zpd[0]
 + pad vdd vss
 
+* ----------------------------------------------------------------------------
+* Wire estimates
+* ----------------------------------------------------------------------------
+
+* The clock lane's phases run as far as the data lanes' do, so that its path
+* delay follows theirs over PVT.
+rw_p0_1    p0       p0_1     sky130_fd_pr__res_generic_m3 W=0.65 L=425 m=1
+rw_p0_2    p0_1     p0_2     sky130_fd_pr__res_generic_m3 W=0.65 L=425 m=1
+rw_p0_3    p0_2     p0_3     sky130_fd_pr__res_generic_m3 W=0.65 L=425 m=1
+rw_p0_4    p0_3     p0_end   sky130_fd_pr__res_generic_m3 W=0.65 L=425 m=1
+cw_p0_0    p0       vss      42.5f
+cw_p0_1    p0_1     vss      85f
+cw_p0_2    p0_2     vss      85f
+cw_p0_3    p0_3     vss      85f
+cw_p0_4    p0_end   vss      42.5f
+
+rw_p90_1   p90      p90_1    sky130_fd_pr__res_generic_m3 W=0.65 L=425 m=1
+rw_p90_2   p90_1    p90_2    sky130_fd_pr__res_generic_m3 W=0.65 L=425 m=1
+rw_p90_3   p90_2    p90_3    sky130_fd_pr__res_generic_m3 W=0.65 L=425 m=1
+rw_p90_4   p90_3    p90_end  sky130_fd_pr__res_generic_m3 W=0.65 L=425 m=1
+cw_p90_0   p90      vss      42.5f
+cw_p90_1   p90_1    vss      85f
+cw_p90_2   p90_2    vss      85f
+cw_p90_3   p90_3    vss      85f
+cw_p90_4   p90_end  vss      42.5f
+
+rw_p180_1  p180     p180_1   sky130_fd_pr__res_generic_m3 W=0.65 L=425 m=1
+rw_p180_2  p180_1   p180_2   sky130_fd_pr__res_generic_m3 W=0.65 L=425 m=1
+rw_p180_3  p180_2   p180_3   sky130_fd_pr__res_generic_m3 W=0.65 L=425 m=1
+rw_p180_4  p180_3   p180_end sky130_fd_pr__res_generic_m3 W=0.65 L=425 m=1
+cw_p180_0  p180     vss      42.5f
+cw_p180_1  p180_1   vss      85f
+cw_p180_2  p180_2   vss      85f
+cw_p180_3  p180_3   vss      85f
+cw_p180_4  p180_end vss      42.5f
+
+rw_p270_1  p270     p270_1   sky130_fd_pr__res_generic_m3 W=0.65 L=425 m=1
+rw_p270_2  p270_1   p270_2   sky130_fd_pr__res_generic_m3 W=0.65 L=425 m=1
+rw_p270_3  p270_2   p270_3   sky130_fd_pr__res_generic_m3 W=0.65 L=425 m=1
+rw_p270_4  p270_3   p270_end sky130_fd_pr__res_generic_m3 W=0.65 L=425 m=1
+cw_p270_0  p270     vss      42.5f
+cw_p270_1  p270_1   vss      85f
+cw_p270_2  p270_2   vss      85f
+cw_p270_3  p270_3   vss      85f
+cw_p270_4  p270_end vss      42.5f
+
+* ----------------------------------------------------------------------------
+* Blocks
+* ----------------------------------------------------------------------------
+
 * phases and muxes; q[0] and q[2] carry the ones
 xphase ck0 ck90 ck180 ck270 sel[1] sel[0] p0 p90 p180 p270 vdd vss ck_phase
-xmuxa vss vdd vss vdd p0 p90 p180 p270 a vdd vss mux4q
-xmuxb vss vdd vss vdd p0 p90 p180 p270 b vdd vss mux4q
-xmuxc vss vdd vss vdd p0 p90 p180 p270 c vdd vss mux4q
+xmuxa vss vdd vss vdd p0_end p90_end p180_end p270_end a vdd vss mux4q
+xmuxb vss vdd vss vdd p0_end p90_end p180_end p270_end b vdd vss mux4q
+xmuxc vss vdd vss vdd p0_end p90_end p180_end p270_end c vdd vss mux4q
 
 * driver, two-level, with its trims off and the level flags held low
 xpre a b c vss vss en

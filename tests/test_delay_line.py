@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_delay_line.py    Edge arithmetic of the delay_line bench
+# test_delay_line.py    Edge arithmetic and deck of the delay_line bench
 # ----------------------------------------------------------------------------
 
 import pathlib
@@ -147,3 +147,26 @@ def test_skew_picks_the_worse_crossing_in_either_order(early, late):
 def test_skew_refuses_a_silent_clock():
     with pytest.raises(ValueError):
         delay_line.skew([0.0], [0.5e-9], [], [0.5e-9])
+
+
+def test_skew_pairs_a_clk_edge_with_a_clkb_edge_before_the_segment():
+    clk_rises = numpy.array([1.0, 2.0]) * PERIOD
+    clk_falls = clk_rises + 500e-12
+    clkb_falls = numpy.array([0.0, 1.0, 2.0]) * PERIOD - 1e-12
+    clkb_rises = clkb_falls + 500e-12
+    assert delay_line.skew(clk_rises, clk_falls, clkb_rises, clkb_falls) == pytest.approx(-1e-12)
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def test_deck_drives_the_pad_through_the_clock_trace_and_loads_every_slicer_tap():
+    where = {"vdd": 1.8, "header": pathlib.Path("header.spice"), "netlist": pathlib.Path("cells.spice")}
+    text = delay_line.deck(where, pathlib.Path("run"))
+    assert "chan_clk.sp" in text
+    assert "xtrace launch pad 0 chan_clk" in text
+    for tap in delay_line.TAPS:
+        assert f"xgate{tap}n" in text and f"xgate{tap}p" in text
+    wrdata = next(line for line in text.splitlines() if line.startswith("wrdata"))
+    assert wrdata.split()[2:] == [f"v({node})" for node in delay_line.NODES]

@@ -125,3 +125,86 @@ def test_analysis_time_from_rusage():
     assert spice.analysis_seconds(log) == 9.25
     with pytest.raises(spice.SimulationError):
         spice.analysis_seconds("no rusage here")
+
+
+# ----------------------------------------------------------------------------
+# Alignment by the model's timing
+# ----------------------------------------------------------------------------
+
+def test_symbol_centre_is_the_middle_of_the_pulse_top():
+    step = 5e-12
+    pulse = numpy.zeros(800)
+    pulse[200:300] = 0.24
+    assert lane.symbol_centre({"pulse_v": pulse, "step_s": step}) == pytest.approx(249.5 * step)
+    twin = pulse.copy()
+    twin[400:450] = 0.2
+    with pytest.raises(measure.MeasureError):
+        lane.symbol_centre({"pulse_v": twin, "step_s": step})
+
+
+def slicer_table(levels, first_edge, origin, pipelines):
+    """Slicer clock, latched slicer decisions and each bank's deserialised decisions.
+
+    Symbol k's eye centre is at origin + k UI; the clock edge after first_edge samples
+    the symbol whose centre is nearest it. Each bank's deserialiser lags its slicer by
+    that bank's pipeline, in decisions.
+    """
+    vdd, unit = 1.8, 500e-12
+    time = numpy.arange(0, origin + (len(levels) + 4) * unit, 5e-12)
+    edges = first_edge + unit * numpy.arange(int((time[-1] - first_edge) / unit) - 3)
+    clock = numpy.zeros(time.shape)
+    for index, edge in enumerate(edges):
+        clock[time >= edge] = vdd * (index % 2 == 0)
+    table = {"v(clk)": clock}
+    sampled = numpy.rint((edges - origin) / unit).astype(int)
+    decisions = prbs.thermometer(levels[numpy.clip(sampled, 0, len(levels) - 1)])
+    streams = {}
+    for bank in (0, 1):
+        mine = numpy.arange(bank, len(edges), 2)
+        for column, name in enumerate(lane.SLICER_OUTPUTS):
+            values = numpy.zeros(time.shape)
+            for edge_index in mine:
+                values[time >= edges[edge_index] + 50e-12] = vdd * decisions[edge_index, column]
+            table[f"v(xrxd.{name}{bank})"] = values
+        streams[bank] = decisions[mine][pipelines[bank]:pipelines[bank] + 30]
+    return time, table, streams, sampled
+
+
+@pytest.mark.parametrize("pipelines, bank", [((3, 3), 0), ((4, 3), 1)])
+def test_alignment_takes_latency_and_bank_order_from_the_model(pipelines, bank):
+    levels = prbs.symbols(prbs.prbs7(2 * 60))
+    origin = 2e-9
+    time, table, streams, sampled = slicer_table(levels, 10.1e-9, origin, pipelines)
+    latency, first_bank, wrong, moments, symbols_of = lane.alignment(time, table, 1.8, streams, origin, 0.0)
+    assert wrong == 0
+    assert first_bank == bank
+    assert latency == sampled[bank::2][pipelines[bank]]
+    assert list(symbols_of[bank][:3]) == [latency, latency + 2, latency + 4]
+    assert list(symbols_of[1 - bank][:3]) == [latency + 1, latency + 3, latency + 5]
+
+    # a centre half a UI off moves every symbol by one
+    shifted = lane.alignment(time, table, 1.8, streams, origin, -0.6 * 500e-12)
+    assert shifted[0] == latency + 1
+
+
+def test_alignment_refuses_words_that_are_not_the_slicers():
+    levels = prbs.symbols(prbs.prbs7(2 * 60))
+    time, table, streams, _ = slicer_table(levels, 10.1e-9, 2e-9, (3, 3))
+    streams[1] = 1 - streams[1]
+    with pytest.raises(measure.MeasureError):
+        lane.alignment(time, table, 1.8, streams, 2e-9, 0.0)
+
+
+def test_alignment_refuses_banks_a_word_apart():
+    levels = prbs.symbols(prbs.prbs7(2 * 60))
+    time, table, streams, _ = slicer_table(levels, 10.1e-9, 2e-9, (3, 5))
+    with pytest.raises(measure.MeasureError):
+        lane.alignment(time, table, 1.8, streams, 2e-9, 0.0)
+
+
+def test_model_agreement_in_per_cent_of_the_transistors():
+    assert lane.agreement(90.0, 100.0) == pytest.approx(10.0)
+    assert lane.agreement(0.66, 0.60) == pytest.approx(10.0)
+    assert lane.agreement(50.0, 100.0) != lane.agreement(100.0, 50.0)
+    with pytest.raises(measure.MeasureError):
+        lane.agreement(80.0, -5.0)

@@ -148,6 +148,31 @@ def test_mean_phase_across_the_period_boundary():
         tx.mean_phase(numpy.array([0, 2700, 4000]) * PS, 0.0, 2e-9)
 
 
+def test_phase_run_matches_the_lane_model():
+    lines = tx.phase_run("p0_1", "p0_1_end")
+    resistors = [line for line in lines if line.startswith("rw")]
+    capacitors = [line for line in lines if line.startswith("cw")]
+    assert len(resistors) == tx.RUN_SECTIONS
+    assert resistors[-1].split()[2] == "p0_1_end"
+    assert sum(float(line.split()[3][:-1]) for line in capacitors) == pytest.approx(tx.RUN_FF)
+    model = pathlib.Path(tx.__file__).resolve().parent.parent / "spice" / "tx_dq.sp"
+    wires = [line.split() for line in model.read_text().splitlines() if line.startswith(("rw_p0_", "cw_p0_"))]
+    section = [f"W={tx.RUN_WIDTH}", f"L={tx.RUN_LENGTH / tx.RUN_SECTIONS:g}"]
+    assert [words[4:6] for words in wires if words[0].startswith("rw")] == [section] * tx.RUN_SECTIONS
+    assert sum(float(words[3][:-1]) for words in wires if words[0].startswith("cw")) == pytest.approx(tx.RUN_FF)
+
+
+def test_shift_deck_loads_both_ends_of_the_run():
+    where = {"vdd": VDD, "header": pathlib.Path("header.spice"), "netlist": pathlib.Path("cells.spice")}
+    text, _ = tx.shift_deck(where)
+    gates = [line.split() for line in text.splitlines() if line.startswith("xload")]
+    width = lambda words: float(next(word for word in words if word.startswith("W="))[2:])
+    near = sum(width(words) for words in gates if words[2] == "p0_0")
+    far = sum(width(words) for words in gates if words[2] == "p0_0_end")
+    assert near == pytest.approx(tx.NEAR_LOAD_UM, abs=0.02)
+    assert far == pytest.approx(tx.FAR_LOAD_UM, abs=0.02)
+
+
 # ----------------------------------------------------------------------------
 # Whole lane on synthetic waveforms
 # ----------------------------------------------------------------------------
@@ -177,7 +202,7 @@ def synthetic_lane(symbols, codes, timing, held=None, encode=None, latency=LATEN
     table = {}
 
     # phases and serialiser outputs
-    for slot, name in enumerate(["v(txp0)", "v(xtxd.p90)", "v(txp180)", "v(xtxd.p270)"]):
+    for slot, name in enumerate(tx.PHASE_NETS):
         table[name] = clock(time, origin + INSERTION + slot * tx.UI, 1e-9, 2e-9, count // 4 + 1)
         shown = stream[slot::4]
         changes = ideal[slot::4] + INSERTION - SETUP

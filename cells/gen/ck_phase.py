@@ -13,14 +13,14 @@ LEG_W = 0.42
 LEG_R_L = 5.0
 RESET_WP = 1.0
 MIX_SIDE = 4
-LATCH_WN = 0.64
-LATCH_WP = 0.84
-MID_WN = 0.64
-MID_WP = 1.28
-OUT_WN = 2.0
-OUT_WP = 4.0
-ALIGN_WN = 1.0
-ALIGN_WP = 2.0
+LATCH_WN = 1.28
+LATCH_WP = 1.68
+MID_WN = 1.28
+MID_WP = 2.56
+OUT_WN = 12.0
+OUT_WP = 24.0
+ALIGN_WN = 2.0
+ALIGN_WP = 4.0
 
 
 def folded(sheet, count):
@@ -99,16 +99,21 @@ def build():
     # phase latches
     # Each output rises on its own mixing node's falling edge and falls on that of the
     # opposite phase, so both edges come from the same interpolated transition.
+    # At sel 3 and ss the mixing node dips only a little below the latch's threshold, so
+    # the latch is sized with the middle stage it drives. Behind a middle stage of 2.6
+    # times its gate width it stalled in contention and sel 3 came out 80 ps late.
     for index, output in enumerate(OUTPUTS):
         opposite = OUTPUTS[(index + 2) % 4]
         nand(sheet, [f"{output}_mix", f"{opposite}_q"], f"{output}_q", LATCH_WN, LATCH_WP,
-             "set-reset latch of opposite phases", f"{output}_q")
+             "set-reset latch of opposite phases, sized with the middle stage", f"{output}_q")
 
     # output stages
+    # The phases run about 1.7 mm along the byte, 340 fF with the gates at its far end.
     for output in OUTPUTS:
-        inverter(sheet, f"{output}_q", f"{output}_b", MID_WN, MID_WP, "isolates the latch from the output load")
-        inverter(sheet, f"{output}_b", output, OUT_WN, OUT_WP, "drives the lane's muxes, flops and divider")
-        sheet.wire_load(output, "10f", "wire estimate, phase route along the lane")
+        inverter(sheet, f"{output}_q", f"{output}_b", MID_WN, MID_WP, "middle stage, 1.3 times the latch's gate width")
+        inverter(sheet, f"{output}_b", output, OUT_WN, OUT_WP,
+                 "drives the run along the byte, taper of 9 from the middle stage")
+        sheet.wire_load(output, "10f", "wire estimate, route from the output stage to the run")
 
     # duty-cycle aligners
     # The latch's second edge lags its first by one pull-down, so cross-coupled

@@ -47,13 +47,23 @@ def build():
     # local clock
     # The pin inverter keeps a narrow PMOS. Its slow rise moves every close at clk
     # falling later, which gives the enable latch of bank 0 the time it needs at ss.
-    inverter(sheet, "clk", "clkn", 0.42, 0.6, "the only load on the clk pin, slow rise")
-    inverter(sheet, "clkn", "clkp", 0.84, 1.68, "drives half of the latch clocks")
+    # Its NMOS and the clkp PMOS are wide instead, so s0 shuts soon after clk rises,
+    # before the next decision reaches d 135 ps after clk at ff.
+    sheet.mos("pfet_01v8", "clkn", "clk", "vdd", 0.6, "Wp = 0.6 um: slow rise, light load on the clk pin")
+    sheet.mos("nfet_01v8", "clkn", "clk", "vss", 1.0, "Wn = 1.0 um: fast fall, s0 shuts early")
+    sheet.mos("pfet_01v8", "clkp", "clkn", "vdd", 3.4, "Wp = 3.4 um: fast rise, s0 shuts early")
+    sheet.mos("nfet_01v8", "clkp", "clkn", "vss", 1.68, "Wn = 1.68 um: drives half of the latch clocks")
 
-    # bit shift at 1 GHz
-    # The first stage is a bare pass gate, which is safe because d comes from the
-    # slicer's static SR latch. It keeps the bit true, so the odd taps hold true bits.
-    gate_pair(sheet, "d", "s1", "clkp", "clkn", 0.42, 0.42, "samples d as clk falls")
+    # capture
+    # The slicer resolves as late as 100 ps into its precharge at ss, so s0 takes its
+    # decision while clk is low and holds it from clk rising, and s1 passes it on in
+    # the next half-cycle. Both are clocked inverters like the shift stages, so each
+    # hand-over races no more than theirs. A bare pass gate in s0 would drive s0 before
+    # s1 has closed.
+    clocked_inverter(sheet, "d", "s0", "clkn", "clkp", "s0", 0.6, 1.68, "settles soon after it opens at ss")
+    clocked_inverter(sheet, "s0", "s1", "clkp", "clkn", "s1", 0.42, 0.84, "two gate loads")
+
+    # bit shift at 1 GHz, odd taps true
     clocked_inverter(sheet, "s1", "s2", "clkn", "clkp", "s2", 0.42, 0.84, "one latch gate load")
     clocked_inverter(sheet, "s2", "s3", "clkp", "clkn", "s3", 0.42, 0.84, "two gate loads")
     clocked_inverter(sheet, "s3", "s4", "clkn", "clkp", "s4", 0.42, 0.84, "one latch gate load")

@@ -13,13 +13,19 @@ CELL = pathlib.Path(__file__).resolve().parent.parent / "dly_line.sch"
 
 BITS          = 5
 STAGES        = 6
-STAGE_WN      = 6
-STAGE_WP      = 21
-BUFFER_WN     = 2
-BUFFER_WP     = 7
-UNIT_SIDE     = 1.52
-SWITCH_W      = 0.84
+STAGE_WN      = 8.45
+STAGE_WP      = 26.65
+INPUT_WN      = 2.6
+INPUT_WP      = 9.1
+OUTPUT_WN     = 2
+OUTPUT_WP     = 7
+SWITCH_W      = 1.05
 WIRE_LOAD     = "10f"
+
+# Unit W and L of code[0] to code[4].  Each bit's switched load acts slightly heavier
+# than binary, about 0.24 % per bit index, so untrimmed carries into bits 3 and 4 made
+# the largest steps; the upper bits' units are a few nm smaller to flatten them.
+UNITS         = ((1.83, 1.83), (1.83, 1.83), (1.825, 1.825), (1.825, 1.825), (1.825, 1.82))
 
 HEADER = """v {xschem version=3.4.5 file_version=1.2}
 G {}
@@ -64,9 +70,10 @@ class Sheet:
         self.mos("p", x, y, wp, z, a, "vdd", f"Wp = {wp} um: {note}")
         self.mos("n", x, y + 120, wn, z, a, "vss", f"Wn = {wn} um: {note}")
 
-    def capacitor(self, x, y, top, bottom, mult, note):
+    def capacitor(self, x, y, top, bottom, unit, mult, note):
+        width, length = unit
         self.lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={self.next('C')} "
-                          f"model=cap_mim_m3_1 W={UNIT_SIDE} L={UNIT_SIDE} MF={mult} spiceprefix=X}}")
+                          f"model=cap_mim_m3_1 W={width} L={length} MF={mult} spiceprefix=X}}")
         self.label(x, y - 30, top, 1)
         self.label(x, y + 30, bottom, 1)
         self.note(x + 40, y - 10, note)
@@ -89,26 +96,29 @@ def build():
     sheet.port("iopin", -400, -240, "vss")
 
     # input buffer
-    sheet.inverter(0, -200, BUFFER_WN, BUFFER_WP, "in", "stage0",
-                   "sharpens the edge into the first loaded stage")
+    sheet.inverter(0, -200, INPUT_WN, INPUT_WP, "in", "stage0",
+                   "sharpens the edge into the first loaded stage, fanout 3")
 
     # loaded stages
     for stage in range(1, STAGES + 1):
         x = stage * 700
         sheet.inverter(x, -200, STAGE_WN, STAGE_WP, f"stage{stage - 1}", f"stage{stage}",
-                       "sets the delay per unit load, same in every stage so rise and fall cancel in pairs")
+                       "sets the delay per unit load, same in every stage so rise and fall cancel in pairs; "
+                       "P to N 3.15 keeps the duty cycle at code 31 at ss, where the loaded edges come "
+                       "closest to half a period")
         for bit in range(BITS):
             weight = 2 ** bit
+            width, length = UNITS[bit]
             y = 150 + bit * 250
             plate = f"plate{stage}_{bit}"
-            sheet.capacitor(x, y, f"stage{stage}", plate, weight,
-                            f"{weight} unit(s) of {UNIT_SIDE} um square, binary weight of code[{bit}]")
+            sheet.capacitor(x, y, f"stage{stage}", plate, UNITS[bit], weight,
+                            f"{weight} unit(s) of {width} x {length} um, binary weight of code[{bit}]")
             sheet.mos("n", x - 20, y + 120, SWITCH_W, plate, f"code[{bit}]", "vss",
                       f"W = {SWITCH_W} um x {weight}: Ron C well below the edge time", mult=weight)
 
     # output buffer and wire
     x = (STAGES + 1) * 700
-    sheet.inverter(x, -200, BUFFER_WN, BUFFER_WP, f"stage{STAGES}", "out",
+    sheet.inverter(x, -200, OUTPUT_WN, OUTPUT_WP, f"stage{STAGES}", "out",
                    "restores the edge and drives the wire to ck_split")
     sheet.lines.append(f"C {{devices/capa.sym}} {x + 300} 0 0 0 {{name=Cw1 m=1 value={WIRE_LOAD} "
                        f"footprint=1206 device=\"wire estimate\"}}")

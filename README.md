@@ -37,62 +37,101 @@ capacitance to substrate, and the nets between cells their wire load. The lane b
 two aggressor drivers as bench sources, each behind a kit poly resistor with real edges,
 and compares the deserialised bits with the sent ones.
 
-## 2 Results
+## 2 Calibration and training
 
-The figures below come from the schematic netlists with estimated parasitics; no layout
-is extracted yet and the Python model is not built. The lane figures come from the lane
-bench (`make lane`, one run a corner) with the codes in config/lane_defaults.toml, which
-were all chosen at tt. The tx, channel and delay-line figures come from those benches.
-These are the runs that CI repeats.
+The logic (rtl/, SystemVerilog for 16 DQs) calibrates and trains the slice on the Python
+model (rospam/model.py), and the whole transistor lane then runs at the codes it found.
+The bringup bench (rospam/bringup.py) does this at each corner. It runs the calibration
+replicas zq_rep and lvl_rep at DC on transistors, simulates the transmit lanes, the
+channel and the receiver's front at one clock setting, the delay line at every code,
+ck_phase at every setting and the crosstalk of each aggressor, and fits from these the
+corner's parameter set: the victim's pulse response, the level steps, the crosstalk
+responses, the slicer clock's phase, the delay and phase tables and the threshold DACs.
+The logic then runs its whole bring-up in Icarus around the model's front end
+(rospam/frontend.py), from calibration to trained thresholds, and the driver is measured
+on transistors at the codes that it found. The lane bench repeats all of this and goes on
+to the whole transistor lane.
 
-The lane sends Gray-coded PRBS7 on the victim and PRBS9 and PRBS11 on the two
-aggressors, whose edges are aligned with the victim's at the transmit pads at tt. The bits
-are compared at one latency and one bank order, and the eye is measured about the slicer
-clock edges that sampled the compared symbols.
+The lane compares its bits at one latency and one bank order, which come from the
+model's timing at the trained codes: each deserialised decision is traced to the slicer
+clock edge that sampled it, and the symbol of that edge is the one whose eye centre the
+model places nearest it. Nothing is searched on the received bits. The aggressors are
+bench sources that carry PRBS9 and PRBS11, delayed at each corner so that their edges
+meet the victim's at the transmit pads.
+
+## 3 Results
+
+The table gives the figures of the benches that CI runs, each at its own corner, and
+names the run and the view. No layout is extracted yet, so every transistor figure comes
+from the schematic netlists with estimated parasitics. The bringup and lane figures come
+from runs of `python3 -m rospam.bringup lane` at each corner on the committed design,
+outside signoff, with the kit headers of the three corners; CI repeats them.
+
+The lane figures below come from one run a corner of the committed design.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| PRBS7 bits compared | 272 | 256 | 272 | at least 254 | lane bench, schematic |
-| Bit errors | 0 | 132, open | 109, open | 0 | lane bench, schematic |
-| Worst eye at the slicer inputs, height | 105 mV | shut (-592 mV), open | | at least 60 mV at ss | lane bench, schematic |
-| Worst eye at the slicer inputs, width | 0.61 UI | 0 UI, open | | at least 0.40 UI at ss | lane bench, schematic |
-| Data path energy with termination | 9.40 pJ/bit | | | at most 24 pJ/bit at tt | lane bench, schematic |
-| Forwarded-clock path power | 42.4 mW | | | reported | lane bench, schematic |
-| Kit device instances in the lane deck | 2,862 | 2,862 | 2,862 | | lane bench |
-| ngspice transient analysis time | 14.4 min | 13.1 min | 17.6 min | | lane bench, last clean-clone CI run |
-| TX slot error at the pad, worst | 4.08 ps | 4.65 ps | 4.31 ps | at most 5 ps | tx bench, schematic |
-| Forwarded clock period error at the pad | 0.38 ps | 0.19 ps | 0.64 ps | at most 10 ps | tx bench, schematic |
-| a, b, c skew at the driver gates | 35.0 ps | 58.6 ps, open | 23.3 ps | at most 10 ps at ss | tx bench, schematic |
-| ser2 setup / hold to its mux window | 750 / 679 ps | 678 / 736 ps | 798 / 634 ps | at least 300 ps at ss and ff | tx bench, schematic |
-| ck_phase shift error, worst of sel 1 to 3 | 14.1 ps | 17.2 ps | 26.5 ps | at most 40 ps at ss and ff | tx bench, schematic |
-| Victim insertion loss at 1 GHz | 3.25 dB | | | at least 3.0 dB | channel bench, package model |
-| Far-end crosstalk at 1 GHz, weaker aggressor | -28.5 dB | | | at least -30 dB | channel bench, package model |
-| Pad capacitance at 0.9 V | 235.5 fF | 265.6 fF | 205.4 fF | at least 200 fF | channel bench, schematic |
-| PAM4 worst-case eye from the pulse | 124 mV | 133 mV | 113 mV | 80 mV brings the FFE tap forward | channel bench, schematic |
-| Delay line largest step | | 23.8 ps | | at most 25 ps at ss | delay_line bench, schematic |
-| Delay line range | | | 267.8 ps | at least 240 ps at ff | delay_line bench, schematic |
+| PRBS7 bits compared | 256 | 272 | 272 | at least 254 | lane bench, schematic |
+| Bit errors | 0 | 0 | 0 | 0 | lane bench, schematic |
+| Worst eye at the slicer inputs, height | 118.7 mV | 112.4 mV | 113.0 mV | at least 60 mV at ss | lane bench, schematic |
+| Worst eye at the slicer inputs, width | 0.670 UI | 0.580 UI | 0.680 UI | at least 0.40 UI at ss | lane bench, schematic |
+| Model eye on the lane's pattern, height | 116.8 mV | 112.7 mV | 115.0 mV |  | lane bench, model |
+| Model eye on the lane's pattern, width | 0.685 UI | 0.625 UI | 0.695 UI |  | lane bench, model |
+| Model against transistors, height | 1.6 % | 0.3 % | 1.8 % | at most 20 % | lane bench, model and schematic |
+| Model against transistors, width | 2.2 % | 7.8 % | 2.2 % | at most 20 % | lane bench, model and schematic |
+| Data path energy with termination | 10.40 pJ/bit | 8.92 pJ/bit | 12.15 pJ/bit | at most 24 pJ/bit at tt | lane bench, schematic |
+| Forwarded-clock path power | 47.5 mW | 42.1 mW | 52.6 mW | reported | lane bench, schematic |
+| Compared latency, first bank | 12 | 8 | 11 |  | lane bench, model timing |
+| Kit device instances in the lane deck | 3107 | 3107 | 3107 |  | lane bench |
+| ngspice transient analysis, lane | 859 s | 769 s | 980 s |  | lane bench |
+| ngspice transient analysis, bringup's runs | 316 s | 280 s | 437 s |  | lane bench |
+| Calibrated zpu, zpd, trim1, trim2 | 15, 14, +1, +0 | 27, 28, +1, +0 | 6, 3, +1, +0 | | logic on the model |
+| Trained ck_sel, dly, bank_swap | 2, 20, 1 | 0, 16, 0 | 1, 14, 0 | | logic on the model |
 
-At ss and ff the lane still runs with the typical corner's delay code, thresholds and
-latency, and it has bit errors there. At ss the received data is one symbol later than at
-tt, so the eye aligned by the typical latency measures shut, and even at the corner's own
-latency 24 of 256 bits are wrong with the typical codes. At ff the best latency still
-leaves 69 errors in 272 bits. Calibration and training by the logic on the model will
-find each corner's codes, and until then these rows stand in signoff/pending. The bits
-compared are met at every corner.
+The specification holds the PRBS and the ss eye rows on the extracted driver. Until the
+driver's output stage is drawn, CI judges them on the schematic driver with its
+estimated poly and wire capacitance.
 
-The received eye at tt (doc/plots/eye_tt.png) was drawn by the lane bench's --plot
-option from a tt run of the same netlists and codes, whose figures equal those in the
-table (schematic). The channel's loss and pulse response
+The model's margin rows are estimates at 1e-12 with 2 ps rms jitter on clock and data and
+1.5 mV rms slicer noise, with both aggressors at their worst phase and no FFE tap; the
+model gives a shut eye at 1e-12 there, so those rows stay open until the FFE tap. A
+lane run of about 270 bits shows no low error rate; it shows that those bits were right.
+
+The received eye at tt (doc/plots/eye_tt.png) and at ss (doc/plots/eye_ss.png) were drawn
+by the lane bench's --plot option. The channel's loss and pulse response
 (doc/plots/channel_loss.png) come from the channel bench's --plot option at tt.
 
-## 3 Use
+### 3.1 Runs outside CI
 
-The project needs the SKY130 kit under PDK_ROOT, ngspice, xschem and the `signoff`
-command, which is the project's sign-off. Only a run whose last line is SIGNOFF PASS is
-signed off. While rows of the specification stand in signoff/pending, the run ends
-SIGNOFF OPEN.
+The transistor wake bench (`make wake`) wakes the receive slice from idle with the clock
+pad held at 0, 0.45 and 1.35 V. Its last runs, on the schematic, gave the threshold DACs
+back within 2 mV in 0.9, 4.2 and 1.1 ns at tt, ss and ff (budget 40 ns), rx_div started
+after 9 clean clock pulses, and deser4's first full word after the wake was right
+(13.6, 14.1 and 13.3 ns). Before term's enable inverters were widened, the ss run with
+the pad at 0 V saw only 6 clean pulses of the 8 that rx_div waits for.
 
-Run the lane at the typical corner and print its figures (netlists every cell first):
+The calibration mismatch run (`make calibration_mismatch`, 20 fixed-seed samples of
+cal_cmp's mismatch at each corner) gave an offset of 2.1 mV sigma and 4.8 mV worst. With
+the swapped comparisons averaged the driver stayed within 0.9 ohm (pull-up) and 1.7 ohm
+(pull-down) of its nominal codes' impedance and the trimmed level ratio at 0.984 or more;
+without the swap the ratio fell to 0.963 at ff. The replicas' own mismatch was not in
+that run.
+
+The short benches were also run once at four crossed corners (doc/notes/crossed_corners.md).
+At ss, -40 C and 1.71 V the slicers are too slow for deser4's setup, the slicer clocks
+carry 79 to 119 ps of duty-cycle error, and ck_phase at sel 3 gave no clock before its
+present sizing; these stand in the open items.
+
+## 4 Use
+
+The project needs the SKY130 kit under PDK_ROOT, ngspice, xschem, Icarus Verilog, Yosys
+and the `signoff` command, which is the project's sign-off. Only a run whose last line is
+SIGNOFF PASS is signed off. While rows of the specification stand in signoff/pending, the
+run ends SIGNOFF OPEN. The Python packages, cocotb among them, are pinned in
+requirements.txt.
+
+Run the lane at the typical corner, with its calibration and training, and print its
+figures (netlists every cell first):
 
     make lane
 
@@ -102,15 +141,14 @@ tcmalloc library that the benches preload for ngspice:
 
     make check
 
-`make channel` and `make delay_line` run those benches alone, and `CORNER=ss make lane`
-runs the lane at another corner.
+`make bringup`, `make tx`, `make slicer`, `make channel` and `make delay_line` run those
+benches alone, `make logic` runs the logic bench, and `CORNER=ss make lane` runs the lane
+at another corner. `make wake` and `make calibration_mismatch` run the longer benches
+outside CI at every corner and leave their output in build/runs/.
 
-A whole CI run (.ci/run on a clean clone, 8 cores, every bench at every corner in
-parallel) took 19.9 and 21.2 minutes in two runs, 66 CPU-minutes in the first, most of it
-in the three whole-lane runs.
-`signoff run` with -j 2 on a clean clone took 32.9 minutes on the same machine.
+CI_TIMES
 
-## 4 Open items
+## 5 Open items
 
 Every row, cell and fault of the specification that is not met or not built yet is
 listed with its reason in signoff/pending, which CI prints. The design review and the

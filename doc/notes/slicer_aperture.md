@@ -1,8 +1,28 @@
 # slicer_n and slicer_p: aperture skew
 
-The NMOS slicer's sampling instant moves by about 35 ps between 0.9 V and 1.2 V input
-common mode, while the PMOS slicer at 0.6 V samples 12 ps after the mid slicer (scratch
-aperture run, tt, schematic). One slicer_p cannot sit within 10 ps of both NMOS slicers,
-so the 10 ps budget is missed (47 ps against the high slicer). Internal clock buffers
-that were meant to balance the apertures cost about 105 ps and were removed. It stays
-on the pending list.
+The NMOS slicer's sampling instant moves by 36 ps at tt between 0.9 V and 1.2 V input
+common mode, 48 ps at ss and 22 ps at ff. The slicer bench measures the instant with an
+input ramp of 0.4 mV/ps through the flip level, so it is the centroid of the slicer's
+sampling window, taken from each slicer's own clock crossing. One slicer_p cannot sit
+within 10 ps of both NMOS slicers, so the 10 ps budget is missed. Internal clock buffers
+that were meant to balance the apertures cost about 105 ps and were removed earlier.
+
+A narrower slicer_n tail moves both NMOS apertures later by the same amount and leaves
+the gap as it was: 35, 37 and 36 ps at tt for tails of 6, 4 and 3 um (scratch bench runs,
+tt, schematic). The gap follows the input pair's current, which the input common mode
+sets whatever the tail.
+
+slicer_p's tail grew from 10 to 20 um, which moves the low slicer's aperture about 12 ps
+earlier and puts it between the NMOS slicers. It adds 10 um of PMOS gate on each clock
+spine. The skew below is the larger of mid and high against low, from the slicer bench's
+nominal runs (schematic), with the same bench for both tails.
+
+| Corner | Low, mid, high aperture (ps) | Skew, 10 um tail (ps) | Skew, 20 um tail (ps) |
+|---|---|---|---|
+| tt | 22.2, 31.5, -4.7 | 38.6 | 26.9 |
+| ss | 17.8, 49.1, 1.3 | 27.5 | 31.3 |
+| ff | 22.0, 14.9, -7.2 | 39.5 | 29.2 |
+
+Over 30 fixed-seed mismatch samples the skew is 21.7 to 29.6 ps at tt, 27.6 to 38.6 ps
+at ss and 6.7 to 41.2 ps at ff, where the high slicer's aperture spreads by 37 ps. It
+stays on the pending list.

@@ -10,3 +10,7 @@ Fix: output precharge widened to 2 um (n) and 1.5 um (p), low-trip inverters bef
 SR latch with a 2.5 um PMOS cross pair, and the intermediate-node precharge removed.
 Resolve time for 10 mV at ss is still 415 to 581 ps against 400 ps (scratch resolve run,
 schematic), which stays on the pending list.
+
+The slicer bench now measures 451 ps (low), 526 ps (mid) and 487 ps (high) at ss, from
+each slicer's clock crossing to q crossing mid-supply for 10 mV either side of its flip
+level (nominal run, schematic). deser4 now takes the decision in the next half-cycle.
