@@ -64,7 +64,7 @@ class Sheet:
         self.devices += 1
         model = "pfet_01v8" if pmos else "nfet_01v8"
         width, mult = drv_out.split_width(round(max(W_MIN, width), 2), mult)
-        self.add(mos_line(name, model, x, y, width, drv_out.fingers(width), mult, length))
+        self.add(drv_out.mos_line(name, model, x, y, width, drv_out.fingers(width), mult, length))
         top, bottom = (source, drain) if pmos else (drain, source)
         self.label(x - 20, y, gate)
         self.label(x + 20, y - 30, top, True)
@@ -115,20 +115,6 @@ class Sheet:
 
     def save(self, cell):
         (CELLS / f"{cell}.sch").write_text("\n".join(self.lines) + "\n")
-
-
-def mos_line(name, model, x, y, width, nf, mult, length):
-    half_d = (nf + 1) // 2
-    half_s = (nf + 2) // 2
-    finger = width / nf
-    ad = half_d * finger * 0.29
-    as_ = half_s * finger * 0.29
-    pd = 2 * half_d * (finger + 0.29)
-    ps = 2 * half_s * (finger + 0.29)
-    nr = 0.29 / width
-    return (f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name} L={length:g} W={width:g} "
-            f"nf={nf} mult={mult} ad={ad:.4g} pd={pd:.4g} as={as_:.4g} ps={ps:.4g} "
-            f"nrd={nr:.4g} nrs={nr:.4g} sa=0 sb=0 sd=0 model={model} spiceprefix=X}}")
 
 
 # ----------------------------------------------------------------------------

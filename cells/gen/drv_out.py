@@ -119,7 +119,7 @@ def gate_load_ff(side, bit):
 # Schematic text
 # ----------------------------------------------------------------------------
 
-def mos_line(name, model, x, y, width, nf, mult=1):
+def mos_line(name, model, x, y, width, nf, mult=1, length=LENGTH):
     half_d = (nf + 1) // 2
     half_s = (nf + 2) // 2
     finger = width / nf
@@ -128,7 +128,7 @@ def mos_line(name, model, x, y, width, nf, mult=1):
     pd = 2 * half_d * (finger + 0.29)
     ps = 2 * half_s * (finger + 0.29)
     nr = 0.29 / width
-    return (f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name} L={LENGTH} W={width:g} "
+    return (f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name} L={length:g} W={width:g} "
             f"nf={nf} mult={mult} ad={ad:.4g} pd={pd:.4g} as={as_:.4g} ps={ps:.4g} "
             f"nrd={nr:.4g} nrs={nr:.4g} sa=0 sb=0 sd=0 model={model} spiceprefix=X}}")
 

@@ -85,8 +85,36 @@ The lane figures below come from one run a corner of the committed design.
 | Kit device instances in the lane deck | 3107 | 3107 | 3107 |  | lane bench |
 | ngspice transient analysis, lane | 859 s | 769 s | 980 s |  | lane bench |
 | ngspice transient analysis, bringup's runs | 316 s | 280 s | 437 s |  | lane bench |
+| Driver pull-up impedance at the calibrated codes | 49.73 ohm | 49.77 ohm | 50.23 ohm | 45 to 55 ohm | bringup bench, schematic, CI run |
+| Driver pull-down impedance at the calibrated codes | 49.39 ohm | 49.79 ohm | 50.25 ohm | 45 to 55 ohm | bringup bench, schematic, CI run |
+| Level mismatch ratio, trimmed (untrimmed) | 0.992 (0.984) | 0.996 (0.989) | 0.989 (0.986) | at least 0.96 | bringup bench, schematic, CI run |
+| Timing margin each side of the trained point at 1e-12 | 0 / 0 UI | 0 / 0 UI | 0 / 0 UI | at least 0.12 UI at ss | bringup bench, model estimate, CI run |
 | Calibrated zpu, zpd, trim1, trim2 | 15, 14, +1, +0 | 27, 28, +1, +0 | 6, 3, +1, +0 | | logic on the model |
 | Trained ck_sel, dly, bank_swap | 2, 20, 1 | 0, 16, 0 | 1, 14, 0 | | logic on the model |
+
+The block benches' figures below are the worst over tt, ss and ff (30 fixed-seed
+mismatch samples a corner for the slicer offset) from the same clean-clone CI run, all on
+the schematic.
+
+| Figure | Worst | At | Limit | Run |
+|---|---|---|---|---|
+| TX slot error at the pad | 1.73 ps | ff | at most 5 ps | tx bench |
+| Forwarded clock period error at the pad | 0.66 ps | ff | at most 10 ps | tx bench |
+| a, b, c skew at the driver gates | 0.89 ps | ss | at most 10 ps | tx bench |
+| ser2 setup / hold to its mux window | 394 / 651 ps | ss / ff | at least 300 ps | tx bench |
+| ck_phase shift error, sel 1 to 3 | 22.0 ps | ff | at most 40 ps | tx bench |
+| Delay line largest step / range | 23.7 ps at ss / 289 ps at ff | | at most 25 / at least 240 ps | delay_line bench |
+| Duty-cycle error at the slicer clocks | 4.98 ps | ff | at most 10 ps | delay_line bench |
+| Slicer offset after trim | 2.73 mV | ff, sample 28 | at most 10 mV | slicer bench |
+| Slicer offset before trim, sigma | 7.42 mV | tt | reported | slicer bench |
+| deser4 setup / hold with a 10 mV input | 144 / 57 ps | ss / ff | at least 100 / 50 ps | slicer bench |
+| Slicer kickback onto thr_dac | 1.49 mV | ff | at most 2 mV | slicer bench |
+| Slicer aperture skew | 31.3 ps | ss | at most 10 ps, open | slicer bench |
+| Slicer resolve, 10 mV | 526 ps | ss | at most 400 ps, open | slicer bench |
+| Victim loss / weaker crosstalk at 1 GHz | 3.22 dB / -29.9 dB | | at least 3.0 dB / -30 dB | channel bench, package model |
+| Pad capacitance | 205.4 fF | ff | at least 200 fF | channel bench |
+| Logic bench failures over 7 cases; wake to error-free words | 0; 13 word clocks | | 0; at most 16 | logic bench, Icarus |
+| Logic cells (Yosys, sky130hd) | 9,057 | | at most 8,000, open | logic bench |
 
 The specification holds the PRBS and the ss eye rows on the extracted driver. Until the
 driver's output stage is drawn, CI judges them on the schematic driver with its
@@ -97,8 +125,11 @@ The model's margin rows are estimates at 1e-12 with 2 ps rms jitter on clock and
 model gives a shut eye at 1e-12 there, so those rows stay open until the FFE tap. A
 lane run of about 270 bits shows no low error rate; it shows that those bits were right.
 
-The received eye at tt (doc/plots/eye_tt.png) and at ss (doc/plots/eye_ss.png) were drawn
-by the lane bench's --plot option. The channel's loss and pulse response
+The received eyes at tt (doc/plots/eye_tt.png) and ss (doc/plots/eye_ss.png) were drawn
+by the lane's plot function from the saved waveforms of the runs in the table, about the
+slicer clock edges that sampled each compared symbol. The model's worst-case contours at
+ss (doc/plots/bathtub_ss.png) show the eye at the aggressors' worst phase against BER,
+with the trained sampling points. The channel's loss and pulse response
 (doc/plots/channel_loss.png) come from the channel bench's --plot option at tt.
 
 ### 3.1 Runs outside CI
@@ -146,7 +177,11 @@ benches alone, `make logic` runs the logic bench, and `CORNER=ss make lane` runs
 at another corner. `make wake` and `make calibration_mismatch` run the longer benches
 outside CI at every corner and leave their output in build/runs/.
 
-CI_TIMES
+A whole CI run (.ci/run on a clean clone, 8 cores, with one other single-threaded job on
+the machine) took 28.7 minutes on the committed design, most of it in the three lane
+runs, each of which repeats its corner's bring-up (about 5 to 8 CPU-minutes) before the
+whole lane (13 to 16 minutes of transient analysis). `signoff run` with -j 2 was not
+timed on this design; on the design before bring-up it took 32.9 minutes.
 
 ## 5 Open items
 
