@@ -4,7 +4,7 @@ The short benches (tx, delay_line, channel, slicer without a mismatch seed, and 
 calibration replicas with the driver at the codes they give) were run once outside CI
 at four crossings that the specification's supply and temperature ranges allow, on the
 schematic netlists of the design as it stood before ck_phase was resized for the phase
-wire. The crossings were ss at -40 C and 1.71 V with high R and C, ff at 105 C and 1.71 V
+wire and before ck_rx took its replica bias and dly_line its new sizes. The crossings were ss at -40 C and 1.71 V with high R and C, ff at 105 C and 1.71 V
 with low R and C, ss transistors with low R and C at 105 C and 1.71 V, and ff transistors
 with high R and C at -40 C and 1.89 V. The whole lane was not run at any crossing.
 
@@ -26,7 +26,8 @@ Slow and cold is where blocks stop working:
   against 100 ps, and the low (PMOS) slicer is still regenerating when precharge starts
   500 ps after its clock edge, so a +10 mV input reads as 0.
 - The clock receiver's output carries 76 ps of duty-cycle error, and the slicer clocks
-  79 ps at code 0 and 119 ps at code 31, against the architecture's 10 ps.
+  79 ps at code 0 and 119 ps at code 31, against the architecture's 10 ps. ck_rx has since
+  taken a replica bias for its trip point; that has not been run at this crossing.
 - cal_cmp needs about 4 ns to separate 5 mV with its inputs near 0.70 V, against about 2 ns
   at ss, so the bench's 6 ns decision left an input 0.16 mV from its trip undecided.
 
