@@ -12,30 +12,32 @@ serialiser inputs to the deserialiser outputs.
 ## 1 Block diagram
 
 ```
- RTL 250 MHz                                                                   RTL 250 MHz
- MSB[7:0] -[ser2]-[mux4q]-+                                          +-[slicer_p] x2-[deser4]- lo
- LSB[7:0] -[ser2]-[mux4q]-+-[therm_enc]-[predrv]-[drv_out]-[pad_esd]~~ chan_pkg ~~[pad_esd]-+-[slicer_n] x2-[deser4]- mid
-            ^ p0..p270 [ck_phase, sel = 0] -> [ser_div]             [term]--+ +-[slicer_n] x2-[deser4]- hi
-              ^ ck0..ck270                                          [thr_dac] x6 -> slicer references
- clock lane: [ck_phase]-[mux4q, 1010]-[therm_enc, lsb = 0]-[predrv]-[drv_out]-[pad_esd]
+ RTL 250 MHz                                                                            RTL 250 MHz
+ MSB[7:0] -[ser2]-+                                                           +-[slicer_p] x2-[deser4]- lo
+ LSB[7:0] -[ser2]-+-[therm_enc]-[mux4q] x5-[predrv]-[drv_out]-[pad_esd]~~ chan_pkg ~~[pad_esd]-+-[slicer_n] x2-[deser4]- mid
+            ^ p0..p270 [ck_phase, sel = 0] -> [ser_div]                      [term]--+ +-[slicer_n] x2-[deser4]- hi
+              ^ ck0..ck270                                                   [thr_dac] x6 -> slicer references
+ clock lane: [ck_phase]-[mux4q x3, 1010]-[predrv]-[drv_out]-[pad_esd]
             ~~ chan_clk ~~[pad_esd]-[term]-[ck_rx]-[dly_line]-[ck_split]- clk, clkb to both banks
-                                                                    [rx_div]- 500 / 250 MHz to deser4
+                                                                             [rx_div]- 500 / 250 MHz to deser4
 ```
 
 The transmitter has one timing reference. The p phases of the data lane's ck_phase
 clock ser_div, ser2 and mux4q alike, and ser_div's 250 MHz clock is the one the RTL
-launches its words on. mux4q merges its four slots through identical pass-gate pairs, so
-no slot waits on a longer stack and the forwarded clock's periods are even.
+launches its words on. therm_enc turns each slot's Gray pair into segment and level-flag
+words at the quarter rate, and five identical mux4q serialise them, so the three segments
+switch together. mux4q merges its four slots through identical pass-gate pairs, so no slot
+waits on a longer stack and the forwarded clock's periods are even.
 
 Leaf cells are xschem schematics in cells/ (large regular ones are written by the
 generators in cells/gen/), netlisted into build/cells/. The levels above them
 (spice/tx_dq.sp, spice/tx_clk.sp, spice/rx_dq.sp, spice/rx_clk.sp) and the package
 traces (spice/chan_pkg.sp, spice/chan_clk.sp) are hand-written SPICE. Until a block is
 drawn, its schematic carries estimated parasitics: the driver's poly legs their
-capacitance to substrate, and the nets between cells their wire load. The lane bench
-(rospam/lane.py) builds the top deck with the RTL words, the four 500 MHz phases and the
-two aggressor drivers as bench sources, each behind a kit poly resistor with real edges,
-and compares the deserialised bits with the sent ones.
+capacitance to substrate, and the nets between cells their wire load. The lane deck
+(rospam/lane.py) holds the RTL words, the four 500 MHz phases and the two aggressor
+drivers as bench sources, each behind a kit poly resistor with real edges, and the bench
+compares the deserialised bits with the sent ones.
 
 ## 2 Calibration and training
 
