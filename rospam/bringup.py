@@ -130,9 +130,7 @@ def pad_phase(time, volts, origin, start):
     edges = edges[edges > start]
     if edges.size < 8:
         raise BringupError("the victim's transmit pad has too few edges in the front run")
-    phases = numpy.mod(edges - origin, UI)
-    wrapped = phases[0] + numpy.mod(phases - phases[0] + UI / 2, UI) - UI / 2
-    return float(numpy.mod(numpy.mean(wrapped), UI))
+    return mean_phase(edges, origin, UI)
 
 
 def aggressor_delay(timing, phase):
@@ -151,10 +149,14 @@ def clock_phase_of(time, volts, vdd, origin, rising, start):
     edges = edges[edges > start]
     if edges.size < 4:
         raise BringupError("the slicer clock has too few edges in the front run")
-    phases = numpy.mod(edges - origin, 2 * UI)
-    centre = phases[0]
-    wrapped = centre + numpy.mod(phases - centre + UI, 2 * UI) - UI
-    return float(numpy.mod(numpy.mean(wrapped), 2 * UI))
+    return mean_phase(edges, origin, 2 * UI)
+
+
+def mean_phase(edges, origin, period):
+    """Mean of periodic edges modulo period after origin, taken about the first edge."""
+    phases = numpy.mod(edges - origin, period)
+    wrapped = phases[0] + numpy.mod(phases - phases[0] + period / 2, period) - period / 2
+    return float(numpy.mod(numpy.mean(wrapped), period))
 
 
 def dac_lines(table, time, start):
