@@ -22,6 +22,7 @@ BENCH_TOP = ROOT / "tests" / "logic" / "logic_bench.sv"
 TESTS = ROOT / "tests" / "logic"
 PARAMS = ROOT / "tests" / "cases" / "corner_tt.json"
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+WORD_NS = 8.0
 FIGURES = ["failures", "cases", "wake_word_clocks", "wake_code_changes", "timeout_flagged",
            "reset_unknown_outputs", "reset_outputs_checked"]
 
@@ -92,6 +93,45 @@ def train(params, dqs=(0,), reference_ohm=150.0, ffe_max=0, seed=1, folder=None)
         found["dly"], found["bank_swap"] = found["dly"][0], found["bank_swap"][0]
         found["thresholds"] = {name: values[0] for name, values in found["thresholds"].items()}
     return found
+
+
+def plot_trace(trace, title, path):
+    """The codes of one DQ against word clocks through calibration and training."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    if not trace:
+        raise LogicBenchError("the training trace is empty")
+    words = [row["word"] for row in trace] + [trace[-1]["word"] + 16]
+    microseconds = [word * WORD_NS * 1e-3 for word in words]
+
+    def steps(axes, values, label):
+        axes.step(microseconds, values + values[-1:], where="post", label=label, linewidth=1)
+
+    # Calibration ends long before training, so it gets its own time axis
+    calibrated = next((k for k, row in enumerate(trace) if row["dly"] != trace[0]["dly"]), len(trace))
+    figure, panels = pyplot.subplots(3, 1, figsize=(6, 6), dpi=100)
+    for name in ("zpu", "zpd", "trim1", "trim2"):
+        steps(panels[0], [row[name] for row in trace], name)
+    panels[0].set_xlim(0, 1.25 * microseconds[min(calibrated, len(trace) - 1)])
+    panels[0].set_ylabel("calibration code")
+    for name in ("ck_sel", "dly", "ffe"):
+        steps(panels[1], [row[name] for row in trace], name)
+    panels[1].set_ylabel("timing code")
+    for name, label in (("thr_lo", "low"), ("thr_mid", "mid"), ("thr_hi", "high")):
+        for bank in range(2):
+            steps(panels[2], [row[name][bank] for row in trace], f"{label}, bank {bank}")
+    panels[2].set_ylabel("threshold code")
+    panels[2].sharex(panels[1])
+    for axes in panels:
+        axes.set_xlabel("time from reset (us, word clock 8 ns)", fontsize=8)
+        axes.grid(alpha=0.3)
+        axes.legend(fontsize=6, ncol=3, loc="upper left")
+    panels[0].set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
 
 
 # ----------------------------------------------------------------------------

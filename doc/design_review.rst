@@ -9,13 +9,14 @@ rospam design review
 1 Method
 ========
 
-The plan was reviewed before design work by reviewers who had no part in it and were
-given only the requirements and the plan. They worked concrete cases through it by reading
-and calculation (headroom, range, stability and start-up at the worst corner with real loads, the
-logic's sequences, the CPU time of the longest run) and reported only faults they could
-show with a failing case. Each fault was checked against the kit's model files or
-recomputed before the plan was changed. No limit was eased. A second reading of the
-plan added cases C1 to C3, which were worked the same way, without simulation.
+The rospam design review records that the plan was reviewed before design work by
+reviewers who had no part in it and were given only the requirements and the plan. They
+worked concrete cases through it by reading and calculation (headroom, range, stability
+and start-up at the worst corner with real loads, the logic's sequences, the CPU time of
+the longest run) and reported only faults they could show with a failing case. Each
+fault was checked against the kit's model files or recomputed before the plan was
+changed. No limit was eased. A second reading of the plan added cases C1 to C3, which
+were worked the same way, without simulation.
 
 2 Findings
 ==========
@@ -173,8 +174,8 @@ affected path, not by a separate review.
 =====================================
 
 The first lane, with every data-path block as first-cut transistors at tt on the
-schematic, was read as netlists and as waveforms by a reviewer who had no part in it. Its
-tt run was repeated, single cells were simulated alone at tt, and the benches,
+schematic, was read as netlists and as waveforms in a separate review. Its tt run was
+repeated, single cells were simulated alone at tt, and the benches,
 measurements and sign-off files were read. A further reading of the fixes added R20 to
 R23. No limit was eased. The table below lists each fault, its fix and the test or run
 that covers it.

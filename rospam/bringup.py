@@ -364,7 +364,7 @@ def run(where, timing):
     figures.update({f"code_{name}": float(value) for name, value in codes.items() if name != "thresholds"})
     for name, pair in codes["thresholds"].items():
         figures.update({f"code_{name}_{bank}": float(value) for bank, value in enumerate(pair)})
-    return params, codes, figures
+    return params, codes, figures, found["trace"]
 
 
 def main(argv=None):
@@ -372,12 +372,16 @@ def main(argv=None):
     parser.add_argument("bench", choices=["bringup", "lane"])
     parser.add_argument("--write-set", help="write the corner parameter set and the trained codes as JSON")
     parser.add_argument("--plot", help="lane: write the eye as a PNG")
+    parser.add_argument("--trace-plot", help="write the logic's training trace as a PNG")
     arguments = parser.parse_args(argv)
     with open(lane.DEFAULTS, "rb") as handle:
         settings = tomllib.load(handle)
     where = spice.corner()
     try:
-        params, codes, figures = run(where, settings["timing"])
+        params, codes, figures, trace = run(where, settings["timing"])
+        if arguments.trace_plot:
+            title = f"Calibration and training of DQ 0 on the model at {where['name']} (logic in Icarus)"
+            bench_module("logic").plot_trace(trace, title, arguments.trace_plot)
         if arguments.write_set:
             with open(arguments.write_set, "w") as handle:
                 json.dump({"generated_by": f"python3 -m rospam.bringup {arguments.bench} --write-set {arguments.write_set} "

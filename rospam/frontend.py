@@ -70,6 +70,7 @@ class FrontEnd:
         self.sent = 0
         self.start = 0
         self.static = {}
+        self.gathers = {}
         self.neighbours = numpy.array([[d - 1 if d > 0 else dqs, d + 1 if d < dqs - 1 else dqs]
                                        for d in range(dqs)])
 
@@ -205,22 +206,16 @@ class FrontEnd:
         read as level 0 in the model; here they are an error.
         """
         dqs = numpy.arange(self.dqs) if active is None else numpy.asarray(active)
-        ck_sel = int(codes["ck_sel"])
-        dly = numpy.asarray(codes["dly"])[dqs]
 
-        # Symbols 2 n - cursor, for the widened cursors, come from one block a DQ
-        static = self._windows(count)
-        reach = int(self.cursor[-1]) + WIDEN
-        base = 2 * numpy.asarray(first)[dqs] - reach
-        if (base + static.max() >= self.sent).any() or (base < self.start).any():
+        # Symbols 2 n - cursor, for the widened cursors, of the DQ and its aggressors,
+        # gathered at once as (n, 3 taps, count)
+        rows, offsets, last = self._gather(dqs, count)
+        base = 2 * numpy.asarray(first)[dqs] - (int(self.cursor[-1]) + WIDEN)
+        if (base + last >= self.sent).any() or (base < self.start).any():
             raise FrontEndError("a sample needs symbols outside the kept record")
-        span = base[:, None] - self.start + numpy.arange(static.max() + 1)
-        rows = numpy.concatenate([dqs[:, None], self.neighbours[dqs]], axis=1)   # own, aggressors
-        blocks = self.history[rows[:, :, None], span[:, None, :]]                # (n, 3, span)
-        windows = blocks[:, :, static]                                          # (n, 3, count, taps)
-
-        windows = windows.transpose(0, 1, 3, 2).reshape(len(dqs), -1, count)     # (n, 3 taps, count)
-        joined, constant = self._picked(int(codes["ffe"]), ck_sel, dqs, dly)
+        windows = self.history[rows, (base - self.start)[:, None, None, None] + offsets]
+        windows = windows.reshape(len(dqs), -1, count)
+        joined, constant = self._picked(int(codes["ffe"]), int(codes["ck_sel"]), dqs, codes["dly"])
         product = numpy.matmul(joined, windows).reshape(len(dqs), BANKS, len(SLICERS), 2, count)
         volts = product[:, :, :, 0] + constant
         slope = product[:, :, :, 1]
@@ -234,16 +229,18 @@ class FrontEnd:
     def receivable(self, first_group, groups=2):
         """Whether every active DQ's samples of these groups need only symbols already sent."""
         reach = int(self.cursor[-1]) + WIDEN
-        span = int(self._windows(groups * SAMPLES).max())
+        span = self._gather(self.active, groups * SAMPLES)[2]
         offsets = self.offsets[self.active]
         low = 2 * (SAMPLES * first_group + int(offsets.min())) - reach
         high = 2 * (SAMPLES * first_group + int(offsets.max())) - reach + span
         return low >= self.start and high < self.sent
 
-    def _picked(self, ffe, ck_sel, dqs, dly):
+    def _picked(self, ffe, ck_sel, dqs, codes_dly):
         """Cursors and constants at the present codes, kept while the codes hold."""
-        key = (ffe, ck_sel, dqs.tobytes(), dly.tobytes())
+        codes_dly = numpy.asarray(codes_dly)
+        key = (ffe, ck_sel, dqs.tobytes(), codes_dly.tobytes())
         if self.picked is None or self.picked[0] != key:
+            dly = codes_dly[dqs]
             cursors = self.table(ffe)
             joined = cursors["cursors"][dqs, :, :, ck_sel, dly]
             constant = cursors["constant"][dqs, :, :, ck_sel, dly][..., None] + self.params["baseline_v"]
@@ -257,11 +254,21 @@ class FrontEnd:
             self.static[count] = 2 * numpy.arange(count)[:, None] - cursor[None, :] + int(cursor[-1])
         return self.static[count]
 
+    def _gather(self, dqs, count):
+        """Row and offset indices that gather (n, 3, taps, count) symbols, kept per DQ set."""
+        key = (dqs.tobytes(), count)
+        if key not in self.gathers:
+            static = self._windows(count)
+            rows = numpy.concatenate([dqs[:, None], self.neighbours[dqs]], axis=1)   # own, aggressors
+            self.gathers[key] = (rows[:, :, None, None], static.T[None, None], int(static.max()))
+        return self.gathers[key]
+
     def thresholds(self, codes, dqs):
         """Threshold volts (n, banks, slicers, 1) from the 12-bit codes of each slicer."""
-        packed = numpy.stack([numpy.asarray(codes[f"thr_{name}"])[dqs] for name in ("lo", "mid", "hi")], axis=-1)
-        key = packed.tobytes() + dqs.tobytes()
+        arrays = [numpy.asarray(codes[f"thr_{name}"]) for name in ("lo", "mid", "hi")]
+        key = b"".join(array.tobytes() for array in arrays) + dqs.tobytes()
         if key != self.threshold_key:
+            packed = numpy.stack([array[dqs] for array in arrays], axis=-1)
             code = numpy.stack([packed & 63, packed >> 6], axis=1)             # (n, banks, slicers)
             volts = self.threshold_offset.T[None] + self.threshold_step.T[None] * code
             self.threshold_key, self.threshold_volts = key, (volts + self.slicer_offset.T[None])[..., None]

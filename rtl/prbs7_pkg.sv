@@ -20,10 +20,10 @@ package prbs7_pkg;
   localparam logic [1:0] CHECK_HIGH = 2'd2;
   localparam logic [1:0] CHECK_ALL  = 2'd3;
 
-  // Slicers
-  localparam logic [1:0] SLICER_LOW  = 2'd0;
-  localparam logic [1:0] SLICER_MID  = 2'd1;
-  localparam logic [1:0] SLICER_HIGH = 2'd2;
+  // Slicers, coded as their checker masks
+  localparam logic [1:0] SLICER_MID  = CHECK_MID;
+  localparam logic [1:0] SLICER_LOW  = CHECK_LOW;
+  localparam logic [1:0] SLICER_HIGH = CHECK_HIGH;
 
   // Time-out causes
   localparam logic [2:0] CAUSE_NONE  = 3'd0;

@@ -66,7 +66,7 @@ module rospam_logic #(
   logic [2:0]     cause, state_code;
 
   logic              cal_result, cal_busy, cal_finished, cal_stuck;
-  logic signed [6:0] cal_code;
+  logic signed [5:0] cal_code;
   logic [3:0]        cal_trim;
 
   logic       train_busy, train_done, train_failed, seed, error_even, error_odd;
@@ -118,13 +118,15 @@ module rospam_logic #(
   );
 
   // Signed trim to the pre-driver's sign and magnitude
-  assign cal_trim = cal_code > 7'sd0 ? {1'b1, cal_code[2:0]} : {1'b0, 3'(-cal_code)};
+  assign cal_trim = cal_code > 6'sd0 ? {1'b1, cal_code[2:0]} : {1'b0, 3'(-cal_code)};
 
   // --------------------------------------------------------------------------
   // Training
   // --------------------------------------------------------------------------
 
-  logic [DQS-1:0][15:0] lane_msb, lane_lsb;
+  logic [15:0]      lane_msb [DQS], lane_lsb [DQS];
+  logic [1:0][15:0] entry_lsb [DQS];
+  logic [DQS-1:0]   lane_read;
 
   trainer #(.DQS(DQS)) u_trainer (
     .clk(clk_word), .reset_n(reset_n), .start(train_start), .mask(mask),
@@ -138,9 +140,44 @@ module rospam_logic #(
     .busy(train_busy), .done(train_done), .failed(train_failed)
   );
 
+  // The probed DQ's word through trees of two-way selects, one level a bit of its
+  // index: its aligned MSBs, and its LSBs from both FIFO entries with the DQ's read
+  // pointer choosing last. The trees take their own copy of the index, a word clock
+  // later. Left on the trainer's register, the index decode is shared with the code
+  // registers' write enables and the selection costs about 250 cells more.
+  logic [3:0]  probe_dq;
+  logic [47:0] pairs [8], quads [4], octets [2], probed_trees;
+  logic [15:0] probed_msb, probed_lsb;
+  logic [7:0]  read_pairs;
+  logic [3:0]  read_quads;
+  logic [1:0]  read_octets;
+
+  always_ff @(posedge clk_word) probe_dq <= train_dq;
+
+  for (genvar n = 0; n < 8; n++) begin : g_pairs
+    assign pairs[n] = probe_dq[0] ? {entry_lsb[2*n+1][1], entry_lsb[2*n+1][0], lane_msb[2*n+1]}
+                                  : {entry_lsb[2*n][1],   entry_lsb[2*n][0],   lane_msb[2*n]};
+    assign read_pairs[n] = probe_dq[0] ? lane_read[2*n+1] : lane_read[2*n];
+  end
+
+  for (genvar n = 0; n < 4; n++) begin : g_quads
+    assign quads[n]      = probe_dq[1] ? pairs[2*n+1]      : pairs[2*n];
+    assign read_quads[n] = probe_dq[1] ? read_pairs[2*n+1] : read_pairs[2*n];
+  end
+
+  for (genvar n = 0; n < 2; n++) begin : g_octets
+    assign octets[n]      = probe_dq[2] ? quads[2*n+1]      : quads[2*n];
+    assign read_octets[n] = probe_dq[2] ? read_quads[2*n+1] : read_quads[2*n];
+  end
+
+  assign probed_trees = probe_dq[3] ? octets[1] : octets[0];
+  assign probed_msb   = probed_trees[15:0];
+  assign probed_lsb   = (probe_dq[3] ? read_octets[1] : read_octets[0]) ? probed_trees[47:32]
+                                                                       : probed_trees[31:16];
+
   prbs7_check u_check (
     .clk(clk_word), .reset_n(reset_n),
-    .word_msb(lane_msb[train_dq]), .word_lsb(lane_lsb[train_dq]),
+    .word_msb(probed_msb), .word_lsb(probed_lsb),
     .seed(seed), .check(check), .error_even(error_even), .error_odd(error_odd)
   );
 
@@ -191,7 +228,8 @@ module rospam_logic #(
       .clk_word(clk_word), .reset_n(reset_n), .rst_n(rst_n),
       .clk250_rx(clk250_rx[d]), .rx_lo(rx_lo[d]), .rx_mid(rx_mid[d]), .rx_hi(rx_hi[d]),
       .bank_swap(bank_swap[d]), .lane_mode(lane_mode),
-      .word_msb(lane_msb[d]), .word_lsb(lane_lsb[d]), .alive(alive[d]), .framed(framed[d])
+      .word_msb(lane_msb[d]), .word_lsb(lane_lsb[d]), .entry_lsb(entry_lsb[d]),
+      .read(lane_read[d]), .alive(alive[d]), .framed(framed[d])
     );
   end
 

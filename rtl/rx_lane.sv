@@ -3,19 +3,21 @@
 // ----------------------------------------------------------------------------
 
 module rx_lane (
-  input  logic        clk_word,
-  input  logic        reset_n,
-  input  logic        rst_n,
-  input  logic        clk250_rx,
-  input  logic [7:0]  rx_lo,
-  input  logic [7:0]  rx_mid,
-  input  logic [7:0]  rx_hi,
-  input  logic        bank_swap,
-  input  logic [1:0]  lane_mode,
-  output logic [15:0] word_msb,
-  output logic [15:0] word_lsb,
-  output logic        alive,
-  output logic        framed
+  input  logic             clk_word,
+  input  logic             reset_n,
+  input  logic             rst_n,
+  input  logic             clk250_rx,
+  input  logic [7:0]       rx_lo,
+  input  logic [7:0]       rx_mid,
+  input  logic [7:0]       rx_hi,
+  input  logic             bank_swap,
+  input  logic [1:0]       lane_mode,
+  output logic [15:0]      word_msb,
+  output logic [15:0]      word_lsb,
+  output logic [1:0][15:0] entry_lsb,
+  output logic             read,
+  output logic             alive,
+  output logic             framed
 );
 
   import prbs7_pkg::*;
@@ -25,40 +27,56 @@ module rx_lane (
   // --------------------------------------------------------------------------
 
   logic        rx_reset_n;
-  logic [7:0]  symbol_msb, symbol_lsb;
-  logic [6:0]  past_msb, past_lsb;
-  logic [14:0] window_msb, window_lsb;
-  logic [7:0]  chunk_msb, chunk_lsb;
-  logic [15:0] previous;
-  logic [31:0] fifo [2];
   logic [1:0]  count;
   logic [3:0]  delay;
+  logic [15:0] previous;
+  logic [31:0] fifo [2];
 
   reset_sync u_rx_reset (.clk(clk250_rx), .rst_n(rst_n), .rst_n_sync(rx_reset_n));
 
-  // Banks to symbols in time order, Gray decode: msb = mid, lsb = low ^ high
-  logic [7:0] rx_lsb;
-  logic [3:0] early_msb, late_msb, early_lsb, late_lsb;
+  logic        last_msb, last_lsb;
+  logic [6:0]  past_msb, past_lsb;
+  logic [7:0]  rx_lsb, symbol_msb, symbol_lsb, hot;
+  logic [3:0]  early_msb, early_lsb;
+  logic [14:0] window_msb, window_lsb;
 
+  // Gray decode: msb = mid, lsb = low ^ high. Bits [3:0] are bank 0's decisions.
+  // Bank 0 takes the even places of the symbol stream. Where bank 1 samples first,
+  // bank 0's samples are taken one later, which keeps the stream in time order and
+  // leaves the remaining one-symbol shift to the aligner.
   assign rx_lsb     = rx_lo ^ rx_hi;
-  assign early_msb  = bank_swap ? rx_mid[7:4] : rx_mid[3:0];
-  assign late_msb   = bank_swap ? rx_mid[3:0] : rx_mid[7:4];
-  assign early_lsb  = bank_swap ? rx_lsb[7:4] : rx_lsb[3:0];
-  assign late_lsb   = bank_swap ? rx_lsb[3:0] : rx_lsb[7:4];
-  assign symbol_msb = {late_msb[3], early_msb[3], late_msb[2], early_msb[2],
-                       late_msb[1], early_msb[1], late_msb[0], early_msb[0]};
-  assign symbol_lsb = {late_lsb[3], early_lsb[3], late_lsb[2], early_lsb[2],
-                       late_lsb[1], early_lsb[1], late_lsb[0], early_lsb[0]};
+  assign early_msb  = bank_swap ? {rx_mid[2:0], last_msb} : rx_mid[3:0];
+  assign early_lsb  = bank_swap ? {rx_lsb[2:0], last_lsb} : rx_lsb[3:0];
+  assign symbol_msb = {rx_mid[7], early_msb[3], rx_mid[6], early_msb[2],
+                       rx_mid[5], early_msb[1], rx_mid[4], early_msb[0]};
+  assign symbol_lsb = {rx_lsb[7], early_lsb[3], rx_lsb[6], early_lsb[2],
+                       rx_lsb[5], early_lsb[1], rx_lsb[4], early_lsb[0]};
+  assign window_msb = {symbol_msb, past_msb};
+  assign window_lsb = {symbol_lsb, past_lsb};
+  assign hot        = 8'b1 << delay[2:0];
 
   // Delays of 0 to 7 symbols shift each chunk; a delay of 8 more writes the word one
   // receive clock later. The delay changes only while framing, and the word written
-  // across the change is discarded there.
-  assign window_msb = {symbol_msb, past_msb};
-  assign window_lsb = {symbol_lsb, past_lsb};
-  assign chunk_msb  = window_msb[3'd7 - delay[2:0] +: 8];
-  assign chunk_lsb  = window_lsb[3'd7 - delay[2:0] +: 8];
+  // across the change is discarded there. A case on the one-hot delay synthesises to
+  // an AND-OR of selects shared by both planes, fewer cells than a tree of two-way
+  // selects, and Icarus runs it in this block faster than written out as an AND-OR.
+  always_ff @(posedge clk250_rx) begin : receive
+    logic [7:0] chunk_msb, chunk_lsb;
 
-  always_ff @(posedge clk250_rx) begin
+    {chunk_lsb, chunk_msb} = '0;
+    case (1'b1)
+      hot[0]: {chunk_lsb, chunk_msb} = {window_lsb[14:7], window_msb[14:7]};
+      hot[1]: {chunk_lsb, chunk_msb} = {window_lsb[13:6], window_msb[13:6]};
+      hot[2]: {chunk_lsb, chunk_msb} = {window_lsb[12:5], window_msb[12:5]};
+      hot[3]: {chunk_lsb, chunk_msb} = {window_lsb[11:4], window_msb[11:4]};
+      hot[4]: {chunk_lsb, chunk_msb} = {window_lsb[10:3], window_msb[10:3]};
+      hot[5]: {chunk_lsb, chunk_msb} = {window_lsb[9:2],  window_msb[9:2]};
+      hot[6]: {chunk_lsb, chunk_msb} = {window_lsb[8:1],  window_msb[8:1]};
+      hot[7]: {chunk_lsb, chunk_msb} = {window_lsb[7:0],  window_msb[7:0]};
+    endcase
+
+    last_msb <= rx_mid[3];
+    last_lsb <= rx_lsb[3];
     past_msb <= symbol_msb[7:1];
     past_lsb <= symbol_lsb[7:1];
     previous <= {chunk_lsb, chunk_msb};
@@ -75,7 +93,7 @@ module rx_lane (
   // --------------------------------------------------------------------------
 
   logic [1:0] gray_sync, gray_seen, counted, after, written;
-  logic       read, changed, ran, marker;
+  logic       changed, ran, marker;
   logic       hold_off;
   logic [3:0] marker_at;
 
@@ -92,8 +110,13 @@ module rx_lane (
   assign changed = gray_sync != gray_seen;
   assign alive   = changed && ran;
 
-  assign word_msb = fifo[read][15:0];
-  assign word_lsb = fifo[read][31:16];
+  // The aligned word. The checker takes the LSBs from both entries and makes the
+  // read choice itself, among all DQs at once, which costs fewer cells than a select
+  // in every DQ.
+  assign word_msb     = fifo[read][15:0];
+  assign word_lsb     = fifo[read][31:16];
+  assign entry_lsb[0] = fifo[0][31:16];
+  assign entry_lsb[1] = fifo[1][31:16];
 
   // Marker: one level-3 symbol in a word of level-0 symbols. PRBS7 never runs seven
   // MSBs of 0, so no PRBS word passes for one. Bit k of its place is set where some
@@ -111,36 +134,37 @@ module rx_lane (
 
   // While framing, the read entry is re-centred every word and a marker moves the
   // framing to its start. The word after a move was written partly before it, so a
-  // marker in it is ignored; a word read across a restart costs only a word.
+  // marker in it is ignored; a word read across a restart costs only a word. The
+  // framing registers are set at every re-centring before they are read, so only the
+  // status bits are reset.
   always_ff @(posedge clk_word or negedge reset_n)
     if (!reset_n) begin
       gray_seen <= 2'b00;
       ran       <= 1'b0;
-      read      <= 1'b0;
-      delay     <= 4'd0;
       framed    <= 1'b0;
-      hold_off  <= 1'b0;
     end else begin
       gray_seen <= gray_sync;
       ran       <= changed;
-      case (lane_mode)
-        LANE_RESYNC: begin
-          read     <= written[1];
-          delay    <= 4'd0;
-          framed   <= 1'b0;
-          hold_off <= 1'b0;
-        end
-        LANE_FRAME: begin
-          read     <= written[1];
-          hold_off <= 1'b0;
-          if (marker && !hold_off) begin
-            delay    <= delay - marker_at;
-            framed   <= 1'b1;
-            hold_off <= marker_at != 4'd0;
-          end
-        end
-        default: read <= !read;
-      endcase
+      if (lane_mode == LANE_RESYNC)                            framed <= 1'b0;
+      else if (lane_mode == LANE_FRAME && marker && !hold_off) framed <= 1'b1;
     end
+
+  always_ff @(posedge clk_word)
+    case (lane_mode)
+      LANE_RESYNC: begin
+        read     <= written[1];
+        delay    <= 4'd0;
+        hold_off <= 1'b0;
+      end
+      LANE_FRAME: begin
+        read     <= written[1];
+        hold_off <= 1'b0;
+        if (marker && !hold_off) begin
+          delay    <= delay - marker_at;
+          hold_off <= marker_at != 4'd0;
+        end
+      end
+      default: read <= !read;
+    endcase
 
 endmodule

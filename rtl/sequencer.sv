@@ -50,12 +50,20 @@ module sequencer (
   assign cal_start   = state == CAL   && elapsed == 7'd0;
   assign train_start = state == TRAIN && elapsed == 7'd0;
 
+  // The lanes take their mode from a flop, a word clock after the state, which keeps
+  // the sixteen lanes' framing logic apart from the state decode in synthesis
+  logic [1:0] mode_now;
+
   always_comb
     case (state)
-      ALIVE:   lane_mode = LANE_RESYNC;
-      FRAME:   lane_mode = elapsed == 7'd0 ? LANE_RESYNC : LANE_FRAME;
-      default: lane_mode = LANE_HOLD;
+      ALIVE:   mode_now = LANE_RESYNC;
+      FRAME:   mode_now = elapsed == 7'd0 ? LANE_RESYNC : LANE_FRAME;
+      default: mode_now = LANE_HOLD;
     endcase
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) lane_mode <= LANE_HOLD;
+    else          lane_mode <= mode_now;
 
   always_comb
     case (state)

@@ -36,7 +36,7 @@ module trainer #(
 
   // A threshold scan stops once both banks have passed at least this many steps in a
   // row and fail again; a shorter run can be a few lucky words at an eye's edge.
-  localparam logic [5:0] MIN_WINDOW = 6'd4;
+  localparam logic [4:0] MIN_WINDOW = 5'd4;
 
   typedef enum logic [2:0] {
     PH_CKSEL, PH_FFE, PH_COARSE, PH_PLACE, PH_THR, PH_FINE, PH_SETTLED
@@ -50,72 +50,78 @@ module trainer #(
   phase_t     phase;
   step_t      step;
   logic [1:0] outer, best_outer;
-  logic [5:0] best_score, min_score;
+  logic [4:0] best_score, min_score;
   logic [4:0] dq_index;
   logic [5:0] code;
-  logic [4:0] last, coarse_first;
-  logic [5:0] coarse_len;
+  logic [3:0] coarse_top;
+  logic [4:0] coarse_len;
   logic       bank, retry;
-  logic [3:0] wait_count;
-  logic [1:0] words;
+  logic [3:0] words;
   logic       seen_even, seen_odd;
 
-  // Longest error-free run of the scan, one tracker per bank: {run first, run length,
-  // best first, best length}
+  // Longest error-free run of the scan, one tracker per bank. A run is kept by its
+  // length and its last step, and the best one by the same; the first step follows.
+  // A step is a code of the fine scan and two codes of every other scan, so 32 steps
+  // cover each scan and a 32-step run, the whole delay line, counts as 31.
   typedef struct packed {
-    logic [5:0] run_first;
-    logic [5:0] run_len;
-    logic [5:0] best_first;
-    logic [5:0] best_len;
+    logic [4:0] run_len;
+    logic [4:0] best_len;
+    logic [4:0] best_end;
   } run_t;
 
   run_t       run0, run1;
-  logic [5:0] centre [2];
+  logic       run_from_zero, best_from_zero;
+  logic [4:0] at;
+  logic [5:0] centre0, centre1;
 
-  function automatic run_t tracked(input run_t now, input logic ok, input logic [5:0] at);
+  function automatic run_t tracked(input run_t now, input logic ok, input logic [4:0] at);
     run_t next = now;
-    if (!ok) next.run_len = 6'd0;
-    else begin
-      next.run_len = now.run_len + 6'd1;
-      if (now.run_len == 6'd0) next.run_first = at;
-      if (next.run_len > now.best_len) begin
-        next.best_len   = next.run_len;
-        next.best_first = next.run_first;
-      end
+    next.run_len = ok ? now.run_len + {4'd0, !(&now.run_len)} : 5'd0;
+    if (ok && now.run_len >= now.best_len) begin
+      next.best_len = next.run_len;
+      next.best_end = at;
     end
     return next;
   endfunction
 
-  logic       pass, ok0, ok1, closed, seeded, wide;
+  // A window's centre in codes: its length less one codes before its end where the
+  // scan steps by two, and half its length, rounded down, where it steps by one
+  function automatic logic [5:0] centred(input run_t now, input logic wide);
+    return wide ? {now.best_end, 1'b0} - {1'b0, now.best_len - 5'd1}
+                : {1'b0, now.best_end} - {2'b00, now.best_len[4:1]};
+  endfunction
+
+  logic       pass, ok0, ok1, closed, seeded, wide, scan_over, again, bank_next;
+  logic [5:0] code_next;
   logic [1:0] limit;
-  logic [5:0] lowest, score;
-  logic [4:0] fine_first, fine_last;
-  logic [6:0] window_end, coarse_end, next_code;
+  logic [4:0] score, lowest;
+  logic [4:0] fine_from, below;
 
-  // Bank 0's symbols sit on even places of the word unless the banks are swapped
-  assign pass   = !(seen_even || seen_odd);
-  assign ok0    = !(bank ? seen_odd  : seen_even);
-  assign ok1    = !(bank ? seen_even : seen_odd);
-  assign closed = run0.best_len >= MIN_WINDOW && !ok0 && run1.best_len >= MIN_WINDOW && !ok1;
-  assign seeded = phase != PH_THR;
-  assign limit  = phase == PH_CKSEL ? 2'd3 : ffe_max;
+  // Bank 0's decisions take the even places of the word in either bank order
+  assign pass    = !(seen_even || seen_odd);
+  assign ok0     = !seen_even;
+  assign ok1     = !seen_odd;
+  assign closed  = run0.best_len >= MIN_WINDOW && !ok0 && run1.best_len >= MIN_WINDOW && !ok1;
+  assign seeded  = phase != PH_THR;
+  assign limit   = phase == PH_CKSEL ? 2'd3 : ffe_max;
+  assign wide    = phase != PH_FINE;
+  assign at      = wide ? code[5:1] : code[4:0];
+  assign centre0 = centred(run0, wide);
+  assign centre1 = centred(run1, wide);
 
-  // Every scan but the fine one steps its code by two; the fine scan then refines the
-  // delay code by one over the coarse window, from one code outside each of its ends
-  assign wide       = phase != PH_FINE;
-  assign next_code  = {1'b0, code} + (wide ? 7'd2 : 7'd1);
-  assign coarse_end = {2'b00, coarse_first} + {coarse_len, 1'b0} - 7'd1;
-  assign fine_first = coarse_first == 5'd0 ? 5'd0 : coarse_first - 5'd1;
-  assign fine_last  = coarse_end >= 7'd31 ? 5'd31 : coarse_end[4:0];
-  assign centre[0]  = run0.best_first + (wide ? run0.best_len - 6'd1 : (run0.best_len - 6'd1) >> 1);
-  assign centre[1]  = run1.best_first + (wide ? run1.best_len - 6'd1 : (run1.best_len - 6'd1) >> 1);
+  assign scan_over = phase == PH_THR  ? code == 6'd62 || closed :
+                     phase == PH_FINE ? code[4:0] == {coarse_top, 1'b1} : code[4:0] == 5'd30;
 
   // A window cut by either end of the delay line counts half, since the eye's centre
   // may lie beyond it
-  assign window_end = {1'b0, run0.best_first} + {run0.best_len, 1'b0} - 7'd2;
-  assign score      = run0.best_first == 6'd0 || window_end >= 7'd30 ? run0.best_len >> 1
-                                                                    : run0.best_len;
-  assign lowest     = score < min_score ? score : min_score;
+  assign score  = best_from_zero || run0.best_end[3:0] == 4'hF ? run0.best_len >> 1
+                                                                : run0.best_len;
+  assign lowest = score < min_score ? score : min_score;
+
+  // The fine scan runs by ones over the coarse window and one code outside each end.
+  // The coarse window ends on an even code, so the fine scan ends on the odd one after.
+  assign below     = {1'b0, coarse_top} - coarse_len;
+  assign fine_from = below[4] ? 5'd0 : {below[3:0], 1'b1};
 
   // --------------------------------------------------------------------------
   // Outputs
@@ -123,12 +129,12 @@ module trainer #(
 
   assign dq           = dq_index[3:0];
   assign seed         = step == SEED;
-  assign write_timing = step == SET && phase != PH_THR;
-  assign dly_value    = code[4:0];
-  assign bank_value   = bank;
-  assign write_thr    = (step == SET && phase == PH_THR) || step == COMMIT;
-  assign thr_value0   = step == COMMIT ? centre[0] : code;
-  assign thr_value1   = step == COMMIT ? centre[1] : code;
+  assign write_timing = (step == SET || again) && phase != PH_THR;
+  assign dly_value    = code_next[4:0];
+  assign bank_value   = bank_next;
+  assign write_thr    = ((step == SET || again) && phase == PH_THR) || step == COMMIT;
+  assign thr_value0   = step == COMMIT ? centre0 : code_next;
+  assign thr_value1   = step == COMMIT ? centre1 : code_next;
   assign write_ck_sel = phase == PH_CKSEL && (step == OUTER || step == FIX);
   assign write_ffe    = phase == PH_FFE   && (step == OUTER || step == FIX);
   assign shared_value = step == FIX ? best_outer : outer;
@@ -136,102 +142,103 @@ module trainer #(
   assign done         = step == FINISHED;
   assign failed       = step == FAILED;
 
-  always_comb
-    case (phase)
-      PH_THR:                check = thr_slicer == SLICER_LOW  ? CHECK_LOW :
-                                     thr_slicer == SLICER_HIGH ? CHECK_HIGH : CHECK_MID;
-      PH_FINE, PH_SETTLED:   check = CHECK_ALL;
-      default:               check = CHECK_MID;
-    endcase
+  // The checker's mask names the slicer whose thresholds are searched
+  assign thr_slicer = check;
 
   // --------------------------------------------------------------------------
   // Sequence
   // --------------------------------------------------------------------------
 
-  task automatic clear_runs();
-    run0 <= '0;
-    run1 <= '0;
-  endtask
+  // A probe that leads straight into the next one writes the next codes as it
+  // decides, which saves the word clock a separate write would take
+  always_comb begin
+    again     = 1'b0;
+    code_next = code;
+    bank_next = bank;
+    if (step == DECIDE)
+      case (phase)
+        PH_PLACE, PH_SETTLED:
+          if (!pass && !retry) begin
+            again     = 1'b1;
+            bank_next = !bank;
+          end
 
-  task automatic begin_time_scan(input logic [4:0] from, input logic [4:0] to);
-    code  <= {1'b0, from};
-    last  <= to;
-    bank  <= 1'b0;
-    retry <= 1'b0;
-    clear_runs();
-    step  <= SET;
-  endtask
+        PH_THR: begin
+          again     = !scan_over;
+          code_next = code + 6'd2;
+        end
 
-  always_ff @(posedge clk or negedge reset_n)
+        default:
+          if (!pass && !retry) begin
+            again     = 1'b1;
+            bank_next = !bank;
+          end else begin
+            again     = !scan_over;
+            code_next = code + (wide ? 6'd2 : 6'd1);
+          end
+      endcase
+  end
+
+  // Only the sequence state and the DQ index are reset, synchronously, since reset_n
+  // is low for word clocks after rst_n rises. Every register of a scan is loaded
+  // before the scan reads it, so those flops keep their enables and need no reset.
+  always_ff @(posedge clk)
     if (!reset_n) begin
-      phase        <= PH_CKSEL;
-      step         <= IDLE;
-      outer        <= 2'd0;
-      best_outer   <= 2'd0;
-      best_score   <= 6'd0;
-      min_score    <= 6'd0;
-      dq_index     <= 5'd0;
-      code         <= 6'd0;
-      last         <= 5'd0;
-      coarse_first <= 5'd0;
-      coarse_len   <= 6'd0;
-      bank         <= 1'b0;
-      retry        <= 1'b0;
-      thr_slicer   <= SLICER_MID;
-      wait_count   <= 4'd0;
-      words        <= 2'd0;
-      seen_even    <= 1'b0;
-      seen_odd     <= 1'b0;
-      run0         <= '0;
-      run1         <= '0;
+      phase    <= PH_CKSEL;
+      step     <= IDLE;
+      dq_index <= 5'd0;
     end else if (start) begin
       phase      <= PH_CKSEL;
       step       <= OUTER;
       outer      <= 2'd0;
-      best_score <= 6'd0;
+      best_score <= 5'd0;
       best_outer <= 2'd0;
     end else
       case (step)
 
         // TX phase, then FFE weight: each value scored by its worst DQ
-        OUTER:
-          if (phase == PH_FFE && ffe_max == 2'd0) begin
-            phase    <= PH_COARSE;
-            dq_index <= 5'd0;
-            step     <= FIND;
-          end else begin
-            min_score <= 6'd63;
-            dq_index  <= 5'd0;
-            step      <= FIND;
-          end
+        OUTER: begin
+          min_score <= 5'd31;
+          dq_index  <= 5'd0;
+          step      <= FIND;
+          if (phase == PH_FFE && ffe_max == 2'd0) phase <= PH_COARSE;
+        end
 
+        // Every DQ of a value that gets this far scored above the best, so the value
+        // becomes the best
         FIND:
           if (dq_index[4]) begin
-            if (phase == PH_CKSEL || phase == PH_FFE) step <= OUTER_END;
-            else                                      step <= FINISHED;
+            if (phase == PH_CKSEL || phase == PH_FFE) begin
+              best_score <= min_score;
+              best_outer <= outer;
+              step       <= OUTER_END;
+            end else
+              step <= FINISHED;
           end else if (!mask[dq_index[3:0]])
             dq_index <= dq_index + 5'd1;
           else begin
             if (phase == PH_SETTLED) phase <= PH_COARSE;
-            begin_time_scan(5'd0, 5'd31);
+            code          <= 6'd0;
+            check         <= CHECK_MID;
+            bank          <= 1'b0;
+            retry         <= 1'b0;
+            run0.run_len  <= 5'd0;
+            run0.best_len <= 5'd0;
+            step          <= SET;
           end
 
         OUTER_END: begin
-          if (outer == 2'd0 || min_score > best_score) begin
-            best_score <= min_score;
-            best_outer <= outer;
-          end
+          outer <= outer + 2'd1;
           if (outer == limit) step <= FIX;
           else                step <= OUTER;
-          outer <= outer + 2'd1;
         end
 
         FIX:
-          if (phase == PH_CKSEL && best_score == 6'd0) step <= FAILED;
+          if (phase == PH_CKSEL && best_score == 5'd0) step <= FAILED;
           else if (phase == PH_CKSEL) begin
             phase      <= PH_FFE;
             outer      <= 2'd0;
-            best_score <= 6'd0;
+            best_score <= 5'd0;
             step       <= OUTER;
           end else begin
             phase    <= PH_COARSE;
@@ -241,16 +248,16 @@ module trainer #(
 
         // One probe: new codes, settle, seed the checker, check words
         SET: begin
-          wait_count <= settle;
-          seen_even  <= 1'b0;
-          seen_odd   <= 1'b0;
-          step       <= SETTLE;
+          words     <= settle;
+          seen_even <= 1'b0;
+          seen_odd  <= 1'b0;
+          step      <= SETTLE;
         end
 
         SETTLE:
-          if (wait_count != 4'd0) wait_count <= wait_count - 4'd1;
+          if (words != 4'd0) words <= words - 4'd1;
           else begin
-            words <= checks;
+            words <= {2'b00, checks};
             if (seeded) step <= SEED;
             else        step <= CHECK;
           end
@@ -260,57 +267,59 @@ module trainer #(
         CHECK: begin
           seen_even <= seen_even || error_even;
           seen_odd  <= seen_odd  || error_odd;
-          if (words == 2'd0) step <= DECIDE;
-          else               words <= words - 2'd1;
+          if (words == 4'd0) step <= DECIDE;
+          else               words <= words - 4'd1;
         end
 
-        DECIDE:
+        DECIDE: begin
+          code <= code_next;
+          bank <= bank_next;
           case (phase)
             PH_PLACE, PH_SETTLED:
               if (pass) begin
                 if (phase == PH_PLACE) begin
-                  phase      <= PH_THR;
-                  thr_slicer <= SLICER_MID;
-                  code       <= 6'd0;
-                  clear_runs();
-                  step       <= SET;
+                  phase         <= PH_THR;
+                  code          <= 6'd0;
+                  run0.run_len  <= 5'd0;
+                  run0.best_len <= 5'd0;
+                  run1.run_len  <= 5'd0;
+                  run1.best_len <= 5'd0;
+                  step          <= SET;
                 end else begin
                   dq_index <= dq_index + 5'd1;
                   step     <= FIND;
                 end
-              end else if (!retry) begin
-                bank  <= !bank;
+              end else if (!retry)
                 retry <= 1'b1;
-                step  <= SET;
-              end else
+              else
                 step <= FAILED;
 
             PH_THR: begin
-              run0 <= tracked(run0, ok0, code);
-              run1 <= tracked(run1, ok1, code);
-              if (next_code > 7'd63 || closed) step <= SCAN_END;
-              else begin
-                code <= next_code[5:0];
-                step <= SET;
-              end
+              run0 <= tracked(run0, ok0, at);
+              run1 <= tracked(run1, ok1, at);
+              if (scan_over) step <= SCAN_END;
             end
 
             // Time scans try the other bank order where the first fails
             default:
-              if (!pass && !retry) begin
-                bank  <= !bank;
+              if (!pass && !retry)
                 retry <= 1'b1;
-                step  <= SET;
-              end else begin
+              else begin
                 retry <= 1'b0;
-                run0  <= tracked(run0, pass, code);
-                if (next_code > {2'b00, last}) step <= SCAN_END;
-                else begin
-                  code <= next_code[5:0];
-                  step <= SET;
-                end
+                run0  <= tracked(run0, pass, at);
+                if (pass && run0.run_len == 5'd0) run_from_zero <= code == 6'd0;
+                if (pass && run0.run_len >= run0.best_len)
+                  best_from_zero <= run0.run_len == 5'd0 ? code == 6'd0 : run_from_zero;
+                if (scan_over) step <= SCAN_END;
               end
           endcase
+          if (again) begin
+            words     <= settle;
+            seen_even <= 1'b0;
+            seen_odd  <= 1'b0;
+            step      <= SETTLE;
+          end
+        end
 
         SCAN_END:
           case (phase)
@@ -323,15 +332,15 @@ module trainer #(
             end
 
             PH_COARSE, PH_FINE:
-              if (run0.best_len == 6'd0) step <= FAILED;
+              if (run0.best_len == 5'd0) step <= FAILED;
               else begin
                 if (phase == PH_COARSE) begin
-                  coarse_first <= run0.best_first[4:0];
-                  coarse_len   <= run0.best_len;
-                end
-                if (phase == PH_COARSE) phase <= PH_PLACE;
-                else                    phase <= PH_SETTLED;
-                code  <= centre[0];
+                  coarse_top <= run0.best_end[3:0];
+                  coarse_len <= run0.best_len;
+                  phase      <= PH_PLACE;
+                end else
+                  phase <= PH_SETTLED;
+                code  <= centre0;
                 bank  <= 1'b0;
                 retry <= 1'b0;
                 step  <= SET;
@@ -342,15 +351,24 @@ module trainer #(
 
         // Thresholds at the centres, then the next slicer or the fine search
         COMMIT:
-          if (run0.best_len == 6'd0 || run1.best_len == 6'd0) step <= FAILED;
-          else if (thr_slicer == SLICER_HIGH) begin
-            phase <= PH_FINE;
-            begin_time_scan(fine_first, fine_last);
+          if (run0.best_len == 5'd0 || run1.best_len == 5'd0) step <= FAILED;
+          else if (check == CHECK_HIGH) begin
+            phase         <= PH_FINE;
+            check         <= CHECK_ALL;
+            code          <= {1'b0, fine_from};
+            bank          <= 1'b0;
+            retry         <= 1'b0;
+            run0.run_len  <= 5'd0;
+            run0.best_len <= 5'd0;
+            step          <= SET;
           end else begin
-            thr_slicer <= thr_slicer == SLICER_MID ? SLICER_LOW : SLICER_HIGH;
-            code       <= 6'd0;
-            clear_runs();
-            step       <= SET;
+            check         <= check == CHECK_MID ? CHECK_LOW : CHECK_HIGH;
+            code          <= 6'd0;
+            run0.run_len  <= 5'd0;
+            run0.best_len <= 5'd0;
+            run1.run_len  <= 5'd0;
+            run1.best_len <= 5'd0;
+            step          <= SET;
           end
 
         default: ;

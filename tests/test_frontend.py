@@ -65,6 +65,20 @@ def test_swapped_clock_edges_swap_the_banks():
     assert (normal != exchanged).any()
 
 
+def test_some_dqs_as_all():
+    params = parameter_set()
+    levels = numpy.random.default_rng(9).integers(0, 4, size=(4, 256))
+    front = frontend.FrontEnd(params, dqs=4, noise=False)
+    front.send(*words_of(levels))
+    codes = codes_for(4)
+    codes["dly"] = numpy.array([3, 9, 14, 20])
+    every = front.receive(codes, 12, groups=6)
+    for active in ([1, 2], [0, 3], [2]):
+        some = front.receive(codes, 12, groups=6, active=numpy.array(active))
+        assert (some[active] == every[active]).all()
+        assert not some[[d for d in range(4) if d not in active]].any()
+
+
 def test_refuses_missing_inputs():
     params = parameter_set()
     del params["pulse_v"]

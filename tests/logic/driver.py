@@ -63,6 +63,15 @@ def window_score(flags):
     return best // 2 if cut else best
 
 
+def probed_pairs(active):
+    """For each active DQ, the DQs served while the trainer probes it: itself and the next."""
+    pairs = {}
+    for place, dq in enumerate(active):
+        following = active[(place + 1) % len(active)]
+        pairs[int(dq)] = numpy.unique([dq, following])
+    return pairs
+
+
 def signed_trim(code):
     return (code & 7) if code & 8 else -(code & 7)
 
@@ -75,6 +84,7 @@ class Driver:
         self.dut = dut
         self.active = numpy.asarray(sorted(active))
         self.mask = sum(1 << int(d) for d in self.active)
+        self.probed_pairs = probed_pairs(self.active)
         self.fe = frontend.FrontEnd(params, DQS, skews_s, seed, clock_shift_s, replica_tables=replica_tables,
                                     reference_ohm=reference_ohm, active=self.active)
         self.phase = numpy.array(phases_ps if phases_ps is not None else [1500 + 97 * d for d in range(DQS)],
@@ -93,6 +103,7 @@ class Driver:
         self.tx_count = 0
         self.late_base = 0
         self.feeds = 0
+        self.trace = []
 
     # ------------------------------------------------------------------------
     # Start-up
@@ -147,6 +158,7 @@ class Driver:
             return
         if raw != self.raw_codes:
             self.raw_codes, self.codes = raw, parse_codes(raw)
+            self.trace.append(self.trace_row())
         codes = self.codes
 
         if codes["idle"] and not self.idle:
@@ -188,6 +200,16 @@ class Driver:
                 watcher(self.word, lanes)
         self.word += 1
 
+    def trace_row(self):
+        """Codes of the first active DQ at this word clock, for the training trace."""
+        codes, dq = self.codes, int(self.active[0])
+        row = {"word": self.word, "dly": int(codes["dly"][dq]), "bank_swap": int(codes["bank_swap"][dq])}
+        row.update({name: int(codes[name]) for name in ("zpu", "zpd", "ck_sel", "ffe")})
+        row.update({name: signed_trim(int(codes[name])) for name in ("trim1", "trim2")})
+        for name in ("thr_lo", "thr_mid", "thr_hi"):
+            row[name] = [int(codes[name][dq]) & 63, int(codes[name][dq]) >> 6]
+        return row
+
     def serving(self):
         """DQs whose words are computed this word clock.
 
@@ -195,11 +217,8 @@ class Driver:
         runs only that DQ's words and the next one's are made; the others read level 0.
         """
         training = self.dut.training.value.to_unsigned()
-        probed = training & 15
-        if training >> 5 == TRAINING and training >> 4 & 1 and probed in self.active:
-            later = self.active[self.active > probed]
-            following = later[0] if later.size else self.active[0]
-            return numpy.unique([probed, following])
+        if training >> 5 == TRAINING and training >> 4 & 1:
+            return self.probed_pairs.get(training & 15, self.active)
         return self.active
 
     def at(self, later, action):
@@ -235,6 +254,7 @@ class Driver:
         """DQs the front end drives, with new extra skews if given; the others' clocks stop."""
         self.active = numpy.asarray(sorted(active))
         self.mask = sum(1 << int(d) for d in self.active)
+        self.probed_pairs = probed_pairs(self.active)
         self.fe.active = self.active
         if skews_s is not None:
             self.fe.skews = numpy.asarray(skews_s, dtype=float)

@@ -80,8 +80,10 @@ module logic_bench;
   logic [7:0] training;
 
   assign training     = {u_logic.u_sequencer.state, u_logic.u_trainer.busy, u_logic.u_trainer.dq};
-  assign lanes_msb    = u_logic.lane_msb;
-  assign lanes_lsb    = u_logic.lane_lsb;
+  for (genvar d = 0; d < DQS; d++) begin : g_lanes
+    assign lanes_msb[d] = u_logic.lane_msb[d];
+    assign lanes_lsb[d] = u_logic.lane_lsb[d];
+  end
   assign lanes_framed = u_logic.framed;
 
   // --------------------------------------------------------------------------

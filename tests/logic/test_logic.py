@@ -347,5 +347,6 @@ async def train_only(dut):
     found["flags"] = {"cal_done": int(dut.cal_done.value), "trained": int(dut.trained.value),
                       "timeout": int(dut.timeout.value), "cause": (status >> 4) & 7,
                       "calibrated": tables is not None, "word_clocks": words}
+    found["trace"] = driver.trace
     with open(settings["results"], "w") as handle:
         json.dump(found, handle, indent=1)

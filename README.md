@@ -69,30 +69,31 @@ from the schematic netlists with estimated parasitics. The bringup and lane figu
 from runs of `python3 -m rospam.bringup lane` at each corner on the committed design,
 outside signoff, with the kit headers of the three corners; CI repeats them.
 
-The lane figures below come from one run a corner of the committed design.
+The lane figures below come from one run a corner of the committed design, made while the
+machine ran eight other jobs, so their analysis times are longer than in CI.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
 | PRBS7 bits compared | 256 | 272 | 272 | at least 254 | lane bench, schematic |
 | Bit errors | 0 | 0 | 0 | 0 | lane bench, schematic |
-| Worst eye at the slicer inputs, height | 118.7 mV | 112.4 mV | 113.0 mV | at least 60 mV at ss | lane bench, schematic |
-| Worst eye at the slicer inputs, width | 0.670 UI | 0.580 UI | 0.680 UI | at least 0.40 UI at ss | lane bench, schematic |
-| Model eye on the lane's pattern, height | 116.8 mV | 112.7 mV | 115.0 mV |  | lane bench, model |
+| Worst eye at the slicer inputs, height | 119.0 mV | 112.3 mV | 113.5 mV | at least 60 mV at ss | lane bench, schematic |
+| Worst eye at the slicer inputs, width | 0.670 UI | 0.580 UI | 0.675 UI | at least 0.40 UI at ss | lane bench, schematic |
+| Model eye on the lane's pattern, height | 116.2 mV | 112.7 mV | 115.0 mV |  | lane bench, model |
 | Model eye on the lane's pattern, width | 0.685 UI | 0.625 UI | 0.695 UI |  | lane bench, model |
-| Model against transistors, height | 1.6 % | 0.3 % | 1.8 % | at most 20 % | lane bench, model and schematic |
-| Model against transistors, width | 2.2 % | 7.8 % | 2.2 % | at most 20 % | lane bench, model and schematic |
+| Model against transistors, height | 2.4 % | 0.3 % | 1.4 % | at most 20 % | lane bench, model and schematic |
+| Model against transistors, width | 2.2 % | 7.8 % | 3.0 % | at most 20 % | lane bench, model and schematic |
 | Data path energy with termination | 10.40 pJ/bit | 8.92 pJ/bit | 12.15 pJ/bit | at most 24 pJ/bit at tt | lane bench, schematic |
-| Forwarded-clock path power | 47.5 mW | 42.1 mW | 52.6 mW | reported | lane bench, schematic |
+| Forwarded-clock path power | 46.6 mW | 42.1 mW | 52.6 mW | reported | lane bench, schematic |
 | Compared latency, first bank | 12 | 8 | 11 |  | lane bench, model timing |
 | Kit device instances in the lane deck | 3107 | 3107 | 3107 |  | lane bench |
-| ngspice transient analysis, lane | 859 s | 769 s | 980 s |  | lane bench |
-| ngspice transient analysis, bringup's runs | 316 s | 280 s | 437 s |  | lane bench |
+| ngspice transient analysis, lane | 1041 s | 920 s | 1198 s |  | lane bench |
+| ngspice transient analysis, bringup's runs | 363 s | 314 s | 503 s |  | lane bench |
 | Driver pull-up impedance at the calibrated codes | 49.73 ohm | 49.77 ohm | 50.23 ohm | 45 to 55 ohm | bringup bench, schematic, CI run |
 | Driver pull-down impedance at the calibrated codes | 49.39 ohm | 49.79 ohm | 50.25 ohm | 45 to 55 ohm | bringup bench, schematic, CI run |
 | Level mismatch ratio, trimmed (untrimmed) | 0.992 (0.984) | 0.996 (0.989) | 0.989 (0.986) | at least 0.96 | bringup bench, schematic, CI run |
 | Timing margin each side of the trained point at 1e-12 | 0 / 0 UI | 0 / 0 UI | 0 / 0 UI | at least 0.12 UI at ss | bringup bench, model estimate, CI run |
 | Calibrated zpu, zpd, trim1, trim2 | 15, 14, +1, +0 | 27, 28, +1, +0 | 6, 3, +1, +0 | | logic on the model |
-| Trained ck_sel, dly, bank_swap | 2, 20, 1 | 0, 16, 0 | 1, 14, 0 | | logic on the model |
+| Trained ck_sel, dly, bank_swap | 3, 13, 1 | 0, 16, 0 | 1, 14, 0 | | logic on the model |
 
 The block benches' figures below are the worst over tt, ss and ff (30 fixed-seed
 mismatch samples a corner for the slicer offset) from the same clean-clone CI run, all on
@@ -115,8 +116,8 @@ the schematic.
 | Slicer resolve, 10 mV | 526 ps | ss | at most 400 ps, open | slicer bench |
 | Victim loss / weaker crosstalk at 1 GHz | 3.22 dB / -29.9 dB | | at least 3.0 dB / -30 dB | channel bench, package model |
 | Pad capacitance | 205.4 fF | ff | at least 200 fF | channel bench |
-| Logic bench failures over 7 cases; wake to error-free words | 0; 13 word clocks | | 0; at most 16 | logic bench, Icarus |
-| Logic cells (Yosys, sky130hd) | 9,057 | | at most 8,000, open | logic bench |
+| Logic bench failures over 7 cases; wake to error-free words | 0; 13 word clocks | | 0; at most 16 | logic bench, Icarus, run outside CI on the committed logic |
+| Logic cells (Yosys, sky130hd) | 7,547 | | at most 8,000 | logic bench, run outside CI on the committed logic |
 
 The specification holds the PRBS and the ss eye rows on the extracted driver. Until the
 driver's output stage is drawn, CI judges them on the schematic driver with its
