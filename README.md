@@ -154,10 +154,11 @@ the swapped comparisons averaged the driver stayed within 0.9 ohm (pull-up) and 
 without the swap the ratio fell to 0.963 at ff. The replicas' own mismatch was not in
 that run.
 
-The short benches were also run once at four crossed corners (doc/notes/crossed_corners.md).
-At ss, -40 C and 1.71 V the slicers are too slow for deser4's setup, the slicer clocks
-carry 79 to 119 ps of duty-cycle error, and ck_phase at sel 3 gave no clock before its
-present sizing; these stand in the open items.
+The short benches were also run once at four crossed corners on the committed design
+(doc/notes/crossed_corners.md). At ss, -40 C and 1.71 V ck_phase gives no clock at sel 3,
+the slicer clocks carry 98 to 255 ps of duty-cycle error, deser4's setup falls to 81 ps
+and the low slicer misreads a 10 mV input; at ff, 105 C and 1.71 V the duty-cycle error
+is 16.3 ps. These stand in the open items.
 
 ## 4 Use
 

@@ -1,35 +1,82 @@
 # Crossed corners
 
 The short benches (tx, delay_line, channel, slicer without a mismatch seed, and the
-calibration replicas with the driver at the codes they give) were run once outside CI
-at four crossings that the specification's supply and temperature ranges allow, on the
-schematic netlists of the design as it stood before ck_phase was resized for the phase
-wire and before ck_rx took its replica bias and dly_line its new sizes. The crossings were ss at -40 C and 1.71 V with high R and C, ff at 105 C and 1.71 V
-with low R and C, ss transistors with low R and C at 105 C and 1.71 V, and ff transistors
-with high R and C at -40 C and 1.89 V. The whole lane was not run at any crossing.
+calibration replicas with the driver at the codes they give) were run once outside CI on
+the schematic netlists of the committed design at 622da84. They ran at four crossings
+that the specification's supply and temperature ranges allow. These are ss at -40 C and
+1.71 V with high R and C (ss cold), ff at 105 C and 1.71 V with low R and C (ff hot and
+low), ss transistors with low R and C at 105 C and 1.71 V, and ff transistors with high R
+and C at -40 C and 1.89 V. Every figure was judged against its limit, including the rows
+that sign-off holds at one corner only. The whole lane was not run at any crossing.
 
-Every figure passed at ff hot and low, and at both crossings of passives against
-transistors, except the slicer rows that are already open at the locked corners
-(aperture skew 22.7 to 31.6 ps, and a 10 mV resolve of 526 ps with ss transistors). The
-calibration found codes in range at every crossing, with 49.4 to 50.3 ohm and a trimmed
-level ratio of 0.991 or better. The narrowest passes were the delay line's largest step
-at ss cold (24.3 ps against 25) and the phase shift error at ff hot and low (32.3 ps
-against 40).
+Where passives and transistors cross, every figure passed except the slicer rows that
+are already open at the locked corners. The calibration found codes in range at every
+crossing, with 49.4 to 50.3 ohm and a trimmed level ratio of 0.991 or better.
 
-Slow and cold is where blocks stop working:
+| Crossing | Row | Figure | Limit |
+|---|---|---|---|
+| ss cold | phase_shift_error | no clock at sel 3 (11.2 ps at sel 1 and 2) | 40 ps |
+| ss cold | delay_monotonic, delay_step | -16.7 and 60.6 ps from code 30 to 31 | above 0, 25 ps |
+| ss cold | clock_duty_error | 98 ps at code 0, 255 ps at code 31 | 10 ps |
+| ss cold | deser4_setup | 81 ps, and the low slicer reads +10 mV as 0 | 100 ps |
+| ss cold | slicer_resolve | 602 ps (mid), low unresolved | 400 ps |
+| ss transistors, low R and C | slicer_resolve | 526 ps (mid), as at ss | 400 ps |
+| ff hot and low | clock_duty_error | 16.3 ps | 10 ps |
+| all four | slicer_aperture_skew | 22.7 to 80.0 ps | 10 ps |
 
-- ck_phase at sel 3 gives no clock. Its mixing node dips to only 0.50 V at that setting,
-  and at -40 C the latch answers with a runt that never toggles it. Sel 1 and 2 shifted
-  within 9.5 ps. ck_phase has since been resized with a stronger latch and middle stage
-  for the phase wire; that sizing has not been run at this crossing.
-- The slicers resolve a 10 mV input in 503 to 602 ps, so deser4's setup falls to 81 ps
-  against 100 ps, and the low (PMOS) slicer is still regenerating when precharge starts
-  500 ps after its clock edge, so a +10 mV input reads as 0.
-- The clock receiver's output carries 76 ps of duty-cycle error, and the slicer clocks
-  79 ps at code 0 and 119 ps at code 31, against the architecture's 10 ps. ck_rx has since
-  taken a replica bias for its trip point; that has not been run at this crossing.
-- cal_cmp needs about 4 ns to separate 5 mV with its inputs near 0.70 V, against about 2 ns
-  at ss, so the bench's 6 ns decision left an input 0.16 mV from its trip undecided.
+## Causes
 
-These stand as open items in the pending list. The slow-cold crossing is the case to
-keep when the slicers, ck_rx and ck_phase are mended.
+ck_phase at sel 3 dips its mixing node only to 0.51 V, and at -40 C the latch answers
+with runts of 0.55 to 0.85 V that never toggle it. The latch and stages sized for the
+phase wire did not change this. A wider or LVT mixing-input PMOS in the latch lets sel 3
+toggle but compresses the steps. The worst shift error was 32.1 ps with a 6.72 um device,
+which still missed the first cycle at sel 3, and 40.4 ps with an LVT 1.68 / 0.35 um
+device (shift deck of the tx bench, scratch copies, ss cold only).
+
+ck_rx's feedback pass gate rectifies at ss cold. Both of its devices are near threshold
+at the 0.78 V replica bias, so the coupling node settles 80 mV above the bias and the
+receiver's output carries 98 ps of duty-cycle error. The delay line then narrows the
+short half-cycle further at high codes, which breaks its monotonicity at code 31. With the
+pass gate removed and the 8.2 kohm resistor taken straight to the replica bias, the duty
+error was 13.9 ps at code 0 and 22.1 ps at worst, with steps of 21.8 to 24.7 ps. An 8 or
+16 um NMOS in the gate, against 4 um, made the error larger (delay_line bench, scratch
+copies, ss cold only).
+
+At ff hot and low the coupling node sits on the replica bias (0.925 against 0.924 V), but
+the receiver trips above the replica and its output carries -11.1 ps. ck_split's clkb path
+adds 6.6 ps. A 19 um replica PMOS, against the 17 um chosen at the locked corners, gave
+-5.0 ps at the receiver and 11.6 ps at the worst tap (delay_line bench, scratch copy, ff
+hot and low only).
+
+slicer_p is too slow at ss cold. Its tail stays at 1.70 V, so the input pair carries
+little current, and the cross-coupled NMOS have little overdrive while the outputs rise
+through 0.6 to 0.9 V. The rising output reaches 1.1 V only as precharge starts, and q
+rises as a 0.9 V glitch and returns. LVT cross-coupled NMOS of the same 2.5 um made the
++10 mV evaluation resolve, in 590 ps, though qb then stalled at 0.95 V for 300 ps in the
+next evaluation. Wider NMOS, an LVT input pair or lower-trip output inverters did not
+(slicer bench, scratch copies, ss cold only).
+
+deser4's setup at ss cold is set by its own clock inverters, not by the slicers' resolve
+time. clkn rises 256 ps and clkp falls 352 ps after clk falls, against 207 and 300 ps at
+ss, and the high slicer, which has resolved before clk falls, also gets only 81 ps. A
+1.68 um PMOS in place of the clkn inverter's 0.6 um gave 280 ps (slicer bench, scratch
+copy, ss cold only).
+
+cal_cmp decides an input 0.16 to 5 mV from its trip 3.7 to 5.4 ns after the clock at ss
+cold, against about 2.5 ns at ss. The offset search samples at 6 ns, so it stopped with
+an input 0.16 mV from the trip still undecided. The codes above come from the replica
+sweeps with the offset search left out, since the calibration search takes no offset.
+
+## Against the earlier round
+
+None of the earlier misses at ss cold is gone. The resized ck_phase still gives no clock
+at sel 3, and with ck_rx's replica bias and the new dly_line the duty-cycle error at the
+slicer clocks grew from 79 and 119 ps to 98 and 255 ps at codes 0 and 31. The line's
+largest step at ss cold, 24.3 ps before, now fails with the monotonicity row. At ff hot
+and low the duty-cycle error grew from 10.2 to 16.3 ps. The slicer, deser4, channel and
+calibration figures repeat those of the earlier round, since those cells are unchanged.
+The earlier reading that deser4's setup at ss cold followed from the slicers' resolve
+time does not hold.
+
+These stand as open items in the pending list. None of the mends above was run at tt,
+ss or ff.
