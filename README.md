@@ -134,6 +134,10 @@ slicer clock edges that sampled each compared symbol. The model's worst-case con
 ss (doc/plots/bathtub_ss.png) show the eye at the aggressors' worst phase against BER,
 with the trained sampling points. The channel's loss and pulse response
 (doc/plots/channel_loss.png) come from the channel bench's --plot option at tt.
+The training trace at ss (doc/plots/training_ss.png) comes from
+`python3 -m rospam.bringup bringup --trace-plot` at ss: the logic's codes for DQ 0 while
+it calibrates on the replica tables and trains on the model, scanning the delay line at
+each TX phase, then the thresholds, then the fine delay.
 
 ### 3.1 Runs outside CI
 
@@ -159,6 +163,16 @@ The short benches were also run once at four crossed corners on the committed de
 the slicer clocks carry 98 to 255 ps of duty-cycle error, deser4's setup falls to 81 ps
 and the low slicer misreads a 10 mV input; at ff, 105 C and 1.71 V the duty-cycle error
 is 16.3 ps. These stand in the open items.
+
+### 3.2 Planted faults
+
+Sign-off plants three deliberate test bugs, each a patch in tests/faults/ applied to a
+copy of the project, and expects a row to fail on it. A padding capacitor in pad_esd
+sized at tt must fail the channel bench's pad capacitance at ff. Pull-up switches in
+zq_rep's copies drawn with twice the driver's mult must pull the calibrated driver to
+57 to 58 ohm and fail the bringup bench's pull-up impedance at every corner (runs of the
+patched replica and bring-up outside CI). A calibration loop that reads cal_cmp the same
+way with its inputs swapped must fail the logic bench's bring-up on a time-out.
 
 ## 4 Use
 
