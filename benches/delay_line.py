@@ -25,10 +25,10 @@ COLUMNS        = 6
 SPINE_CAP_FF   = [4, 8, 8, 8, 8, 4]
 
 # Clock gates at each slicer column of the data slice, as rx_dq wires them: slicer_n
-# (3 / 4 um), slicer_p (3 / 10 um), deser4 (0.42 / 0.6 um) and rx_div (1.26 / 1.26 um
+# (3 / 4 um), slicer_p (3 / 10 um), deser4 (1.0 / 1.0 um) and rx_div (1.26 / 1.26 um
 # on each clock), NMOS / PMOS widths lumped into one inverter per column.
-TAP_GATES      = {"clk":  {1: (1.68, 1.86), 2: (3.42, 4.6), 3: (3.42, 4.6), 4: (3, 10)},
-                  "clkb": {1: (4.26, 11.26), 4: (0.42, 0.6), 5: (3.42, 4.6), 6: (3.42, 4.6)}}
+TAP_GATES      = {"clk":  {1: (2.26, 2.26), 2: (4.0, 5.0), 3: (4.0, 5.0), 4: (3, 10)},
+                  "clkb": {1: (4.26, 11.26), 4: (1.0, 1.0), 5: (4.0, 5.0), 6: (4.0, 5.0)}}
 SLICER_TAPS    = {"clk": [2, 3, 4], "clkb": [1, 5, 6]}
 TAPS           = [f"{clock}{column}" for clock in ("clk", "clkb") for column in SLICER_TAPS[clock]]
 NODES          = ["pad", "received", "delayed", "clk", "clkb"] + TAPS

@@ -42,7 +42,7 @@ APERTURE_HALF   = 128e-12
 LAG_POINT       = 0.7
 
 GATE_FF_PER_UM  = 1.5
-CLOCK_GATE_UM   = {"slicer_n": 10, "slicer_p": 23, "deser4": 1.6}
+CLOCK_GATE_UM   = {"slicer_n": 10, "slicer_p": 23, "deser4": 2.0}
 DESER_INPUT_UM  = 2.3
 NEIGHBOURS      = (-1, 0, 1)
 NEIGHBOUR_NAMES = ("vm", "vz", "vp")

@@ -15,22 +15,16 @@ C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=in}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 lab=x}
 T {14 x 14 um, about 0.4 pF: coupling ratio near 0.8 against the receiver's gate, tau = Rf Cc near 3.3 ns} 40 -10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 650 0 0 0 {name=R2 W=1 L=24 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 650 -30 0 1 {name=l3 lab=bias}
+C {devices/lab_pin.sym} 650 -30 0 1 {name=l3 lab=x}
 C {devices/lab_pin.sym} 650 30 0 1 {name=l4 lab=feedback}
 C {devices/lab_pin.sym} 630 0 0 0 {name=l5 lab=vss}
 T {L = 24 um, about 8.2 kohm: holds x at the replica's trip point, tau with Cc 4.4 ns at ss} 690 -10 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=M1 L=0.15 W=4 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 -30 0 1 {name=l6 lab=x}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 0 0 0 {name=M1 L=0.15 W=32 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -30 0 1 {name=l6 lab=bias}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l7 lab=en}
 C {devices/lab_pin.sym} 1320 30 0 1 {name=l8 lab=feedback}
 C {devices/lab_pin.sym} 1320 0 0 1 {name=l9 lab=vss}
-T {W = 4 um: feedback switch, small against Rf, opens in idle} 1360 -10 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1950 0 0 0 {name=M2 L=0.15 W=12 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1970 -30 0 1 {name=l10 lab=feedback}
-C {devices/lab_pin.sym} 1930 0 0 0 {name=l11 lab=enb}
-C {devices/lab_pin.sym} 1970 30 0 1 {name=l12 lab=x}
-C {devices/lab_pin.sym} 1970 0 0 1 {name=l13 lab=vdd}
-T {W = 12 um: PMOS half of the feedback switch, matches the NMOS resistance so both halves of the cycle see the same Rf} 2010 -10 0 0 0.15 0.15 {}
+T {W = 32 um, LVT: opens Rf in idle so the replica cannot feed the pad. On the bias side it sees only the ripple, and wide and LVT it stays well on at the 0.78 V bias of ss at -40 C} 1360 -10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l14 lab=in}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l15 lab=enb}
@@ -85,18 +79,18 @@ C {devices/lab_pin.sym} -20 900 0 0 {name=l47 lab=en}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l48 lab=vss}
 C {devices/lab_pin.sym} 20 900 0 1 {name=l49 lab=vss}
 T {W = 0.42 um: enable inverter, static load only} 60 890 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 650 900 0 0 {name=M12 L=0.15 W=3.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 650 900 0 0 {name=M12 L=0.35 W=3.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 670 870 0 1 {name=l50 lab=vdd}
 C {devices/lab_pin.sym} 630 900 0 0 {name=l51 lab=y}
 C {devices/lab_pin.sym} 670 930 0 1 {name=l52 lab=y2}
 C {devices/lab_pin.sym} 670 900 0 1 {name=l53 lab=vdd}
-T {W = 3.5 um: first gain stage after y, light load on the receiver, P to N ratio 3.5 for equal rise and fall} 710 890 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 900 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W = 3.5 um, L = 0.35 um, LVT: first gain stage after y. The LVT PMOS keeps its trip near y's midpoint at -40 C, where a standard PMOS lowers it by 0.1 V} 710 890 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 900 0 0 {name=M13 L=0.15 W=1.1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 870 0 1 {name=l54 lab=y2}
 C {devices/lab_pin.sym} 1280 900 0 0 {name=l55 lab=y}
 C {devices/lab_pin.sym} 1320 930 0 1 {name=l56 lab=vss}
 C {devices/lab_pin.sym} 1320 900 0 1 {name=l57 lab=vss}
-T {W = 1 um: first gain stage after y, light load on the receiver} 1360 890 0 0 0.15 0.15 {}
+T {W = 1.1 um: first gain stage after y, sets its trip against the LVT PMOS} 1360 890 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1950 900 0 0 {name=M14 L=0.15 W=7.0 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1970 870 0 1 {name=l58 lab=vdd}
 C {devices/lab_pin.sym} 1930 900 0 0 {name=l59 lab=y2}
@@ -121,12 +115,12 @@ C {devices/lab_pin.sym} 1280 1200 0 0 {name=l71 lab=y3}
 C {devices/lab_pin.sym} 1320 1230 0 1 {name=l72 lab=vss}
 C {devices/lab_pin.sym} 1320 1200 0 1 {name=l73 lab=vss}
 T {W = 4 um: drives the delay line input and its wire} 1360 1190 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 650 1500 0 0 {name=M18 L=0.15 W=17 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 650 1500 0 0 {name=M18 L=0.15 W=23 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 670 1470 0 1 {name=l74 lab=head}
 C {devices/lab_pin.sym} 630 1500 0 0 {name=l75 lab=bias}
 C {devices/lab_pin.sym} 670 1530 0 1 {name=l76 lab=bias}
 C {devices/lab_pin.sym} 670 1500 0 1 {name=l77 lab=vdd}
-T {W = 17 um: replica PMOS, P to N 4.25 against the receiver's 4.75 puts x a little below the receiver's static trip point, where its rise and fall balance} 710 1490 0 0 0.15 0.15 {}
+T {W = 23 um: replica PMOS, P to N 5.75 against the receiver's 4.75 puts x a little above the receiver's static trip point, where the chain's rise and fall balance} 710 1490 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 1500 0 0 {name=M19 L=0.15 W=4 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 1470 0 1 {name=l78 lab=bias}
 C {devices/lab_pin.sym} 1280 1500 0 0 {name=l79 lab=bias}

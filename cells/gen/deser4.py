@@ -47,9 +47,11 @@ def build():
     # local clock
     # The pin inverter keeps a narrow PMOS. Its slow rise moves every close at clk
     # falling later, which gives the enable latch of bank 0 the time it needs at ss.
+    # At 0.6 um it rose so late at ss and -40 C that s0 opened 350 ps into the
+    # half-cycle, so it is now 1.0 um.
     # Its NMOS and the clkp PMOS are wide instead, so s0 shuts soon after clk rises,
     # before the next decision reaches d 135 ps after clk at ff.
-    sheet.mos("pfet_01v8", "clkn", "clk", "vdd", 0.6, "Wp = 0.6 um: slow rise, light load on the clk pin")
+    sheet.mos("pfet_01v8", "clkn", "clk", "vdd", 1.0, "Wp = 1.0 um: slow rise, still opens s0 in time at ss and -40 C")
     sheet.mos("nfet_01v8", "clkn", "clk", "vss", 1.0, "Wn = 1.0 um: fast fall, s0 shuts early")
     sheet.mos("pfet_01v8", "clkp", "clkn", "vdd", 3.4, "Wp = 3.4 um: fast rise, s0 shuts early")
     sheet.mos("nfet_01v8", "clkp", "clkn", "vss", 1.68, "Wn = 1.68 um: drives half of the latch clocks")

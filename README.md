@@ -70,24 +70,24 @@ from runs of `python3 -m rospam.bringup lane` at each corner on the committed de
 outside signoff, with the kit headers of the three corners; CI repeats them.
 
 The lane figures below come from one run a corner of the committed design, made while the
-machine ran eight other jobs, so their analysis times are longer than in CI.
+machine ran five other jobs, so their analysis times are longer than in CI.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
 | PRBS7 bits compared | 256 | 272 | 272 | at least 254 | lane bench, schematic |
 | Bit errors | 0 | 0 | 0 | 0 | lane bench, schematic |
-| Worst eye at the slicer inputs, height | 119.0 mV | 112.3 mV | 113.5 mV | at least 60 mV at ss | lane bench, schematic |
-| Worst eye at the slicer inputs, width | 0.670 UI | 0.580 UI | 0.675 UI | at least 0.40 UI at ss | lane bench, schematic |
-| Model eye on the lane's pattern, height | 116.2 mV | 112.7 mV | 115.0 mV |  | lane bench, model |
-| Model eye on the lane's pattern, width | 0.685 UI | 0.625 UI | 0.695 UI |  | lane bench, model |
-| Model against transistors, height | 2.4 % | 0.3 % | 1.4 % | at most 20 % | lane bench, model and schematic |
-| Model against transistors, width | 2.2 % | 7.8 % | 3.0 % | at most 20 % | lane bench, model and schematic |
-| Data path energy with termination | 10.40 pJ/bit | 8.92 pJ/bit | 12.15 pJ/bit | at most 24 pJ/bit at tt | lane bench, schematic |
-| Forwarded-clock path power | 46.6 mW | 42.1 mW | 52.6 mW | reported | lane bench, schematic |
+| Worst eye at the slicer inputs, height | 118.4 mV | 112.1 mV | 112.6 mV | at least 60 mV at ss | lane bench, schematic |
+| Worst eye at the slicer inputs, width | 0.675 UI | 0.585 UI | 0.685 UI | at least 0.40 UI at ss | lane bench, schematic |
+| Model eye on the lane's pattern, height | 116.2 mV | 113.0 mV | 115.4 mV |  | lane bench, model |
+| Model eye on the lane's pattern, width | 0.695 UI | 0.630 UI | 0.700 UI |  | lane bench, model |
+| Model against transistors, height | 1.9 % | 0.8 % | 2.5 % | at most 20 % | lane bench, model and schematic |
+| Model against transistors, width | 3.0 % | 7.7 % | 2.2 % | at most 20 % | lane bench, model and schematic |
+| Data path energy with termination | 10.40 pJ/bit | 8.93 pJ/bit | 12.15 pJ/bit | at most 24 pJ/bit at tt | lane bench, schematic |
+| Forwarded-clock path power | 46.6 mW | 42.2 mW | 52.6 mW | reported | lane bench, schematic |
 | Compared latency, first bank | 12 | 8 | 11 |  | lane bench, model timing |
-| Kit device instances in the lane deck | 3107 | 3107 | 3107 |  | lane bench |
-| ngspice transient analysis, lane | 1041 s | 920 s | 1198 s |  | lane bench |
-| ngspice transient analysis, bringup's runs | 363 s | 314 s | 503 s |  | lane bench |
+| Kit device instances in the lane deck | 3106 | 3106 | 3106 |  | lane bench |
+| ngspice transient analysis, lane | 783 s | 708 s | 883 s |  | lane bench |
+| ngspice transient analysis, bringup's runs | 262 s | 238 s | 393 s |  | lane bench |
 | Driver pull-up impedance at the calibrated codes | 49.73 ohm | 49.77 ohm | 50.23 ohm | 45 to 55 ohm | bringup bench, schematic, CI run |
 | Driver pull-down impedance at the calibrated codes | 49.39 ohm | 49.79 ohm | 50.25 ohm | 45 to 55 ohm | bringup bench, schematic, CI run |
 | Level mismatch ratio, trimmed (untrimmed) | 0.992 (0.984) | 0.996 (0.989) | 0.989 (0.986) | at least 0.96 | bringup bench, schematic, CI run |
@@ -106,13 +106,13 @@ the schematic.
 | a, b, c skew at the driver gates | 0.89 ps | ss | at most 10 ps | tx bench |
 | ser2 setup / hold to its mux window | 394 / 651 ps | ss / ff | at least 300 ps | tx bench |
 | ck_phase shift error, sel 1 to 3 | 22.0 ps | ff | at most 40 ps | tx bench |
-| Delay line largest step / range | 23.7 ps at ss / 289 ps at ff | | at most 25 / at least 240 ps | delay_line bench |
-| Duty-cycle error at the slicer clocks | 4.98 ps | ff | at most 10 ps | delay_line bench |
+| Delay line largest step / range | 23.7 ps at ss / 288 ps at ff | | at most 25 / at least 240 ps | delay_line bench, nominal run outside CI |
+| Duty-cycle error at the slicer clocks | 9.07 ps | ff | at most 10 ps | delay_line bench, nominal run outside CI |
 | Slicer offset after trim | 2.73 mV | ff, sample 28 | at most 10 mV | slicer bench |
 | Slicer offset before trim, sigma | 7.42 mV | tt | reported | slicer bench |
-| deser4 setup / hold with a 10 mV input | 144 / 57 ps | ss / ff | at least 100 / 50 ps | slicer bench |
+| deser4 setup / hold with a 10 mV input | 241 / 55.2 ps | ss / ff | at least 100 / 50 ps | slicer bench, nominal run outside CI |
 | Slicer kickback onto thr_dac | 1.49 mV | ff | at most 2 mV | slicer bench |
-| Slicer aperture skew | 31.3 ps | ss | at most 10 ps, open | slicer bench |
+| Slicer aperture skew | 32.2 ps | ss | at most 10 ps, open | slicer bench, nominal run outside CI |
 | Slicer resolve, 10 mV | 526 ps | ss | at most 400 ps, open | slicer bench |
 | Victim loss / weaker crosstalk at 1 GHz | 3.22 dB / -29.9 dB | | at least 3.0 dB / -30 dB | channel bench, package model |
 | Pad capacitance | 205.4 fF | ff | at least 200 fF | channel bench |
@@ -158,11 +158,11 @@ the swapped comparisons averaged the driver stayed within 0.9 ohm (pull-up) and 
 without the swap the ratio fell to 0.963 at ff. The replicas' own mismatch was not in
 that run.
 
-The short benches were also run once at four crossed corners on the committed design
-(doc/notes/crossed_corners.md). At ss, -40 C and 1.71 V ck_phase gives no clock at sel 3,
-the slicer clocks carry 98 to 255 ps of duty-cycle error, deser4's setup falls to 81 ps
-and the low slicer misreads a 10 mV input; at ff, 105 C and 1.71 V the duty-cycle error
-is 16.3 ps. These stand in the open items.
+The short benches were also run once at four crossed corners (doc/notes/crossed_corners.md).
+ck_rx and deser4 were mended for them: the duty-cycle error at the slicer clocks is now
+6.7 ps at ss, -40 C and 1.71 V (255 ps before) and 6.1 ps at ff, 105 C and 1.71 V, and
+deser4's setup at ss, -40 C is 211 ps. At ss, -40 C ck_phase still gives no clock at
+sel 3 and the low slicer misreads a 10 mV input; these stand in the open items.
 
 ### 3.2 Planted faults
 
@@ -201,8 +201,10 @@ outside CI at every corner and leave their output in build/runs/.
 A whole CI run (.ci/run on a clean clone, 8 cores, with one other single-threaded job on
 the machine) took 28.7 minutes on the committed design, most of it in the three lane
 runs, each of which repeats its corner's bring-up (about 5 to 8 CPU-minutes) before the
-whole lane (13 to 16 minutes of transient analysis). `signoff run` with -j 2 was not
-timed on this design; on the design before bring-up it took 32.9 minutes.
+whole lane (13 to 16 minutes of transient analysis). `signoff run` with -j 2 on a clean
+clone of the design with the present logic took 73.8 minutes (SIGNOFF OPEN) while six
+other single-threaded jobs shared the machine; that run had two planted faults, and the
+third, in zq_rep, adds three bring-up runs of 5 to 10 CPU-minutes each.
 
 ## 5 Open items
 

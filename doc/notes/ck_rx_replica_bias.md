@@ -29,3 +29,8 @@ trapezoid source the worst is 4.6, 2.0 and 3.1 ps. In a scratch run that enables
 5 ns into a running clock, the first high time at the slicer clock was 374 ps at ss and
 469 ps at ff, against 355 and 458 ps before the change, and every later one was within
 30 ps of 500 ps (delay_line bench and scratch copies of its deck, schematic).
+
+At the crossed corners the replica PMOS became 23 um, and the feedback switch and the
+stage after the receiver changed with it (see the notes "ck_rx: feedback switch
+rectified at ss and -40 C" and "ck_rx: the first stage after the receiver set the duty
+error against temperature").

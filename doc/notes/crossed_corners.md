@@ -80,3 +80,26 @@ time does not hold.
 
 These stand as open items in the pending list. None of the mends above was run at tt,
 ss or ff.
+
+## Mends after this round
+
+Two of the misses were mended in ck_rx and deser4 (see the notes on ck_rx's feedback
+switch, its first stage's trip point and deser4's setup at ss and -40 C). The delay_line
+and slicer benches were run again on the mended design with the benches' clock loads
+updated to deser4's new pin inverter (outside CI, nominal, schematic).
+
+| Corner | Duty-cycle error, worst (ps) | Steps (ps) | Range (ps) | deser4 setup / hold (ps) |
+|---|---|---|---|---|
+| tt | 2.86 | 14.1 to 15.5 | 472 | 287 / 85.4 |
+| ss | 3.91 | 20.0 to 23.7 | 690 | 241 / 124 |
+| ff | 9.07 | 8.8 to 9.5 | 288 | 324 / 55.2 |
+| ss cold | 6.74 | 22.4 to 24.7 | 745 | 211 / 134, mid and high channels, with the bench's earlier clock load |
+| ff hot and low | 6.1, with the bench's earlier clock load | 10.9 to 12.1 | 362 | |
+
+The duty-cycle rows now pass at both crossings, and ff, the locked fast corner, is the
+tightest at 9.07 ps against 10 ps. deser4's setup at ss cold is 211 ps. What still fails
+at ss cold is ck_phase at sel 3, the low slicer's decision on a 10 mV input, which
+stops the slicer bench there, the slicers' resolve time, the wake bench, which finds no
+framing for its last words with either ck_rx (cause not traced), and cal_cmp's slow decision. The
+aperture skew misses at every crossing, as at the locked corners.
+
