@@ -142,14 +142,18 @@ each TX phase, then the thresholds, then the fine delay.
 ### 3.1 Runs outside CI
 
 The transistor wake bench (`make wake`) wakes the receive slice from idle with the clock
-pad held at 0, 0.45 and 1.35 V. Its runs were made on the schematic before deser4, ck_rx
-and dly_line were last changed, and have not been repeated since. The threshold DACs
-were back within 2 mV in 0.9, 4.2 and 1.1 ns at tt, ss and ff (budget 40 ns), rx_div
-counted 9 pulses before it started, in the right phase, and deser4's first full word
-after the wake was right (13.6, 14.1 and 13.3 ns). At tt and ff with the pad at 1.35 V
-the first pulse was long, leaving 8 clean pulses, the number rx_div waits for. At ss with
-the pad at 0 V only 6 were clean until term's enable inverters were widened; the ss run
-after that change saw 9.
+pad held at 0, 0.45 and 1.35 V. Its first runs were made on the schematic before deser4,
+ck_rx and dly_line were last changed. The threshold DACs were back within 2 mV in 0.9,
+4.2 and 1.1 ns at tt, ss and ff (budget 40 ns), rx_div counted 9 pulses before it
+started, in the right phase, and deser4's first full word after the wake was right (13.6,
+14.1 and 13.3 ns). At tt and ff with the pad at 1.35 V the first pulse was long, leaving 8
+clean pulses, the number rx_div waits for. At ss with the pad at 0 V only 6 were clean
+until term's enable inverters were widened; the ss run after that change saw 9. A run at
+ss on the present design, with ck_rx and deser4 as mended for the crossed corners, found
+rx_div started in phase after 9 pulses at each pad level and the first good word 14.1 ns
+after the wake at every level. At 1.35 V the bench counted only 7 of those pulses clean,
+one fewer than rx_div waits for, as it did on the design before the mend. tt and ff were
+not repeated on the present design.
 
 The calibration mismatch run (`make calibration_mismatch`, 20 fixed-seed samples of
 cal_cmp's mismatch at each corner) gave an offset of 2.1 mV sigma and 4.8 mV worst. With
