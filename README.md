@@ -106,13 +106,13 @@ the schematic.
 | a, b, c skew at the driver gates | 0.89 ps | ss | at most 10 ps | tx bench |
 | ser2 setup / hold to its mux window | 394 / 651 ps | ss / ff | at least 300 ps | tx bench |
 | ck_phase shift error, sel 1 to 3 | 22.0 ps | ff | at most 40 ps | tx bench |
-| Delay line largest step / range | 23.7 ps at ss / 288 ps at ff | | at most 25 / at least 240 ps | delay_line bench, nominal run outside CI |
-| Duty-cycle error at the slicer clocks | 9.07 ps | ff | at most 10 ps | delay_line bench, nominal run outside CI |
+| Delay line largest step / range | 23.7 ps at ss / 288 ps at ff | | at most 25 / at least 240 ps | delay_line bench |
+| Duty-cycle error at the slicer clocks | 9.07 ps | ff | at most 10 ps | delay_line bench |
 | Slicer offset after trim | 2.73 mV | ff, sample 28 | at most 10 mV | slicer bench |
 | Slicer offset before trim, sigma | 7.42 mV | tt | reported | slicer bench |
-| deser4 setup / hold with a 10 mV input | 241 / 55.2 ps | ss / ff | at least 100 / 50 ps | slicer bench, nominal run outside CI |
+| deser4 setup / hold with a 10 mV input | 241 / 55.2 ps | ss / ff | at least 100 / 50 ps | slicer bench |
 | Slicer kickback onto thr_dac | 1.49 mV | ff | at most 2 mV | slicer bench |
-| Slicer aperture skew | 32.2 ps | ss | at most 10 ps, open | slicer bench, nominal run outside CI |
+| Slicer aperture skew | 32.2 ps | ss | at most 10 ps, open | slicer bench |
 | Slicer resolve, 10 mV | 526 ps | ss | at most 400 ps, open | slicer bench |
 | Victim loss / weaker crosstalk at 1 GHz | 3.22 dB / -29.9 dB | | at least 3.0 dB / -30 dB | channel bench, package model |
 | Pad capacitance | 205.4 fF | ff | at least 200 fF | channel bench |
@@ -202,13 +202,13 @@ benches alone, `make logic` runs the logic bench, and `CORNER=ss make lane` runs
 at another corner. `make wake` and `make calibration_mismatch` run the longer benches
 outside CI at every corner and leave their output in build/runs/.
 
-A whole CI run (.ci/run on a clean clone, 8 cores, with one other single-threaded job on
-the machine) took 28.7 minutes on the committed design, most of it in the three lane
-runs, each of which repeats its corner's bring-up (about 5 to 8 CPU-minutes) before the
-whole lane (13 to 16 minutes of transient analysis). `signoff run` with -j 2 on a clean
-clone of the design with the present logic took 73.8 minutes (SIGNOFF OPEN) while six
-other single-threaded jobs shared the machine; that run had two planted faults, and the
-third, in zq_rep, adds three bring-up runs of 5 to 10 CPU-minutes each.
+A whole CI run (.ci/run on a clean clone of the committed design, 8 cores, nothing else
+on the machine) took 43.6 minutes: 28.8 minutes for the specification rows, most of it in
+the three lane runs, each of which repeats its corner's bring-up before the whole lane,
+and 14.4 minutes for the three planted faults. `signoff run` with -j 2 on a clean clone
+of an earlier commit, with the present logic but before the ck_rx and deser4 mends and
+the zq_rep fault, took 73.8 minutes (SIGNOFF OPEN) while six other single-threaded jobs
+shared the machine. The zq_rep fault adds three bring-up runs of 5 to 10 CPU-minutes.
 
 ## 5 Open items
 
