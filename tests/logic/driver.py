@@ -72,6 +72,11 @@ def probed_pairs(active):
     return pairs
 
 
+def bank_codes(code):
+    """Bank 0 and bank 1 threshold codes from one slicer's 12-bit field."""
+    return [int(code) & 63, int(code) >> 6]
+
+
 def signed_trim(code):
     return (code & 7) if code & 8 else -(code & 7)
 
@@ -206,8 +211,7 @@ class Driver:
         row = {"word": self.word, "dly": int(codes["dly"][dq]), "bank_swap": int(codes["bank_swap"][dq])}
         row.update({name: int(codes[name]) for name in ("zpu", "zpd", "ck_sel", "ffe")})
         row.update({name: signed_trim(int(codes[name])) for name in ("trim1", "trim2")})
-        for name in ("thr_lo", "thr_mid", "thr_hi"):
-            row[name] = [int(codes[name][dq]) & 63, int(codes[name][dq]) >> 6]
+        row.update({name: bank_codes(codes[name][dq]) for name in ("thr_lo", "thr_mid", "thr_hi")})
         return row
 
     def serving(self):

@@ -118,7 +118,7 @@ def trained_codes(driver, dqs):
         "trim1": drv.signed_trim(int(codes["trim1"])), "trim2": drv.signed_trim(int(codes["trim2"])),
         "ck_sel": int(codes["ck_sel"]), "ffe": int(codes["ffe"]),
         "dly": [int(codes["dly"][d]) for d in dqs], "bank_swap": [int(codes["bank_swap"][d]) for d in dqs],
-        "thresholds": {name: [[int(codes[key][d]) & 63, int(codes[key][d]) >> 6] for d in dqs]
+        "thresholds": {name: [drv.bank_codes(codes[key][d]) for d in dqs]
                        for name, key in (("low", "thr_lo"), ("mid", "thr_mid"), ("high", "thr_hi"))},
     }
 
