@@ -66,11 +66,10 @@ meet the victim's at the transmit pads.
 The table gives the figures of the benches that CI runs, each at its own corner, and
 names the run and the view. No layout is extracted yet, so every transistor figure comes
 from the schematic netlists with estimated parasitics. The bringup and lane figures come
-from runs of `python3 -m rospam.bringup lane` at each corner on the committed design,
-outside signoff, with the kit headers of the three corners; CI repeats them.
-
-The lane figures below come from one run a corner of the committed design, made while the
-machine ran five other jobs, so their analysis times are longer than in CI.
+from the lane bench (`python3 -m rospam.bringup lane`) in the clean-clone CI run of the
+committed design at each corner. Runs of the same command outside signoff, with the kit
+headers of the three corners, gave the same figures except the analysis times, which
+depend on the load of the machine.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -86,8 +85,8 @@ machine ran five other jobs, so their analysis times are longer than in CI.
 | Forwarded-clock path power | 46.6 mW | 42.2 mW | 52.6 mW | reported | lane bench, schematic |
 | Compared latency, first bank | 12 | 8 | 11 |  | lane bench, model timing |
 | Kit device instances in the lane deck | 3106 | 3106 | 3106 |  | lane bench |
-| ngspice transient analysis, lane | 783 s | 708 s | 883 s |  | lane bench |
-| ngspice transient analysis, bringup's runs | 262 s | 238 s | 393 s |  | lane bench |
+| ngspice transient analysis, lane | 917 s | 834 s | 1140 s |  | lane bench, CI run on 8 cores |
+| ngspice transient analysis, bringup's runs | 307 s | 282 s | 429 s |  | lane bench, CI run on 8 cores |
 | Driver pull-up impedance at the calibrated codes | 49.73 ohm | 49.77 ohm | 50.23 ohm | 45 to 55 ohm | bringup bench, schematic, CI run |
 | Driver pull-down impedance at the calibrated codes | 49.39 ohm | 49.79 ohm | 50.25 ohm | 45 to 55 ohm | bringup bench, schematic, CI run |
 | Level mismatch ratio, trimmed (untrimmed) | 0.992 (0.984) | 0.996 (0.989) | 0.989 (0.986) | at least 0.96 | bringup bench, schematic, CI run |
@@ -163,9 +162,10 @@ without the swap the ratio fell to 0.963 at ff. The replicas' own mismatch was n
 that run.
 
 The short benches were also run once at four crossed corners (doc/notes/crossed_corners.md).
-ck_rx and deser4 were mended for them: the duty-cycle error at the slicer clocks is now
-6.7 ps at ss, -40 C and 1.71 V (255 ps before) and 6.1 ps at ff, 105 C and 1.71 V, and
-deser4's setup at ss, -40 C is 211 ps. At ss, -40 C ck_phase still gives no clock at
+ck_rx and deser4 were mended for them. In delay_line and slicer bench runs outside CI on
+the schematic, the duty-cycle error at the slicer clocks is now 6.7 ps at ss, -40 C and
+1.71 V (255 ps before) and 6.1 ps at ff, 105 C and 1.71 V, and deser4's setup at ss,
+-40 C is 211 ps. At ss, -40 C ck_phase still gives no clock at
 sel 3 and the low slicer misreads a 10 mV input; these stand in the open items.
 
 ### 3.2 Planted faults
@@ -175,7 +175,7 @@ copy of the project, and expects a row to fail on it. A padding capacitor in pad
 sized at tt must fail the channel bench's pad capacitance at ff. Pull-up switches in
 zq_rep's copies drawn with twice the driver's mult must pull the calibrated driver to
 57 to 58 ohm and fail the bringup bench's pull-up impedance at every corner (runs of the
-patched replica and bring-up outside CI). A calibration loop that reads cal_cmp the same
+patched replica and bring-up outside CI, schematic; CI's fault check fails the row too). A calibration loop that reads cal_cmp the same
 way with its inputs swapped must fail the logic bench's bring-up on a time-out.
 
 ## 4 Use
