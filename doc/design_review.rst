@@ -141,7 +141,7 @@ covers it. The last column says whether that test exists in the project now.
      - Blocks the wake requirement in transistors
      - thr_dac gets its own settling limit from idle at ss (40 ns to within 2 mV), and
        the transistor wake bench includes thr_dac, term and the slicers.
-     - Transistor wake bench (make wake): 4.2 ns at ss
+     - Transistor wake bench (make wake): 4.2 ns at ss, run outside CI, schematic
      - Yes, outside CI
 
 3 Changes after the review
@@ -205,7 +205,7 @@ that covers it.
      - The Gray-to-thermometer encode moved ahead of five identical final muxes (a, b, c
        and the two level flags), with matching gates that even out ser_div's load on the
        phases.
-     - tx bench (abc_skew 0.74 ps at ss)
+     - tx bench (abc_skew 0.89 ps at ss, CI run, schematic)
      - Yes
    * - R12
      - The TX had three timing references, and ser2 had about 200 ps of setup at ss, so
@@ -259,7 +259,8 @@ that covers it.
        to 3 mV.
      - Blocks the wake row
      - A binary resistor DAC with a matched capacitor divider and no held charge.
-     - Slicer bench (kickback at most 1.49 mV); transistor wake bench (4.2 ns at ss)
+     - Slicer bench (kickback at most 1.49 mV, CI run, schematic); transistor wake bench
+       (4.2 ns at ss, run outside CI, schematic)
      - Yes
    * - R18
      - The delay_line bench drove ck_rx from a clean source, measured rising edges only
@@ -277,8 +278,8 @@ that covers it.
        the same half-cycle.
      - Blocks the lane at ss
      - deser4 captures in the half-cycle after the slicer resolves.
-     - Slicer bench (deser4 setup 144 ps at ss, hold 57 ps at ff); lane at ss
-       (capture_errors)
+     - Slicer bench (deser4 setup 241 ps at ss, hold 55.2 ps at ff, CI run, schematic);
+       lane at ss (capture_errors)
      - Yes; the 400 ps resolve budget itself is pending at 526 ps
    * - R20
      - An 80 ns lane leaves 220 bits after a start-up of about 19 ns.
