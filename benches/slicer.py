@@ -22,12 +22,16 @@ PERIOD          = 1e-9
 SOURCE_EDGE     = 30e-12
 DATA_EDGE       = 60e-12
 TIME_STEP       = 10e-12
-SPINE_FF        = 70
+SPINE_FF        = 40
 INPUT_FF        = 200
 INPUT_OHMS      = 25
 
+# The clock source leads each edge by CLOCK_LEAD, about ck_split's delay at ff less
+# 50 ps, so that the slicers sample inside the ramp's window at every corner.
+CLOCK_LEAD      = 170e-12
+
 # search run
-SEARCH_START    = 0.1e-9
+SEARCH_START    = 0.25e-9
 SEARCH_HIGH     = 0.6e-9
 CODE_BRACKET    = 8
 CODE_TRIALS     = 14
@@ -55,12 +59,13 @@ PATTERN         = ["low", "+small", "-small", "high", "low"]
 DEPART          = 0.1
 
 # Each channel is one slicer on its DAC, with the DAC's window centre as the trim
-# target and the clock that the lane gives it in bank 0.
+# target.
 CHANNELS = {
-    "lo":  dict(slicer="slicer_p", dac="thr_dac_lo",  clock="clkb", base=88),
-    "mid": dict(slicer="slicer_n", dac="thr_dac_mid", clock="clk",  base=148),
-    "hi":  dict(slicer="slicer_n", dac="thr_dac_hi",  clock="clk",  base=208),
+    "lo":  dict(slicer="slicer_p", dac="thr_dac_lo",  base=88),
+    "mid": dict(slicer="slicer_n", dac="thr_dac_mid", base=148),
+    "hi":  dict(slicer="slicer_n", dac="thr_dac_hi",  base=208),
 }
+BANKS = (0, 1)
 
 
 class BenchError(RuntimeError):
@@ -70,6 +75,16 @@ class BenchError(RuntimeError):
 # ----------------------------------------------------------------------------
 # Levels and plan
 # ----------------------------------------------------------------------------
+
+def pin(channel, bank):
+    """The spine that clocks a channel's slicer in a bank, as rx_dq wires it.
+
+    Bank 0 samples on clk rising and bank 1 on clk falling; each bank's slicer_p takes
+    the other ck_split output, so it evaluates with the bank's slicer_n.
+    """
+    own = "clk" if CHANNELS[channel]["slicer"] == "slicer_n" else "clkb"
+    return own if bank == 0 else {"clk": "clkb", "clkb": "clk"}[own]
+
 
 def target(vdd, channel):
     """Window centre of the channel's DAC, code 32 at the nominal step."""
@@ -167,22 +182,37 @@ def pattern_points(vdd, channel):
 # Circuit
 # ----------------------------------------------------------------------------
 
-def clock_driver(name, out, points):
-    """Source behind 50 ohm of poly and two kit inverters sized as ck_split's last stages."""
-    return [f"v{name} {name}_s 0 pwl({pwl_text(points)})",
-            lane.poly(f"r{name}", f"{name}_s", f"{name}_g", 50),
-            spice.inverter(f"{name}1", f"{name}_g", f"{name}_m", "vdd_fix", 3.2, 9.5),
-            spice.inverter(f"{name}2", f"{name}_m", out, "vdd_fix", 9.5, 27),
-            f"c{name}w {out} 0 {SPINE_FF}f"]
+def clock_driver(points):
+    """Source behind 50 ohm of poly into ck_split, whose outputs drive the two spines."""
+    return [f"vck ck_s 0 pwl({pwl_text(points)})",
+            lane.poly("rck", "ck_s", "ck_in", 50),
+            "xsplit ck_in clk clkb vdd_fix 0 ck_split",
+            f"cckw clk 0 {SPINE_FF}f", f"cckbw clkb 0 {SPINE_FF}f"]
 
 
-def circuit(where, clock, clockb, inputs, deserialisers):
+def missing_gates(bank, deserialisers):
+    """Clock gate width (um) that each spine carries in the lane and this bench leaves out.
+
+    Each spine carries one slicer_p, two slicer_n and three deser4 in the lane, whatever
+    the bank; the bench's deser4 are bank 0's, on clk.
+    """
+    carried = CLOCK_GATE_UM["slicer_p"] + 2 * CLOCK_GATE_UM["slicer_n"] + 3 * CLOCK_GATE_UM["deser4"]
+    missing = {}
+    for spine in ("clk", "clkb"):
+        present = sum(CLOCK_GATE_UM[cell["slicer"]] for channel, cell in CHANNELS.items() if pin(channel, bank) == spine)
+        if deserialisers and spine == "clk":
+            present += 3 * CLOCK_GATE_UM["deser4"]
+        missing[spine] = carried - present
+    return missing
+
+
+def circuit(where, clock, inputs, deserialisers, bank=0):
     vdd = where["vdd"]
     lines = ["* supplies", f"vsup vdd 0 {vdd}", f"vfix vdd_fix 0 {vdd}", ""]
     for channel, cell in CHANNELS.items():
         bus = " ".join(f"c_{channel}_{bit}" for bit in reversed(range(BITS)))
         lines += [f"* {channel} slicer and its DAC",
-                  f"xs_{channel} in_{channel} vth_{channel} {cell['clock']} q_{channel} qb_{channel} vdd 0 "
+                  f"xs_{channel} in_{channel} vth_{channel} {pin(channel, bank)} q_{channel} qb_{channel} vdd 0 "
                   f"{cell['slicer']}",
                   f"x{channel}dac {bus} vdd vth_{channel} vdd 0 {cell['dac']}",
                   f"vdc_{channel} in_{channel}_d 0 dc {target(vdd, channel):.6f}",
@@ -194,14 +224,13 @@ def circuit(where, clock, clockb, inputs, deserialisers):
                       lane.poly(f"rc_{channel}_{bit}", f"c_{channel}_{bit}_s", f"c_{channel}_{bit}", 1000)]
         lines.append("")
 
-    # Each spine carries one slicer_p, two slicer_n and three deser4 in the lane. The
-    # capacitors stand for the clock gates that this bench leaves out.
-    missing_clk = CLOCK_GATE_UM["slicer_p"] + (0 if deserialisers else 3 * CLOCK_GATE_UM["deser4"])
-    missing_clkb = 2 * CLOCK_GATE_UM["slicer_n"] + 3 * CLOCK_GATE_UM["deser4"]
+    # ck_split's own 30 fF and SPINE_FF stand for each spine's wire, and the
+    # capacitors below for the clock gates that this bench leaves out.
+    missing = missing_gates(bank, deserialisers)
     lines += ["* clocks"]
-    lines += clock_driver("ck", "clk", clock) + clock_driver("ckb", "clkb", clockb)
-    lines += [f"cgates clk 0 {missing_clk * GATE_FF_PER_UM:.1f}f",
-              f"cgatesb clkb 0 {missing_clkb * GATE_FF_PER_UM:.1f}f", ""]
+    lines += clock_driver(clock)
+    lines += [f"cgates clk 0 {missing['clk'] * GATE_FF_PER_UM:.1f}f",
+              f"cgatesb clkb 0 {missing['clkb'] * GATE_FF_PER_UM:.1f}f", ""]
 
     # A search alone loads q with the deser4's input gates, which the decision in the
     # StrongARM does not see.
@@ -217,14 +246,19 @@ def circuit(where, clock, clockb, inputs, deserialisers):
     return lines
 
 
-def deck(where, timing):
-    """The searches and, in a run without a seed, the timing run on the same circuit."""
+def deck(where, timing, bank=0):
+    """The searches of one bank and, for bank 0 in a run without a seed, the timing run.
+
+    Bank 1's source is the complement of bank 0's, so that clk falls at each search
+    edge and the slicers wired as bank 1 evaluate.
+    """
+    if bank not in BANKS or timing and bank != 0:
+        raise BenchError(f"no deck for bank {bank!r} with timing {timing}")
     vdd = where["vdd"]
-    edges = [search_edge(cycle) for cycle in range(INPUT_CYCLES + APERTURE_CYCLES)]
+    edges = [search_edge(cycle) - CLOCK_LEAD for cycle in range(INPUT_CYCLES + APERTURE_CYCLES)]
     inputs = {channel: ramp_points() for channel in CHANNELS}
-    lines = ["* slicer bench", spice.preamble(where), ""]
-    lines += circuit(where, clock_points(vdd, edges, SEARCH_HIGH), clock_points(vdd, edges, SEARCH_HIGH, True),
-                     inputs, timing)
+    lines = [f"* slicer bench, bank {bank}", spice.preamble(where), ""]
+    lines += circuit(where, clock_points(vdd, edges, SEARCH_HIGH, bank == 1), inputs, timing, bank)
     lines += control(where, timing)
     return "\n".join(lines + [".end"]) + "\n"
 
@@ -356,9 +390,8 @@ def control(where, timing):
     # timing run at the trimmed codes
     lines += ["rusage all", "setplot const"]
     if timing:
-        edges = [timing_edge(index) for index in range(len(PATTERN))]
-        lines += [f"alter @vck[pwl] = [ {pwl_text(clock_points(vdd, edges, PERIOD / 2))} ]",
-                  f"alter @vckb[pwl] = [ {pwl_text(clock_points(vdd, edges, PERIOD / 2, True))} ]"]
+        edges = [timing_edge(index) - CLOCK_LEAD for index in range(len(PATTERN))]
+        lines += [f"alter @vck[pwl] = [ {pwl_text(clock_points(vdd, edges, PERIOD / 2))} ]"]
         for channel in CHANNELS:
             lines += set_code(vdd, channel, f"ct_{channel}")
             lines += [f"alter vdc_{channel} dc = ft_{channel}",
@@ -499,9 +532,9 @@ def timing_figures(time, waves, vdd):
     if missing:
         raise BenchError(f"the timing run wrote no {', '.join(missing)}")
     figures = {}
-    for channel, cell in CHANNELS.items():
-        rising_clock = cell["clock"] == "clk"
-        clock = waves[f"v({cell['clock']})"]
+    for channel in CHANNELS:
+        rising_clock = pin(channel, 0) == "clk"
+        clock = waves[f"v({pin(channel, 0)})"]
         q = waves[f"v(q_{channel})"]
         s1 = waves[f"v(xd_{channel}.s1)"]
         expected = expected_decisions(vdd, channel)
@@ -549,35 +582,74 @@ def timing_figures(time, waves, vdd):
 
 
 # ----------------------------------------------------------------------------
+# Apertures
+# ----------------------------------------------------------------------------
+
+def bank_apertures(time, waves, results, vdd, bank):
+    """Sampling moment of each channel after its bank's clk edge, in the last aperture cycle.
+
+    The edge is clk's vdd / 2 crossing, rising for bank 0 and falling for bank 1, which
+    is the edge that the model adds each slicer's aperture to; slicer_p's aperture so
+    holds the skew of ck_split's other output.
+    """
+    if bank not in BANKS:
+        raise BenchError(f"unknown bank {bank!r}")
+    last = INPUT_CYCLES + APERTURE_CYCLES - 1
+    edge = clock_crossing(time, waves["v(clk)"], vdd, search_edge(last), bank == 0)
+    found = {}
+    for channel in CHANNELS:
+        lag = input_lag(time, waves[f"v(in_{channel})"], results[channel]["au"], last)
+        found[channel] = search_edge(last) + aperture_after_edge(results[channel], channel) + lag - edge
+    return found
+
+
+def worst_spread(apertures):
+    """Largest spread of the three apertures within a bank, and that bank."""
+    spreads = {bank: max(found.values()) - min(found.values()) for bank, found in apertures.items()}
+    if sorted(spreads) != list(BANKS) or any(len(found) != len(CHANNELS) for found in apertures.values()):
+        raise BenchError("the spread needs the three apertures of both banks")
+    bank = max(spreads, key=spreads.get)
+    return spreads[bank], bank
+
+
+def search_bank(where, folder, bank, timing=False):
+    """One bank's searches in its own folder: printed results, search waveforms and log."""
+    log = spice.run(deck(where, timing, bank), folder, "slicer")
+    found = spice.measures(log)
+    results = {channel: channel_results(found, channel) for channel in CHANNELS}
+    time, waves = read_waves(folder / "search.txt", search_probes())
+    return results, bank_apertures(time, waves, results, where["vdd"], bank), log
+
+
+# ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
 
-def figures(where, folder, log, timing):
+def figures(where, folder, banks, timing):
+    """Figures of both banks' searches; banks maps each bank to its results and apertures."""
     vdd = where["vdd"]
-    found = spice.measures(log)
-    results = {channel: channel_results(found, channel) for channel in CHANNELS}
+    results = banks[0][0]
     trims = {channel: trim(results[channel], vdd, channel) for channel in CHANNELS}
-
-    # aperture against the slicer's own clock pin, in the last aperture cycle
-    search_time, search = read_waves(folder / "search.txt", search_probes())
-    last = INPUT_CYCLES + APERTURE_CYCLES - 1
-    apertures = {}
-    for channel, cell in CHANNELS.items():
-        crossing = clock_crossing(search_time, search[f"v({cell['clock']})"], vdd, search_edge(last),
-                                  cell["clock"] == "clk")
-        lag = input_lag(search_time, search[f"v(in_{channel})"], results[channel]["au"], last)
-        apertures[channel] = search_edge(last) + aperture_after_edge(results[channel], channel) + lag - crossing
+    # bank 1's searches must land as well
+    for bank in BANKS[1:]:
+        for channel in CHANNELS:
+            trim(banks[bank][0][channel], vdd, channel)
+    apertures = {bank: banks[bank][1] for bank in BANKS}
+    spread, worst = worst_spread(apertures)
 
     out = {
         "offset_trimmed_mv":   max(abs(trims[channel]["trimmed"]) for channel in CHANNELS) * 1e3,
         "offset_untrimmed_mv": trims["mid"]["untrimmed"] * 1e3,
-        "aperture_skew_ps":    max(abs(apertures[channel] - apertures["lo"]) for channel in ("mid", "hi")) * 1e12,
+        "aperture_spread_ps":  spread * 1e12,
+        "aperture_worst_bank": worst,
     }
     for channel in CHANNELS:
         out[f"offset_untrimmed_{channel}_mv"] = trims[channel]["untrimmed"] * 1e3
         out[f"offset_trimmed_{channel}_mv"] = trims[channel]["trimmed"] * 1e3
         out[f"trim_code_{channel}"] = trims[channel]["code"]
-        out[f"aperture_{channel}_ps"] = apertures[channel] * 1e12
+    for bank in BANKS:
+        for channel in CHANNELS:
+            out[f"aperture_{channel}{bank}_ps"] = apertures[bank][channel] * 1e12
     if not timing:
         return out
 
@@ -605,8 +677,9 @@ def main():
     # margins, which mismatch hardly moves, come from the run without a seed.
     timing = not os.environ.get("SIGNOFF_SEED")
     try:
-        log = spice.run(deck(where, timing), folder, "slicer")
-        out = figures(where, folder, log, timing)
+        banks = {0: search_bank(where, folder, 0, timing)[:2],
+                 1: search_bank(where, folder / "bank1", 1)[:2]}
+        out = figures(where, folder, banks, timing)
     except (spice.SimulationError, BenchError, MeasureError) as failure:
         print(f"slicer bench failed: {failure}", file=sys.stderr)
         return 1

@@ -222,3 +222,75 @@ def test_garbled_waveform_file_fails(tmp_path):
     path.write_text("0 1 0\n1e-12 1 1e-12\n")
     with pytest.raises(slicer.BenchError):
         slicer.read_waves(path, slicer.timing_probes())
+
+
+# ----------------------------------------------------------------------------
+# Banks and apertures
+# ----------------------------------------------------------------------------
+
+def test_slicer_p_takes_the_other_spine_in_each_bank():
+    assert [slicer.pin(channel, 0) for channel in slicer.CHANNELS] == ["clkb", "clk", "clk"]
+    assert [slicer.pin(channel, 1) for channel in slicer.CHANNELS] == ["clk", "clkb", "clkb"]
+
+
+def test_each_spine_carries_the_lane_load_in_both_banks():
+    # one slicer_p (23 um), two slicer_n (10 um) and three deser4 (2 um) a spine
+    assert slicer.missing_gates(0, False) == {"clk": pytest.approx(29), "clkb": pytest.approx(26)}
+    assert slicer.missing_gates(1, False) == {"clk": pytest.approx(26), "clkb": pytest.approx(29)}
+    assert slicer.missing_gates(0, True) == {"clk": pytest.approx(23), "clkb": pytest.approx(26)}
+
+
+def test_bank_one_has_no_timing_run():
+    where = {"vdd": VDD, "header": pathlib.Path("h"), "netlist": pathlib.Path("n")}
+    with pytest.raises(slicer.BenchError):
+        slicer.deck(where, True, 1)
+    assert "xs_lo in_lo vth_lo clk " in slicer.deck(where, False, 1)
+    assert "xs_lo in_lo vth_lo clkb " in slicer.deck(where, False, 0)
+
+
+def search_waves(edge_after, rising, lag):
+    """clk crossing edge_after the last aperture cycle's edge, inputs lag behind the ramp."""
+    last = slicer.INPUT_CYCLES + slicer.APERTURE_CYCLES - 1
+    time = numpy.arange(slicer.search_edge(last) - 0.2e-9, slicer.search_read(last), 0.5 * PS)
+    crossing = slicer.search_edge(last) + edge_after
+    step = numpy.clip((time - crossing) / (40 * PS) + 0.5, 0, 1)
+    clock = VDD * (step if rising else 1 - step)
+    waves = {"v(clk)": clock, "v(clkb)": VDD - clock}
+    for channel in slicer.CHANNELS:
+        waves[f"v(in_{channel})"] = 0.9 + numpy.array([slicer.ramp_value(moment - lag, last) for moment in time])
+    return time, waves
+
+
+def bank_results(levels):
+    return {channel: {**aperture_result(0.9, level), "au": 0.9} for channel, level in zip(slicer.CHANNELS, levels)}
+
+
+def test_apertures_after_each_bank_edge():
+    # levels 8, 0 and -4 mV from the flip sample 20 ps before, at and 10 ps after the ramp
+    # centre, which the inputs reach 6 ps late; clk crosses 100 ps after the source edge
+    results = bank_results([0.908, 0.9, 0.896])
+    for bank, rising in ((0, True), (1, False)):
+        time, waves = search_waves(100 * PS, rising, 6 * PS)
+        found = slicer.bank_apertures(time, waves, results, VDD, bank)
+        expected = slicer.RAMP_CENTRE + 6 * PS - 100 * PS + numpy.array([-20, 0, 10]) * PS
+        assert [found[channel] for channel in slicer.CHANNELS] == pytest.approx(expected, abs=0.1 * PS)
+
+
+def test_aperture_refuses_the_other_edge():
+    results = bank_results([0.9, 0.9, 0.9])
+    time, waves = search_waves(100 * PS, False, 0.0)
+    with pytest.raises(MeasureError):
+        slicer.bank_apertures(time, waves, results, VDD, 0)
+    with pytest.raises(slicer.BenchError):
+        slicer.bank_apertures(time, waves, results, VDD, 2)
+
+
+def test_worst_spread_in_either_bank():
+    narrow = {"lo": 10 * PS, "mid": 20 * PS, "hi": 15 * PS}
+    wide = {"lo": 10 * PS, "mid": 50 * PS, "hi": -5 * PS}
+    assert slicer.worst_spread({0: narrow, 1: wide}) == (pytest.approx(55 * PS), 1)
+    assert slicer.worst_spread({0: wide, 1: narrow}) == (pytest.approx(55 * PS), 0)
+    with pytest.raises(slicer.BenchError):
+        slicer.worst_spread({0: wide})
+    with pytest.raises(slicer.BenchError):
+        slicer.worst_spread({0: wide, 1: {"lo": 0.0, "mid": 0.0}})
