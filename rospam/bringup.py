@@ -20,6 +20,8 @@ RESPONSE_UI    = 20
 DAC_CODES      = (0, 63)
 AGGRESSOR_EDGE = 60e-12
 DAC_WINDOW     = 10e-9
+TX_WORDS       = 10
+SLICER_NAMES   = {"lo": "low", "mid": "mid", "hi": "high"}
 
 
 class BringupError(RuntimeError):
@@ -216,6 +218,129 @@ def phase_table(where):
 
 
 # ----------------------------------------------------------------------------
+# Slicer apertures and offsets, TX slot errors
+# ----------------------------------------------------------------------------
+
+def slicer_terms(where):
+    """Each slicer's aperture after its bank's clk edge and its offset, both banks.
+
+    The slicer bench's searches run at nominal devices, one deck a bank, each slicer at
+    its own threshold level. The offset is the flip level in operation less the
+    slicer's reference just before its edge, at the search's flip code, which lies
+    within two codes of the trimmed one. The model adds it to the DAC line that the
+    front run measures.
+    """
+    bench = bench_module("slicer")
+    apertures = {name: [None, None] for name in SLICER_NAMES.values()}
+    offsets = {name: [None, None] for name in SLICER_NAMES.values()}
+    seconds = 0.0
+    for bank in bench.BANKS:
+        folder = (where["folder"] / f"slicer{bank}").resolve()
+        try:
+            results, found, log = bench.search_bank(where, folder, bank)
+            for channel, name in SLICER_NAMES.items():
+                apertures[name][bank] = found[channel]
+                offsets[name][bank] = bench.trim(results[channel], where["vdd"], channel)["untrimmed"]
+        except bench.BenchError as failure:
+            raise BringupError(f"slicer bank {bank}: {failure}") from None
+        seconds += spice.analysis_seconds(log)
+    return apertures, offsets, seconds
+
+
+def slot_offsets(delays, slots, classes):
+    """Each slot's mean delay against the four slots' mean, averaged over the classes.
+
+    Delays are grouped by class (a transition between two levels) and each class must
+    appear in every slot, so the pattern's mix of classes does not bias a slot.
+    """
+    delays, slots = numpy.asarray(delays, dtype=float), numpy.asarray(slots)
+    classes = [tuple(item) for item in classes]
+    if not delays.size or delays.shape != slots.shape or len(classes) != delays.size:
+        raise BringupError("one slot and one class are needed for each TX edge")
+    errors = []
+    for kind in sorted(set(classes)):
+        mask = numpy.array([item == kind for item in classes])
+        means = []
+        for slot in range(4):
+            inside = mask & (slots == slot)
+            if not inside.any():
+                raise BringupError(f"TX edges of class {kind} are missing from slot {slot}")
+            means.append(delays[inside].mean())
+        errors.append(numpy.array(means) - numpy.mean(means))
+    return numpy.mean(errors, axis=0).tolist()
+
+
+def pad_delays(time, pad, symbols, ideal):
+    """Pad crossing delay after its ideal launch of each single-bit transition, as the tx bench finds it.
+
+    Returns the delays, the symbol indices and the (before, after) levels.
+    """
+    bench = bench_module("tx")
+    symbols = numpy.asarray(symbols, dtype=int)
+    span = (time > ideal[0]) & (time < ideal[-1])
+    if not span.any():
+        raise BringupError("the TX pad has no samples between the first and the last symbol")
+    low, high = numpy.percentile(pad[span], [2, 98])
+    levels = low + (high - low) * numpy.arange(4) / 3
+    moves = numpy.flatnonzero(numpy.diff(symbols)) + 1
+    if moves.size == 0:
+        raise BringupError("the TX pattern has no transition")
+
+    # latency on the first transition's class, then each level's plateau
+    step = moves[0]
+    alike = [index for index in moves if (symbols[index - 1], symbols[index]) == (symbols[step - 1], symbols[step])]
+    threshold = (levels[symbols[step - 1]] + levels[symbols[step]]) / 2
+    latency = bench.steady_delay(measure.crossings(time, pad, threshold, symbols[step] > symbols[step - 1]),
+                                 ideal[alike])
+    plateau = numpy.interp(ideal + latency + UI / 2, time, pad)
+    levels = numpy.array([numpy.median(plateau[symbols == level]) for level in range(4)])
+
+    delays, indices, classes = [], [], []
+    for index in moves:
+        before, after = symbols[index - 1], symbols[index]
+        changed = [first != second for first, second in zip(prbs.PAIR[before], prbs.PAIR[after])]
+        if sum(changed) != 1:
+            continue
+        edges = measure.crossings(time, pad, (levels[before] + levels[after]) / 2, after > before)
+        delays.append(bench.unique_edge(edges, ideal[index] + latency, UI / 2) - ideal[index])
+        indices.append(index)
+        classes.append((before, after))
+    return delays, indices, classes
+
+
+def tx_slot_errors(where, codes, timing):
+    """Each TX slot's error at the pad, slot k mod 4 for the pattern's symbol k.
+
+    The tx bench's lane deck runs at the calibrated driver codes, with the tx bench's
+    pattern, whose every single-bit transition falls in every slot. A symbol's launch
+    is its mux window's opening, which the tx bench matches to the symbols sent.
+    """
+    bench = bench_module("tx")
+    symbols = bench.pattern(TX_WORDS)
+    text, probes = bench.lane_deck(where, codes, timing, symbols)
+    folder = (where["folder"] / "slots").resolve()
+    log = spice.run(text, folder, "tx")
+    time, table = lane.read_table(folder / "tx.txt", probes)
+    rows = bench.serialised(time, table, where["vdd"])
+    start = bench.align(rows[:, 3].astype(int), symbols)
+    ideal = rows[start, 0] + UI * numpy.arange(len(symbols))
+    delays, indices, classes = pad_delays(time, table["v(txpad)"], symbols, ideal)
+    return slot_offsets(delays, numpy.mod(indices, 4), classes), spice.analysis_seconds(log)
+
+
+def term_figures(params):
+    """The measured terms of a parameter set as printed figures."""
+    figures = {}
+    for name in ("low", "mid", "high"):
+        for bank in (0, 1):
+            figures[f"aperture_{name}{bank}_ps"] = params["clock"]["aperture_s"][name][bank] * 1e12
+            figures[f"slicer_offset_{name}{bank}_mv"] = params["thresholds"]["slicer_offset_v"][name][bank] * 1e3
+    for slot, error in enumerate(params["tx"]["slot_error_s"]):
+        figures[f"slot_error_{slot}_ps"] = error * 1e12
+    return figures
+
+
+# ----------------------------------------------------------------------------
 # FEXT: each aggressor's pulse at the victim's slicer input, channel and pads only
 # ----------------------------------------------------------------------------
 
@@ -256,7 +381,7 @@ def fext_pulses(where):
 # Corner parameter set for the model
 # ----------------------------------------------------------------------------
 
-def parameter_set(where, codes, timing, front, delays, shifts, fext):
+def parameter_set(where, codes, timing, front, delays, shifts, fext, terms):
     time, table, symbols = front
     origin = timing["first_word_ns"] * 1e-9
     baseline, level_steps, pulse, residual = fit_pulse(time, table["v(rxpad)"], symbols, origin)
@@ -283,13 +408,13 @@ def parameter_set(where, codes, timing, front, delays, shifts, fext):
             "fall_s":        clock_phase_of(time, table["v(clk)"], vdd, origin, False, start),
             "phase_shift_s": shifts,
             **delays,
-            "aperture_s":    {"low": 0.0, "mid": 0.0, "high": 0.0},
+            "aperture_s":    terms["aperture_s"],
         },
         "thresholds": {
             **dac_lines(table, time, time[-1] - DAC_WINDOW),
-            "slicer_offset_v": {name: [0.0, 0.0] for name in ("low", "mid", "high")},
+            "slicer_offset_v": terms["slicer_offset_v"],
         },
-        "tx":    {"slot_error_s": [0.0, 0.0, 0.0, 0.0]},
+        "tx":    {"slot_error_s": terms["slot_error_s"]},
         "noise": {"jitter_rms_s": 2e-12, "slicer_noise_v": 1.5e-3},
     }
 
@@ -304,8 +429,11 @@ def characterise(where, codes, timing):
     delays, _ = delay_table(where)
     shifts, shift_seconds = phase_table(where)
     fext = fext_pulses(where)
-    params = parameter_set(where, codes, timing, (time, table, symbols), delays, shifts, fext)
-    return params, front_seconds + shift_seconds
+    apertures, offsets, slicer_seconds = slicer_terms(where)
+    slots, slot_seconds = tx_slot_errors(where, codes, timing)
+    terms = {"aperture_s": apertures, "slicer_offset_v": offsets, "slot_error_s": slots}
+    params = parameter_set(where, codes, timing, (time, table, symbols), delays, shifts, fext, terms)
+    return params, front_seconds + shift_seconds + slicer_seconds + slot_seconds
 
 
 UNTRAINED = {"ck_sel": 0, "dly": 0, "bank_swap": 0, "ffe": 0,
@@ -379,6 +507,7 @@ def main(argv=None):
     where = spice.corner()
     try:
         params, codes, figures, trace = run(where, settings["timing"])
+        figures.update(term_figures(params))
         if arguments.trace_plot:
             title = f"Calibration and training of DQ 0 on the model at {where['name']} (logic in Icarus)"
             bench_module("logic").plot_trace(trace, title, arguments.trace_plot)

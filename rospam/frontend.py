@@ -97,10 +97,10 @@ class FrontEnd:
         """
         clock = self.params["clock"]
         edges = [(clock["rise_s"], clock["delay_rise_s"]), (clock["fall_s"], clock["delay_fall_s"])]
-        aperture = numpy.array([clock["aperture_s"][name] for name in SLICERS])
+        aperture = numpy.array([clock["aperture_s"][name] for name in SLICERS]).T      # (bank, slicer)
         moments = numpy.empty((BANKS, len(SLICERS), CK_SELS, DELAYS))
         for bank, (edge, delay) in enumerate(edges):
-            moments[bank] = (edge + self.clock_shift + aperture[:, None, None]
+            moments[bank] = (edge + self.clock_shift + aperture[bank, :, None, None]
                              + clock["phase_shift_s"][None, :, None] + delay[None, None, :])
         return numpy.mod(moments, 2 * self.unit)
 

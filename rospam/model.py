@@ -45,7 +45,7 @@ SCHEMA = {
         "phase_shift_s": CLOCK_PHASES,
         "delay_rise_s":  DELAY_CODES,
         "delay_fall_s":  DELAY_CODES,
-        "aperture_s":    {name: "number" for name in SLICERS},
+        "aperture_s":    {name: 2 for name in SLICERS},     # bank 0, bank 1
     },
     "thresholds": {
         **{name: {"offset_v": 2, "step_v": 2} for name in SLICERS},
@@ -247,7 +247,7 @@ def _instant(params, bank, slicer, ck_sel, dly):
     bank = _code(bank, 2, "bank")
     edge, delay = (clock["rise_s"], clock["delay_rise_s"]) if bank == 0 else (clock["fall_s"], clock["delay_fall_s"])
     moment = (edge + clock["phase_shift_s"][_code(ck_sel, CLOCK_PHASES, "ck_sel")]
-              + delay[_code(dly, DELAY_CODES, "dly")] + clock["aperture_s"][_slicer(slicer)])
+              + delay[_code(dly, DELAY_CODES, "dly")] + clock["aperture_s"][_slicer(slicer)][bank])
     return float(numpy.mod(moment, 2 * params["unit_interval_s"]))
 
 

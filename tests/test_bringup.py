@@ -95,3 +95,59 @@ def test_dac_lines_from_the_two_ends_of_the_code():
     del table["v(xrxd.vl0)"]
     with pytest.raises(KeyError):
         bringup.dac_lines(table, time, 1e-9)
+
+
+# ----------------------------------------------------------------------------
+# TX slot errors and measured terms
+# ----------------------------------------------------------------------------
+
+def tx_pad(errors, latency=180e-12, edge=40e-12, step=1e-12):
+    """The tx bench's pattern at the pad, each symbol's transition late by its slot's error."""
+    symbols = bringup.bench_module("tx").pattern(bringup.TX_WORDS)
+    ideal = ORIGIN + UI * numpy.arange(len(symbols))
+    levels = 0.3 + 0.1 * symbols
+    points, volts = [0.0], [levels[0]]
+    for index in range(1, len(symbols)):
+        if symbols[index] != symbols[index - 1]:
+            centre = ideal[index] + latency + errors[index % 4]
+            points += [centre - edge / 2, centre + edge / 2]
+            volts += [levels[index - 1], levels[index]]
+    time = numpy.arange(0, ideal[-1] + 2 * UI, step)
+    return time, numpy.interp(time, points, volts), symbols, ideal
+
+
+@pytest.mark.parametrize("errors", [[3e-12, -1e-12, 0.0, -2e-12], [-2e-12, 0.0, 3e-12, -1e-12]])
+def test_slot_errors_of_a_known_pad(errors):
+    time, pad, symbols, ideal = tx_pad(errors)
+    delays, indices, classes = bringup.pad_delays(time, pad, symbols, ideal)
+    found = bringup.slot_offsets(delays, numpy.mod(indices, 4), classes)
+    assert found == pytest.approx(numpy.array(errors) - numpy.mean(errors), abs=0.05e-12)
+    assert {(1, 2), (2, 1), (0, 1), (3, 2)} <= set(classes)
+
+
+def test_slot_errors_refuse_a_missing_slot_and_a_flat_pad():
+    time, pad, symbols, ideal = tx_pad([0.0] * 4)
+    delays, indices, classes = bringup.pad_delays(time, pad, symbols, ideal)
+    slots = numpy.mod(indices, 4)
+    keep = ~((slots == 2) & numpy.array([item == (0, 1) for item in classes]))
+    with pytest.raises(bringup.BringupError):
+        bringup.slot_offsets(numpy.array(delays)[keep], slots[keep], [item for item, kept in zip(classes, keep) if kept])
+    with pytest.raises(bringup.BringupError):
+        bringup.slot_offsets(delays[:-1], slots, classes)
+    with pytest.raises(measure.MeasureError):
+        bringup.pad_delays(time, numpy.full(time.shape, 0.45), symbols, ideal)
+
+
+def test_term_figures_name_each_bank_and_slot():
+    params = {"clock": {"aperture_s": {name: [10e-12 * index, 10e-12 * index + 1e-12]
+                                       for index, name in enumerate(("low", "mid", "high"))}},
+              "thresholds": {"slicer_offset_v": {name: [1e-3, -2e-3] for name in ("low", "mid", "high")}},
+              "tx": {"slot_error_s": [1e-12, -1e-12, 2e-12, -2e-12]}}
+    figures = bringup.term_figures(params)
+    assert figures["aperture_mid1_ps"] == pytest.approx(11.0)
+    assert figures["aperture_high0_ps"] == pytest.approx(20.0)
+    assert figures["slicer_offset_low1_mv"] == pytest.approx(-2.0)
+    assert figures["slot_error_2_ps"] == pytest.approx(2.0)
+    del params["tx"]["slot_error_s"]
+    with pytest.raises(KeyError):
+        bringup.term_figures(params)

@@ -91,3 +91,27 @@ def test_refuses_missing_inputs():
         front.send(numpy.zeros((3, 1), dtype=int), numpy.zeros((3, 1), dtype=int))
     with pytest.raises(frontend.FrontEndError):
         front.receive(codes_for(2), 4)
+
+
+def test_each_bank_takes_its_own_aperture():
+    params = parameter_set()
+    before = frontend.FrontEnd(params, dqs=1, noise=False).instants()
+    params["clock"]["aperture_s"]["mid"][1] += 30e-12
+    after = frontend.FrontEnd(params, dqs=1, noise=False).instants()
+    moved = numpy.mod(after - before + 0.5e-9, 1e-9) - 0.5e-9
+    assert numpy.allclose(moved[1, 1], 30e-12, atol=1e-15)
+    assert numpy.allclose(moved[0], 0.0, atol=1e-15) and numpy.allclose(moved[1, [0, 2]], 0.0, atol=1e-15)
+    for bank in (0, 1):
+        for slicer in model.SLICERS:
+            assert after[bank, model.SLICERS.index(slicer), 2, 7] == pytest.approx(
+                model.instant(params, bank, slicer, 2, 7), abs=1e-15)
+
+
+def test_refuses_a_set_without_one_bank_aperture():
+    params = parameter_set()
+    params["clock"]["aperture_s"]["high"] = params["clock"]["aperture_s"]["high"][:1]
+    with pytest.raises(model.ModelError):
+        frontend.FrontEnd(params)
+    del params["clock"]["aperture_s"]
+    with pytest.raises(model.ModelError):
+        frontend.FrontEnd(params)

@@ -44,7 +44,7 @@ def parameter_set(pulse, fext=None, **changes):
             "phase_shift_s": [0.0, UI / 4, UI / 2, 3 * UI / 4],
             "delay_rise_s":  [code * 5e-12 for code in range(32)],
             "delay_fall_s":  [code * 5e-12 for code in range(32)],
-            "aperture_s":    {"low": 0.0, "mid": 0.0, "high": 0.0},
+            "aperture_s":    {name: [0.0, 0.0] for name in ("low", "mid", "high")},
         },
         "thresholds": {
             **{name: {"offset_v": [0.30, 0.31], "step_v": [5e-3, 4.9e-3]} for name in ("low", "mid", "high")},
@@ -221,7 +221,10 @@ def test_inner_dq_is_the_worst():
     ({},                                  (0.20, 0.141818)),
     ({"clock__fall_s": UI + 10e-12},      (0.20, 0.121818)),
     ({"clock__fall_s": UI - 10e-12},      (0.18, 0.141818)),
-    ({"clock__aperture_s__high": 15e-12}, (0.20, 0.111818)),
+    ({"clock__aperture_s__high": [15e-12, 15e-12]}, (0.20, 0.111818)),
+    ({"clock__aperture_s__high": [0.0, 15e-12]},    (0.20, 0.111818)),
+    ({"clock__aperture_s__low": [15e-12, 0.0]},     (0.20, 0.111818)),
+    ({"clock__aperture_s__mid": [-15e-12, 0.0]},    (0.17, 0.141818)),
 ])
 def test_margins_about_the_trained_point(change, expected):
     params = parameter_set(two_cursor(), **change)
@@ -232,9 +235,29 @@ def test_margins_about_the_trained_point(change, expected):
     assert (left, right) == pytest.approx((expected[0] + 0.01, expected[1] - 0.01), abs=1e-5)
 
 
+@pytest.mark.parametrize("bank", [0, 1])
+@pytest.mark.parametrize("slicer", model.SLICERS)
+def test_aperture_of_one_slicer_costs_its_own_width(bank, slicer):
+    def one_slicer(aperture):
+        values = [0.0, 0.0]
+        values[bank] = aperture
+        return parameter_set(two_cursor(), **{f"clock__aperture_s__{slicer}": values})
+
+    # 30 ps late takes 0.06 UI off the right margin at a fixed point, and early off the left
+    for aperture, expected in ((30e-12, (0.20, 0.081818)), (-30e-12, (0.14, 0.141818))):
+        margins = model.margins(one_slicer(aperture), {"ck_sel": 0, "dly": 4, "bank_swap": 0})
+        assert margins == pytest.approx(expected, abs=1e-5)
+
+    # the model's own trained point keeps the common window, 0.06 UI narrower
+    wide = model.eye_estimate(parameter_set(two_cursor()))
+    narrow = model.eye_estimate(one_slicer(30e-12))
+    assert wide["width_ui"] - narrow["width_ui"] == pytest.approx(0.06, abs=0.011)
+
+
 def test_instant_and_threshold():
-    params = parameter_set(two_cursor(), clock__rise_s=900e-12, clock__aperture_s__mid=60e-12)
+    params = parameter_set(two_cursor(), clock__rise_s=900e-12, clock__aperture_s__mid=[60e-12, 20e-12])
     assert model.instant(params, 0, "mid", 3, 31) == pytest.approx((900 + 375 + 155 + 60) * 1e-12 - 1e-9)
+    assert model.instant(params, 1, "mid", 0, 0) == pytest.approx(UI + 20e-12)
     assert model.instant(params, 1, "low", 0, 0) == pytest.approx(UI)
     assert model.threshold(params, "high", 1, 40) == pytest.approx(0.31 + 40 * 4.9e-3)
     for call in (lambda: model.instant(params, 2, "mid", 0, 0), lambda: model.instant(params, 0, "middle", 0, 0),
@@ -316,6 +339,9 @@ def test_missing_parameter_fails(name):
     ("clock.rise_s",          1.2e-9),
     ("noise.slicer_noise_v",  -1e-3),
     ("tx.slot_error_s",       [0.0, float("inf"), 0.0, 0.0]),
+    ("clock.aperture_s.high", [12e-12]),
+    ("clock.aperture_s.low",  12e-12),
+    ("clock.aperture_s.mid",  [12e-12, None]),
 ])
 def test_garbled_parameter_fails(name, value):
     with pytest.raises(model.ModelError):
