@@ -26,3 +26,17 @@ nominal runs (schematic), with the same bench for both tails.
 Over 30 fixed-seed mismatch samples the skew is 21.7 to 29.6 ps at tt, 27.6 to 38.6 ps
 at ss and 6.7 to 41.2 ps at ff, where the high slicer's aperture spreads by 37 ps. It
 stays on the pending list.
+
+## Spread within a bank
+
+The row now takes the three slicers of one bank together, each at its own threshold
+level, and each aperture after the bank's own clk edge: clk rising for bank 0 and clk
+falling for bank 1, the edges the model adds the apertures to. The bench clocks its
+slicers through ck_split, so slicer_p's aperture holds the skew of the other ck_split
+output. The largest gap, mid against high on the same spine, sets the spread.
+
+| Corner | Bank 0: low, mid, high (ps) | Bank 1: low, mid, high (ps) | Spread, worst bank (ps) | Run |
+|---|---|---|---|---|
+| ss | 17.8, 48.9, 2.9 | 18.4, 49.2, 4.8 | 46.0 | slicer bench, nominal, schematic |
+| tt | 22.3, 31.8, -3.3 | 22.1, 31.6, -2.5 | 35.1 | bringup's slicer decks, nominal, schematic |
+| ff | 18.6, 15.4, -10.6 | 22.0, 17.8, -7.3 | 29.2 | slicer bench, nominal, schematic |
