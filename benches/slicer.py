@@ -26,9 +26,9 @@ SPINE_FF        = 40
 INPUT_FF        = 200
 INPUT_OHMS      = 25
 
-# The clock source leads each edge by CLOCK_LEAD, about ck_split's delay at ff less
-# 50 ps, so that the slicers sample inside the ramp's window at every corner.
-CLOCK_LEAD      = 170e-12
+# The clock source leads each edge by CLOCK_LEAD, so that the slicers sample about the
+# middle of the ramp's window at ss and at ff, where ck_split's delay is 327 and 220 ps.
+CLOCK_LEAD      = 150e-12
 
 # search run
 SEARCH_START    = 0.25e-9

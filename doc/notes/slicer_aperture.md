@@ -37,6 +37,8 @@ output. The largest gap, mid against high on the same spine, sets the spread.
 
 | Corner | Bank 0: low, mid, high (ps) | Bank 1: low, mid, high (ps) | Spread, worst bank (ps) | Run |
 |---|---|---|---|---|
-| ss | 17.8, 48.9, 2.9 | 18.4, 49.2, 4.8 | 46.0 | slicer bench, nominal, schematic |
-| tt | 22.3, 31.8, -3.3 | 22.1, 31.6, -2.5 | 35.1 | bringup's slicer decks, nominal, schematic |
-| ff | 18.6, 15.4, -10.6 | 22.0, 17.8, -7.3 | 29.2 | slicer bench, nominal, schematic |
+| ss | 19.6, 48.8, 2.9 | 18.9, 49.1, 3.2 | 45.8 | slicer bench, nominal, schematic |
+| ff | 18.7, 14.4, -11.6 | 22.0, 17.7, -7.3 | 30.3 | slicer bench, nominal, schematic |
+
+Over 30 fixed-seed mismatch samples the spread is 39.7 to 53.6 ps at ss and 22.1 to
+53.2 ps at ff, where the high slicer's aperture in bank 0 ranges from -32.6 to -4.6 ps.
