@@ -38,6 +38,7 @@ output. The largest gap, mid against high on the same spine, sets the spread.
 | Corner | Bank 0: low, mid, high (ps) | Bank 1: low, mid, high (ps) | Spread, worst bank (ps) | Run |
 |---|---|---|---|---|
 | ss | 19.6, 48.8, 2.9 | 18.9, 49.1, 3.2 | 45.8 | slicer bench, nominal, schematic |
+| tt | 23.1, 31.5, -2.6 | 23.0, 31.4, -2.8 | 34.2 | bringup's search decks, nominal, schematic |
 | ff | 18.7, 14.4, -11.6 | 22.0, 17.7, -7.3 | 30.3 | slicer bench, nominal, schematic |
 
 Over 30 fixed-seed mismatch samples the spread is 39.7 to 53.6 ps at ss and 22.1 to
