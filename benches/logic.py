@@ -21,6 +21,7 @@ RTL = [ROOT / "rtl" / f"{name}.sv" for name in SOURCES]
 BENCH_TOP = ROOT / "tests" / "logic" / "logic_bench.sv"
 TESTS = ROOT / "tests" / "logic"
 PARAMS = ROOT / "tests" / "cases" / "corner_tt.json"
+LOPSIDED = ROOT / "tests" / "cases" / "lopsided_tt.json"
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 WORD_NS = 8.0
 FIGURES = ["failures", "cases", "wake_word_clocks", "wake_code_changes", "timeout_flagged",
@@ -39,7 +40,7 @@ def simulate(testcase, settings, folder):
     """Builds the bench in Icarus and runs one cocotb test; returns its results file."""
     from cocotb_tools.runner import get_runner
 
-    folder = pathlib.Path(folder)
+    folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     results = folder / f"{testcase}.json"
     results.unlink(missing_ok=True)
@@ -79,7 +80,7 @@ def train(params, dqs=(0,), reference_ohm=150.0, ffe_max=0, seed=1, folder=None)
     bank_swap and thresholds {low, mid, high: [[bank 0, bank 1], ..]}, with flags.
     """
     with tempfile.TemporaryDirectory() as scratch:
-        where = pathlib.Path(folder or scratch)
+        where = pathlib.Path(folder or scratch).resolve()
         where.mkdir(parents=True, exist_ok=True)
         if isinstance(params, (str, pathlib.Path)):
             path = pathlib.Path(params).resolve()
@@ -93,6 +94,30 @@ def train(params, dqs=(0,), reference_ohm=150.0, ffe_max=0, seed=1, folder=None)
         found["dly"], found["bank_swap"] = found["dly"][0], found["bank_swap"][0]
         found["thresholds"] = {name: values[0] for name, values in found["thresholds"].items()}
     return found
+
+
+def training_loss(params, dq=2, seed=1, folder=None):
+    """Smaller margin (UI) lost at the logic's trained point against the model's best code.
+
+    Trains one inner DQ, which like the model's worst DQ has two aggressors, and reads
+    both points' margins from the model with aligned aggressors and no FFE.
+    """
+    from rospam import model
+
+    if str(TESTS) not in sys.path:
+        sys.path.insert(0, str(TESTS))
+    import driver
+
+    params = model.load(params) if isinstance(params, (str, pathlib.Path)) else params
+    found = train(params, dqs=(dq,), seed=seed, folder=folder)
+    if not found["flags"]["trained"]:
+        raise LogicBenchError(f"the logic did not train DQ {dq}: {found['flags']}")
+    point = {"ck_sel": found["ck_sel"], "dly": found["dly"]}
+    loss, margins, best = driver.margin_loss(params, point)
+    return {"logic": dict(point, left_ui=margins[0], right_ui=margins[1]),
+            "best": {"ck_sel": best["ck_sel"], "dly": best["dly"], "left_ui": best["margins"][0],
+                     "right_ui": best["margins"][1]},
+            "loss_ui": loss}
 
 
 def plot_trace(trace, title, path):
@@ -161,14 +186,30 @@ def main(argv=None):
     parser.add_argument("--params", default=str(PARAMS), help="corner parameter set with replica tables")
     parser.add_argument("--folder", default=str(ROOT / "build" / "logic"))
     parser.add_argument("--cases", nargs="*", help="run only these cases")
+    parser.add_argument("--loss", action="store_true",
+                        help="train one inner DQ on --params and print its margin loss against the model's best code")
+    parser.add_argument("--dq", type=int, default=2, help="DQ trained for --loss")
     arguments = parser.parse_args(argv)
     arguments.params = str(pathlib.Path(arguments.params).resolve())
     folder = pathlib.Path(arguments.folder)
     folder.mkdir(parents=True, exist_ok=True)
 
+    if arguments.loss:
+        try:
+            found = training_loss(arguments.params, arguments.dq, folder=folder / "loss")
+        except Exception as failure:
+            print(f"training loss cannot be measured: {failure}", file=sys.stderr)
+            return 2
+        for name in ("logic", "best"):
+            for key in ("ck_sel", "dly", "left_ui", "right_ui"):
+                print(f"{name}_{key} = {found[name][key]:.6g}")
+        print(f"loss_ui = {found['loss_ui']:.6g}")
+        return 0
+
     try:
         parameter_set(arguments.params)
-        found = simulate("logic_cases", {"params": arguments.params, "cases": arguments.cases}, folder)
+        found = simulate("logic_cases", {"params": arguments.params, "cases": arguments.cases,
+                                         "lopsided": str(LOPSIDED)}, folder)
         cells = cell_count(folder)
     except Exception as failure:
         print(f"logic bench cannot run: {failure}", file=sys.stderr)

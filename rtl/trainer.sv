@@ -38,13 +38,29 @@ module trainer #(
   // row and fail again; a shorter run can be a few lucky words at an eye's edge.
   localparam logic [4:0] MIN_WINDOW = 5'd4;
 
+  // The fine search scans all six slicers with their thresholds this many codes above
+  // and then below their centres, and takes the middle of both windows' overlap. On an
+  // eye's steep side the error-free edge hardly moves with the offset; on its shallow
+  // side it moves in to about as far outside the 1e-12 eye as the steep side's edge, so
+  // the overlap is centred on that eye and not on the wider error-free one.
+  localparam logic [5:0] THR_INSET = 6'd4;
+
+  // Words checked a probe of the threshold and fine scans, less one. With a few words
+  // the patterns that shut the eye at its edges can go unseen; with one word a probe
+  // the thresholds came out up to four codes off.
+  localparam logic [3:0] SEARCH_WORDS = 4'd15;
+
+  // Codes the fine scans reach beyond each end of the coarse window, whose mid slicers
+  // sat at their nominal thresholds and may have shut before the trained ones do
+  localparam logic [5:0] FINE_REACH = 6'd4;
+
   typedef enum logic [2:0] {
     PH_CKSEL, PH_FFE, PH_COARSE, PH_PLACE, PH_THR, PH_FINE, PH_SETTLED
   } phase_t;
 
   typedef enum logic [3:0] {
     IDLE, OUTER, FIND, SET, SETTLE, SEED, CHECK, DECIDE, SCAN_END, COMMIT,
-    OUTER_END, FIX, FINISHED, FAILED
+    OUTER_END, FIX, INSET, RESTORE, FINISHED, FAILED
   } step_t;
 
   phase_t     phase;
@@ -74,6 +90,14 @@ module trainer #(
   logic [4:0] at;
   logic [5:0] centre0, centre1;
 
+  // Each slicer's centres, kept for the fine search, which moves the thresholds and
+  // puts them back; and the window both fine scans share
+  logic [11:0] kept_mid, kept_low, kept_high, kept;
+  logic [5:0]  inset0, inset1;
+  logic        below_centre;
+  logic [4:0]  window_low, window_high, run_start, low_next, high_next;
+  logic [5:0]  window_sum;
+
   function automatic run_t tracked(input run_t now, input logic ok, input logic [4:0] at);
     run_t next = now;
     next.run_len = ok ? now.run_len + {4'd0, !(&now.run_len)} : 5'd0;
@@ -91,17 +115,27 @@ module trainer #(
                 : {1'b0, now.best_end} - {2'b00, now.best_len[4:1]};
   endfunction
 
-  logic       pass, ok0, ok1, closed, seeded, wide, scan_over, again, bank_next;
+  // A centre moved by the inset, held at the ends of the code range
+  function automatic logic [5:0] inset(input logic [5:0] centre, input logic down);
+    logic [6:0] moved;
+    moved = down ? {1'b0, centre} - {1'b0, THR_INSET} : {1'b0, centre} + {1'b0, THR_INSET};
+    return moved[6] ? (down ? 6'd0 : 6'd63) : moved[5:0];
+  endfunction
+
+  logic       pass, ok0, ok1, closed, decided, seeded, wide, scan_over, again, bank_next;
   logic [5:0] code_next;
   logic [1:0] limit;
   logic [4:0] score, lowest;
-  logic [4:0] fine_from, below;
+  logic [4:0] fine_from, fine_to, coarse_first;
+  logic [6:0] fine_low, fine_high;
 
   // Bank 0's decisions take the even places of the word in either bank order
   assign pass    = !(seen_even || seen_odd);
   assign ok0     = !seen_even;
   assign ok1     = !seen_odd;
   assign closed  = run0.best_len >= MIN_WINDOW && !ok0 && run1.best_len >= MIN_WINDOW && !ok1;
+  assign decided = phase == PH_THR ? (seen_even || error_even) && (seen_odd || error_odd)
+                                   : seen_even || error_even || seen_odd || error_odd;
   assign seeded  = phase != PH_THR;
   assign limit   = phase == PH_CKSEL ? 2'd3 : ffe_max;
   assign wide    = phase != PH_FINE;
@@ -110,7 +144,7 @@ module trainer #(
   assign centre1 = centred(run1, wide);
 
   assign scan_over = phase == PH_THR  ? code == 6'd62 || closed :
-                     phase == PH_FINE ? code[4:0] == {coarse_top, 1'b1} : code[4:0] == 5'd30;
+                     phase == PH_FINE ? code[4:0] == fine_to : code[4:0] == 5'd30;
 
   // A window cut by either end of the delay line counts half, since the eye's centre
   // may lie beyond it
@@ -118,10 +152,21 @@ module trainer #(
                                                                 : run0.best_len;
   assign lowest = score < min_score ? score : min_score;
 
-  // The fine scan runs by ones over the coarse window and one code outside each end.
-  // The coarse window ends on an even code, so the fine scan ends on the odd one after.
-  assign below     = {1'b0, coarse_top} - coarse_len;
-  assign fine_from = below[4] ? 5'd0 : {below[3:0], 1'b1};
+  // Fine search: the thresholds of the scanned slicer, and the window shared so far
+  assign kept        = check == CHECK_LOW ? kept_low : check == CHECK_HIGH ? kept_high : kept_mid;
+  assign inset0      = inset(kept[5:0], below_centre);
+  assign inset1      = inset(kept[11:6], below_centre);
+  assign run_start   = run0.best_end - run0.best_len + 5'd1;
+  assign low_next    = run_start > window_low ? run_start : window_low;
+  assign high_next   = run0.best_end < window_high ? run0.best_end : window_high;
+  assign window_sum  = {1'b0, window_low} + {1'b0, window_high} + 6'd1;
+
+  // The fine scans run by ones over the coarse window and its reach, within the line
+  assign coarse_first = {1'b0, coarse_top} - coarse_len + 5'd1;
+  assign fine_low     = {1'b0, coarse_first[3:0], 1'b0} - {1'b0, FINE_REACH};
+  assign fine_high    = {2'b00, coarse_top, 1'b0} + {1'b0, FINE_REACH};
+  assign fine_from    = fine_low[6] ? 5'd0 : fine_low[4:0];
+  assign fine_to      = fine_high[5] ? 5'd31 : fine_high[4:0];
 
   // --------------------------------------------------------------------------
   // Outputs
@@ -132,9 +177,12 @@ module trainer #(
   assign write_timing = (step == SET || again) && phase != PH_THR;
   assign dly_value    = code_next[4:0];
   assign bank_value   = bank_next;
-  assign write_thr    = ((step == SET || again) && phase == PH_THR) || step == COMMIT;
-  assign thr_value0   = step == COMMIT ? centre0 : code_next;
-  assign thr_value1   = step == COMMIT ? centre1 : code_next;
+  assign write_thr    = ((step == SET || again) && phase == PH_THR) || step == COMMIT || step == INSET
+                        || step == RESTORE;
+  assign thr_value0   = step == COMMIT ? centre0 : step == INSET ? inset0 : step == RESTORE ? kept[5:0]
+                                                                                              : code_next;
+  assign thr_value1   = step == COMMIT ? centre1 : step == INSET ? inset1 : step == RESTORE ? kept[11:6]
+                                                                                              : code_next;
   assign write_ck_sel = phase == PH_CKSEL && (step == OUTER || step == FIX);
   assign write_ffe    = phase == PH_FFE   && (step == OUTER || step == FIX);
   assign shared_value = step == FIX ? best_outer : outer;
@@ -257,18 +305,20 @@ module trainer #(
         SETTLE:
           if (words != 4'd0) words <= words - 4'd1;
           else begin
-            words <= {2'b00, checks};
+            words <= phase == PH_THR || phase == PH_FINE ? SEARCH_WORDS : {2'b00, checks};
             if (seeded) step <= SEED;
             else        step <= CHECK;
           end
 
         SEED: step <= CHECK;
 
+        // A probe ends at its first error, or in a threshold scan once both banks
+        // have one, since more words cannot change its result
         CHECK: begin
           seen_even <= seen_even || error_even;
           seen_odd  <= seen_odd  || error_odd;
-          if (words == 4'd0) step <= DECIDE;
-          else               words <= words - 4'd1;
+          if (words == 4'd0 || decided) step <= DECIDE;
+          else                          words <= words - 4'd1;
         end
 
         DECIDE: begin
@@ -331,19 +381,29 @@ module trainer #(
               else                                        step <= FIND;
             end
 
-            PH_COARSE, PH_FINE:
+            PH_COARSE:
               if (run0.best_len == 5'd0) step <= FAILED;
               else begin
-                if (phase == PH_COARSE) begin
-                  coarse_top <= run0.best_end[3:0];
-                  coarse_len <= run0.best_len;
-                  phase      <= PH_PLACE;
-                end else
-                  phase <= PH_SETTLED;
-                code  <= centre0;
-                bank  <= 1'b0;
-                retry <= 1'b0;
-                step  <= SET;
+                coarse_top <= run0.best_end[3:0];
+                coarse_len <= run0.best_len;
+                phase      <= PH_PLACE;
+                code       <= centre0;
+                bank       <= 1'b0;
+                retry      <= 1'b0;
+                step       <= SET;
+              end
+
+            // Each fine scan narrows the shared window. The thresholds then move below
+            // their centres for the second scan, and after it go back.
+            PH_FINE:
+              if (run0.best_len == 5'd0) step <= FAILED;
+              else begin
+                window_low   <= low_next;
+                window_high  <= high_next;
+                below_centre <= !below_centre;
+                check        <= CHECK_MID;
+                if (below_centre) step <= RESTORE;
+                else              step <= INSET;
               end
 
             default: step <= COMMIT;
@@ -353,15 +413,16 @@ module trainer #(
         COMMIT:
           if (run0.best_len == 5'd0 || run1.best_len == 5'd0) step <= FAILED;
           else if (check == CHECK_HIGH) begin
-            phase         <= PH_FINE;
-            check         <= CHECK_ALL;
-            code          <= {1'b0, fine_from};
-            bank          <= 1'b0;
-            retry         <= 1'b0;
-            run0.run_len  <= 5'd0;
-            run0.best_len <= 5'd0;
-            step          <= SET;
+            kept_high    <= {centre1, centre0};
+            phase        <= PH_FINE;
+            check        <= CHECK_MID;
+            below_centre <= 1'b0;
+            window_low   <= 5'd0;
+            window_high  <= 5'd31;
+            step         <= INSET;
           end else begin
+            if (check == CHECK_MID) kept_mid <= {centre1, centre0};
+            else                    kept_low <= {centre1, centre0};
             check         <= check == CHECK_MID ? CHECK_LOW : CHECK_HIGH;
             code          <= 6'd0;
             run0.run_len  <= 5'd0;
@@ -370,6 +431,33 @@ module trainer #(
             run1.best_len <= 5'd0;
             step          <= SET;
           end
+
+        // Fine scans: the three slicers' thresholds moved one a word clock, then all six
+        // slicers checked over the coarse window and its reach
+        INSET: begin
+          check <= check + 2'd1;
+          if (check == CHECK_HIGH) begin
+            code          <= {1'b0, fine_from};
+            retry         <= 1'b0;
+            run0.run_len  <= 5'd0;
+            run0.best_len <= 5'd0;
+            step          <= SET;
+          end
+        end
+
+        // Thresholds back at their centres, then all six slicers at the middle of the
+        // shared window, the later of two middle codes
+        RESTORE: begin
+          check <= check + 2'd1;
+          if (window_low > window_high) step <= FAILED;
+          else if (check == CHECK_HIGH) begin
+            phase <= PH_SETTLED;
+            code  <= {1'b0, window_sum[5:1]};
+            bank  <= 1'b0;
+            retry <= 1'b0;
+            step  <= SET;
+          end
+        end
 
         default: ;
       endcase

@@ -5,7 +5,7 @@
 import numpy
 from cocotb.triggers import RisingEdge, Timer
 
-from rospam import frontend, prbs
+from rospam import frontend, model, prbs
 
 DQS      = 16
 RX_PS    = 4000
@@ -18,6 +18,11 @@ TX_KEEP  = 512              # TX words kept for comparison
 PATTERN = prbs.symbols(prbs.prbs7(2 * 127 * 8))
 
 TRAINING = 3               # sequencer state while the trainer runs
+
+# The bring-up shifts each crosstalk response by the aggressors' source delay, which puts
+# their pad crossings on the victim's; on the model's time axis aligned aggressors
+# therefore launch with the victim.
+ALIGNED_PHASE_S = 0.0
 
 # Register map
 CONTROL      = 0x00
@@ -61,6 +66,18 @@ def window_score(flags):
             best, last = run, code
     cut = best and (last - best + 1 == 0 or last == len(flags) - 1)
     return best // 2 if cut else best
+
+
+def margin_loss(params, point):
+    """Smaller margin (UI) lost at a trained point against the model's best code.
+
+    Both points' margins come from the model with aligned aggressors and no FFE.
+    Returns (loss, margins at the point, the model's best point with its margins).
+    """
+    best = model.eye_estimate(params, aggressor_phase_s=ALIGNED_PHASE_S)["trained"]
+    at_point = model.margins(params, point, aggressor_phase_s=ALIGNED_PHASE_S)
+    at_best = model.margins(params, best, aggressor_phase_s=ALIGNED_PHASE_S)
+    return min(at_best) - min(at_point), at_point, dict(best, margins=at_best)
 
 
 def probed_pairs(active):
@@ -266,6 +283,15 @@ class Driver:
         self.dut.rx_watch.value = 0
         self.dut.rx_run.value = self.mask
         self.at(WATCH, self.watch)
+
+    def use_params(self, params, seed=1):
+        """Another parameter set from here on; the symbols already sent stay in the record."""
+        fresh = frontend.FrontEnd(params, DQS, self.fe.skews, seed, self.fe.clock_shift,
+                                  replica_tables=self.fe.replica, reference_ohm=self.fe.reference_ohm,
+                                  active=self.fe.active)
+        for name in ("history", "sent", "start", "offsets"):
+            setattr(fresh, name, getattr(self.fe, name))
+        self.fe = fresh
 
     def windows_by_ck_sel(self, dqs, words=24):
         """Error-free delay codes of each DQ's mid slicers at ck_sel 0 to 3, without noise.
