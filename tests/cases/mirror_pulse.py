@@ -23,9 +23,9 @@ def reflected(values, pivot):
 def mirrored(params):
     """The set with its pulse and crosstalk responses reversed in time about the pulse's peak.
 
-    The typical corner's pulse rises in one step and falls slowly over its top, so its
-    eye opens gradually and shuts steeply. Reversed, the eye's left edge is the steep
-    one. The record is 20 UI with the peak near 10 UI, so the tail turns into
+    The typical corner's pulse climbs slowly over its top and then falls in one step, so
+    its eye opens gradually and shuts steeply. Reversed, the eye's left edge is the
+    steep one. The record is 20 UI with the peak near 10 UI, so the tail turns into
     precursors that still fit the record. The crosstalk responses turn about the same
     instant, which keeps the aggressors' edges where they were against the victim's.
     """

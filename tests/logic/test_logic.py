@@ -31,6 +31,8 @@ PHASE_STEPS   = 16             # rx_div phases over one word clock (C1)
 SHIFT_STEPS   = 8              # clock-path delays over one UI, for each bank order (R3)
 SETTLE        = 3              # probe settle words, enough for this bench's pipeline
 CHECKS        = 0              # words checked a probe, less one
+LOPSIDED_DQ   = 2              # an inner DQ, with two aggressors as the model's worst
+LOSS_LIMIT    = 0.02           # UI of the smaller margin against the model's best code (R27)
 
 
 # ----------------------------------------------------------------------------
@@ -294,6 +296,28 @@ async def case_skews(driver, record, skews):
         record.fail("skews", f"wrong words {wrong}")
 
 
+async def case_lopsided(driver, record, path):
+    """An eye whose left edge is steeper than its right, trained within the loss limit (R27)."""
+    with open(path) as handle:
+        params = json.load(handle)
+    driver.set_active([LOPSIDED_DQ])
+    driver.use_params(params)
+    words = await bring_up(driver, 1 << LOPSIDED_DQ, drv.START | drv.SKIP_CAL)
+    if words is None or driver.dut.trained.value != 1:
+        record.fail("lopsided", f"not trained after {words} word clocks, status {await driver.read(drv.STATUS):04x}")
+        return
+    codes = trained_codes(driver, [LOPSIDED_DQ])
+    point = {"ck_sel": codes["ck_sel"], "dly": codes["dly"][0]}
+    loss, margins, best = drv.margin_loss(params, point)
+    record.found["lopsided"] = dict(point, margins_ui=margins, best=best, loss_ui=loss, word_clocks=words)
+    if loss > LOSS_LIMIT:
+        record.fail("lopsided", f"ck_sel {point['ck_sel']} dly {point['dly']} loses {loss:.3f} UI against the "
+                                f"model's ck_sel {best['ck_sel']} dly {best['dly']}")
+    wrong = await compare_words(driver, [LOPSIDED_DQ])
+    if any(wrong.values()):
+        record.fail("lopsided", f"wrong words {wrong}")
+
+
 # ----------------------------------------------------------------------------
 # Entry points
 # ----------------------------------------------------------------------------
@@ -313,7 +337,8 @@ async def logic_cases(dut):
     skews = numpy.random.default_rng(7).permutation(numpy.linspace(-SKEW_SPREAD_S, SKEW_SPREAD_S, drv.DQS))
     cases = [("reset", case_reset, ()), ("bringup", case_bringup, (expected,)), ("wake", case_wake, ()),
              ("phase", case_phase, ()), ("reference", case_reference, ()),
-             ("clock_path", case_clock_path, ()), ("skews", case_skews, (skews,))]
+             ("clock_path", case_clock_path, ()), ("skews", case_skews, (skews,)),
+             ("lopsided", case_lopsided, (settings.get("lopsided"),))]
     for name, case, arguments in cases:
         if settings.get("cases") and name not in settings["cases"]:
             continue
