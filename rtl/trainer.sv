@@ -394,17 +394,24 @@ module trainer #(
               end
 
             // Each fine scan narrows the shared window. The thresholds then move below
-            // their centres for the second scan, and after it go back.
-            PH_FINE:
-              if (run0.best_len == 5'd0) step <= FAILED;
-              else begin
+            // their centres for the second scan, and after it go back. A scan with no
+            // error-free code empties the window, and the search fails once the
+            // thresholds are back.
+            PH_FINE: begin
+              check <= CHECK_MID;
+              if (run0.best_len == 5'd0) begin
+                window_low   <= 5'd31;
+                window_high  <= 5'd0;
+                below_centre <= 1'b0;
+                step         <= RESTORE;
+              end else begin
                 window_low   <= low_next;
                 window_high  <= high_next;
                 below_centre <= !below_centre;
-                check        <= CHECK_MID;
                 if (below_centre) step <= RESTORE;
                 else              step <= INSET;
               end
+            end
 
             default: step <= COMMIT;
           endcase
@@ -449,7 +456,7 @@ module trainer #(
         // shared window, the later of two middle codes
         RESTORE: begin
           check <= check + 2'd1;
-          if (window_low > window_high) step <= FAILED;
+          if (check == CHECK_HIGH && window_low > window_high) step <= FAILED;
           else if (check == CHECK_HIGH) begin
             phase <= PH_SETTLED;
             code  <= {1'b0, window_sum[5:1]};

@@ -60,6 +60,6 @@ point, which depends on the DQ's patterns and noise, and one code is 0.02 to 0.0
 The logic bench's lopsided case lands one code off as well (0.022 UI, ck_sel 0, dly 15);
 with the previous trainer the same case lost 0.052 UI (ck_sel 1, dly 10).
 
-The logic grew from 7,547 to 7,840 cells (Yosys on the tt library, as the logic bench
+The logic grew from 7,547 to 7,790 cells (Yosys on the tt library, as the logic bench
 counts), and training sixteen DQs in the skews case took 45,491 word clocks against
-22,366 before.
+22,366 before; the four-DQ bring-up case took 11,678 against 5,946.
