@@ -55,8 +55,10 @@ tests/cases/lopsided_tt.json, the typical set's responses reversed in time.
 Points are ck_sel / dly. The loss is not met on every DQ. Over eight runs a set (DQs 2,
 3, 5, 6, 9 and 14, seeds 1 to 8) the largest losses were 0.020 UI at tt, 0.009 UI at ss,
 0.022 UI at ff (two runs) and 0.032 UI on the lopsided set (four runs), each one code
-from the best. The overlap's middle falls within about one code of the model's best
-point, which depends on the DQ's patterns and noise, and one code is 0.02 to 0.05 UI.
+from the best. The overlap's edges are whole codes, so its middle can be half a code
+from the middle in time before it is rounded, and where each edge falls moves with the
+DQ's patterns and noise. The trained code lands within one code of the model's best,
+and one code costs 0.02 to 0.05 UI.
 The logic bench's lopsided case lands one code off as well (0.022 UI, ck_sel 0, dly 15);
 with the previous trainer the same case lost 0.052 UI (ck_sel 1, dly 10).
 
