@@ -219,6 +219,8 @@ def main(argv=None):
         print(f"# {note}")
     for name in FIGURES:
         print(f"{name} = {found['figures'][name]}")
+    if "lopsided_loss_ui" in found["figures"]:
+        print(f"lopsided_loss_ui = {found['figures']['lopsided_loss_ui']:.6g}")
     print(f"cells = {cells}")
     return 0
 
