@@ -13,13 +13,13 @@ C {devices/opin.sym} -400 -280 0 0 {name=p5 lab=qb}
 C {devices/iopin.sym} -400 -250 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -400 -220 0 0 {name=p7 lab=vss}
 T {StrongARM core} -40 -90 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=xa}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 lab=tail}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {W = 12 um: PMOS gm to match the NMOS slicer aperture} 110 -20 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 440 0 0 0 {name=M2 L=0.15 W=12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W = 16 um: more current at ss, -40 C, where a 0.43 V input leaves 0.2 V of overdrive; gm near the NMOS slicers' aperture} 110 -20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 440 0 0 0 {name=M2 L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 460 30 0 1 {name=l5 lab=xb}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l6 lab=ref}
 C {devices/lab_pin.sym} 460 -30 0 1 {name=l7 lab=tail}
@@ -31,25 +31,25 @@ C {devices/lab_pin.sym} 860 0 0 0 {name=l10 lab=clk}
 C {devices/lab_pin.sym} 900 -30 0 1 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 900 0 0 1 {name=l12 lab=vdd}
 T {W = 20 um: evaluates on clk low, aperture between the NMOS slicers at 0.9 and 1.2 V} 990 -20 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1320 0 0 0 {name=M4 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 0 0 0 {name=M4 L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1340 30 0 1 {name=l13 lab=oa}
 C {devices/lab_pin.sym} 1300 0 0 0 {name=l14 lab=ob}
 C {devices/lab_pin.sym} 1340 -30 0 1 {name=l15 lab=xa}
 C {devices/lab_pin.sym} 1340 0 0 1 {name=l16 lab=vdd}
-T {regeneration, p side} 1430 -20 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 160 0 0 {name=M5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {LVT, 4 / 0.35 um: with the NMOS pair it must fit two thresholds under 1.71 V at -40 C} 1430 -20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 160 0 0 {name=M5 L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 190 0 1 {name=l17 lab=ob}
 C {devices/lab_pin.sym} -20 160 0 0 {name=l18 lab=oa}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l19 lab=xb}
 C {devices/lab_pin.sym} 20 160 0 1 {name=l20 lab=vdd}
 T {matched to M4} 110 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 440 160 0 0 {name=M6 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 160 0 0 {name=M6 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 460 130 0 1 {name=l21 lab=oa}
 C {devices/lab_pin.sym} 420 160 0 0 {name=l22 lab=ob}
 C {devices/lab_pin.sym} 460 190 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 460 160 0 1 {name=l24 lab=vss}
-T {regeneration, n side} 550 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 880 160 0 0 {name=M7 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {LVT: regenerates from a lower common-mode rise at ss, -40 C} 550 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 160 0 0 {name=M7 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 900 130 0 1 {name=l25 lab=ob}
 C {devices/lab_pin.sym} 860 160 0 0 {name=l26 lab=oa}
 C {devices/lab_pin.sym} 900 190 0 1 {name=l27 lab=vss}
