@@ -86,9 +86,11 @@ def run(corner, samples, seed, folder):
 
     # One cal_cmp a sample in one deck; each copy draws its own mismatch.
     tags = [f"m{index}" for index in range(samples)]
-    mismatch = f'.include "{folder / "mismatch.spice"}"\n.include "{where["netlist"]}"'
-    volts = replica.node_volts(tables, **nominal)
-    offsets = replica.comparator_offsets(where, volts, folder, tags, mismatch, "mismatch")
+    offsets = {}
+    if tags:
+        mismatch = f'.include "{folder / "mismatch.spice"}"\n.include "{where["netlist"]}"'
+        volts = replica.node_volts(tables, **nominal)
+        offsets = replica.comparator_offsets(where, volts, folder, tags, mismatch, "mismatch")
 
     impedance = replica.driver_impedances(where)
     measured = {}
@@ -98,6 +100,12 @@ def run(corner, samples, seed, folder):
         if key not in measured:
             measured[key] = replica.driver(where, codes)
         return dict(measured[key], zpu_ohm=impedance["zpu"][codes["zpu"]], zpd_ohm=impedance["zpd"][codes["zpd"]])
+
+    # With no sample, the one row is the nominal comparator with its own offsets.
+    if not tags:
+        swapped, found = replica.calibrate(tables, tables["offset_sel_v"], swap_average=True)
+        return tables, nominal, [{"tag": "n", "offsets": numpy.array(tables["offset_sel_v"]), "swapped": swapped,
+                                  "found": found, "swapped_figures": figures(swapped)}], figures(nominal)
 
     rows = []
     for tag in tags:
@@ -112,6 +120,26 @@ def run(corner, samples, seed, folder):
 # ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
+
+def report_nominal(corner, tables, nominal, row, reference):
+    swapped, figures = row["swapped"], row["swapped_figures"]
+    offset = row["offsets"].mean(axis=1) * 1e3
+    print(f"calibration run: {corner}, nominal cal_cmp")
+    print("cal_cmp offset (mV) by cal_sel, mean of the two swaps: " + " ".join(f"{value:+.3f}" for value in offset))
+    print(f"codes with its offsets (zpu zpd t1 t2): {' '.join(f'{swapped[name]:d}' for name in NAMES)}"
+          + ("" if row["found"] else ", out of range"))
+    result = {f"nominal_{name}": nominal[name] for name in NAMES}
+    result["nominal_rlm"] = reference["rlm"]
+    result.update({name: swapped[name] for name in NAMES})
+    result.update({"zpu_ohm": figures["zpu_ohm"], "zpd_ohm": figures["zpd_ohm"], "rlm": figures["rlm"],
+                   "rlm_untrimmed": figures["rlm_untrimmed"], "codes_in_range": int(row["found"]),
+                   "offset_nominal_mv": tables["offset_v"] * 1e3})
+    for sel in range(4):
+        result[f"offset_sel{sel}_mv"] = float(offset[sel])
+    result["cpu_s"] = replica.spice_cpu()
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+
 
 def report(corner, samples, seed, tables, nominal, rows, reference):
     print(f"calibration mismatch run: {corner}, {samples} samples of cal_cmp, seed {seed}")
@@ -169,7 +197,10 @@ def main(argv=None):
     except (spice.SimulationError, replica.ReplicaError, OSError) as failure:
         print(f"calibration_mismatch failed: {failure}", file=sys.stderr)
         return 1
-    report(tables["corner"], arguments.samples, arguments.seed, tables, nominal, rows, reference)
+    if arguments.samples:
+        report(tables["corner"], arguments.samples, arguments.seed, tables, nominal, rows, reference)
+    else:
+        report_nominal(tables["corner"], tables, nominal, rows[0], reference)
     return 0
 
 
