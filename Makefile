@@ -8,7 +8,7 @@ CONFIGS  = $(wildcard signoff/*.toml)
 CELLS    = $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS = $(patsubst %,build/cells/%.spice,$(CELLS))
 
-.PHONY: all cells lane bringup channel delay_line tx slicer logic wake calibration_mismatch test check clean
+.PHONY: all cells lane bringup channel delay_line tx slicer logic wake calibration_mismatch crossed test check clean
 
 all: cells
 
@@ -48,6 +48,27 @@ wake calibration_mismatch: cells
 	  signoff sim benches/longer.toml $@ --corner $$corner > build/runs/$@_$$corner.txt 2>&1; \
 	  status=$$?; cat build/runs/$@_$$corner.txt; [ $$status = 0 ] || exit 1; \
 	done
+
+# The short benches at the four crossings of benches/crossed.toml, and the wake bench at
+# ss, -40 C and 1.71 V. A failed bench is recorded and the rest still run; the target
+# fails at the end if any did.
+CROSSINGS       = ss_cold ff_hot ss_hot_low_rc ff_cold_high_rc
+CROSSED_BENCHES = tx delay_line channel slicer calibration
+
+crossed: cells
+	@mkdir -p build/runs
+	@failed=""; \
+	for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSED_BENCHES); do \
+	    signoff sim -j 1 --out build/signoff/crossed_$${bench}_$$corner benches/crossed.toml $$bench --corner $$corner \
+	      > build/runs/crossed_$${bench}_$$corner.txt 2>&1 || failed="$$failed $${bench}_$$corner"; \
+	    cat build/runs/crossed_$${bench}_$$corner.txt; \
+	  done; \
+	done; \
+	signoff sim -j 1 --out build/signoff/crossed_wake benches/crossed.toml wake --corner ss_cold \
+	  > build/runs/crossed_wake_ss_cold.txt 2>&1 || failed="$$failed wake_ss_cold"; \
+	cat build/runs/crossed_wake_ss_cold.txt; \
+	[ -z "$$failed" ] || { echo "crossed runs failed:$$failed"; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
