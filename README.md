@@ -161,12 +161,16 @@ the swapped comparisons averaged the driver stayed within 0.9 ohm (pull-up) and 
 without the swap the ratio fell to 0.963 at ff. The replicas' own mismatch was not in
 that run.
 
-The short benches were also run once at four crossed corners (doc/notes/crossed_corners.md).
-ck_rx and deser4 were mended for them. In delay_line and slicer bench runs outside CI on
-the schematic, the duty-cycle error at the slicer clocks is now 6.7 ps at ss, -40 C and
-1.71 V (255 ps before) and 6.1 ps at ff, 105 C and 1.71 V, and deser4's setup at ss,
--40 C is 211 ps. At ss, -40 C ck_phase still gives no clock at
-sel 3 and the low slicer misreads a 10 mV input; these stand in the open items.
+`make crossed` runs the short benches (tx, delay_line, channel, slicer without a
+mismatch sample, the calibration replicas with the driver at their codes) at the four
+crossed corners of benches/crossed.toml and the wake bench at ss, -40 C and 1.71 V
+(doc/notes/crossed_corners.md). On the schematic at commit 4384a3e, after slicer_p,
+ck_phase, cal_cmp and deser4 were mended for ss, -40 C, every figure at the crossings
+meets its limit except the slicer resolve and aperture rows, which are open at the
+locked corners too (602.5 ps and 92.2 ps at ss, -40 C). There every slicer decides
++-10 mV right, the ck_phase shifts are within 24.9 ps, the duty-cycle error is 6.7 ps,
+cal_cmp decides every search step within its sample, and the wake bench frames every
+pad level with the first good word 14.1 to 15.1 ns after the wake.
 
 ### 3.2 Planted faults
 
@@ -200,7 +204,8 @@ tcmalloc library that the benches preload for ngspice:
 `make bringup`, `make tx`, `make slicer`, `make channel` and `make delay_line` run those
 benches alone, `make logic` runs the logic bench, and `CORNER=ss make lane` runs the lane
 at another corner. `make wake` and `make calibration_mismatch` run the longer benches
-outside CI at every corner and leave their output in build/runs/.
+outside CI at every corner and `make crossed` the short benches at the crossed corners;
+both leave their output in build/runs/.
 
 A whole CI run (.ci/run on a clean clone of the committed design, 8 cores, nothing else
 on the machine) took 43.6 minutes: 28.8 minutes for the specification rows, most of it in
