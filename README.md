@@ -159,7 +159,10 @@ cal_cmp's mismatch at each corner) gave an offset of 2.1 mV sigma and 4.8 mV wor
 the swapped comparisons averaged the driver stayed within 0.9 ohm (pull-up) and 1.7 ohm
 (pull-down) of its nominal codes' impedance and the trimmed level ratio at 0.984 or more;
 without the swap the ratio fell to 0.963 at ff. The replicas' own mismatch was not in
-that run.
+that run. On cal_cmp as mended for ss, -40 C (LVT input pair, 0.25 um latch) the same run
+at ss and ff gave 3.3 to 4.0 mV sigma, the driver within 1.54 ohm and the trimmed ratio
+at 0.986 or more with the swap, and 0.946 without it
+(doc/notes/cal_cmp_cold_decision.md).
 
 `make crossed` runs the short benches (tx, delay_line, channel, slicer without a
 mismatch sample, the calibration replicas with the driver at their codes) at the four

@@ -18,8 +18,12 @@ the trip (scratch copies of the bench's comparator deck, schematic).
 | LVT pair and 0.25 um latch | 1.9 to 2.0, 1.5, 1.1, 0.9 | 1.2, 1.1, 1.0, 0.8 |
 
 The shorter latch adds its own mismatch, which the swap cancels. In the calibration
-mismatch run at ss (20 fixed-seed samples), the comparator's offset sigma rose from 2.1
-to 3.3 to 4.0 mV, while with the swapped comparisons averaged the driver stayed within
-0.66 ohm (pull-up) and 1.54 ohm (pull-down) of its nominal codes' impedance and the
-trimmed level ratio at 0.987 or more, against 0.65 ohm, 0.65 ohm and 0.984 before. The
-part that the swap does not cancel is 0.13 mV at most.
+mismatch runs at ss and ff (20 fixed-seed samples each, schematic) the comparator's
+offset sigma rose from 2.1 mV to 3.3 to 4.0 mV. With the swapped comparisons averaged,
+as the calibration runs them, the driver stayed within 0.66 ohm (pull-up) and 1.54 ohm
+(pull-down) of its nominal codes' impedance at ss and 0.25 ohm at ff, and the trimmed
+level ratio at 0.987 (ss) and 0.986 (ff) or more, against 0.65 ohm, 0.65 ohm and 0.984
+at ss before. The part that the swap does not cancel is 0.13 mV at most. Without the
+swap the trimmed ratio falls to 0.952 at ss and 0.946 at ff, below the 0.96 held, against
+0.971 and 0.963 before, so the swap is now needed for that row as well as for the
+comparator's offset.
