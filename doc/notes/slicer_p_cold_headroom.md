@@ -39,3 +39,7 @@ an open row, is larger there.
 | ss | 409.6 | 1.33 | 224.3 / 118.0 | 33.9 |
 | ff | 237.8 | 1.67 | 311.8 / 51.6 | 31.3 |
 | ss, -40 C | 482.3 | 0.80 | 192.4 / 128.6 | 92.2 |
+
+Over 30 fixed-seed mismatch samples the trimmed offset stays within 2.23 mV at ss and
+2.61 mV at ff (10 mV held), and the untrimmed sigma is 8.5 and 9.1 mV (slicer bench,
+schematic, with deser4 as mended).
