@@ -18,7 +18,9 @@ THRESHOLD_CODES  = 64
 RESPONSE_UI      = 16
 PHASE_POINTS     = 200                        # sampling phase grid points a unit interval
 CROSSTALK_POINTS = 800                        # FEXT grid points a unit interval
-AGGRESSOR_PHASES = 50                         # aggressor phases tried over a unit interval
+STRESS_PHASES    = 50                         # common aggressor phases tried over a unit interval
+SKEW_WINDOW_S    = 50e-12                     # byte skew budget each way
+WINDOW_STEP_S    = 5e-12                      # aggressor phase step across the skew window
 INNER_DQS        = 14                         # of 16; the two edge DQs have one neighbour
 
 
@@ -171,21 +173,36 @@ def _pattern(levels, name):
     return levels.astype(int)
 
 
+def _aggressor_phases(phases):
+    """Each aggressor's launch after the victim's, as two finite seconds."""
+    found = _array(phases, "aggressor_phases_s")
+    if found.shape != (2,):
+        raise ModelError("aggressor_phases_s must hold one phase for each of the two aggressors")
+    return found
+
+
+def _window(params, window_s):
+    window = _array(window_s, "window_s")
+    if window.ndim != 0 or not 0 <= float(window) <= params["unit_interval_s"] / 2:
+        raise ModelError(f"the skew window {window_s!r} must be one number from 0 to half a UI")
+    return float(window)
+
+
 def _weight(weight):
     if not 0 <= weight < 1:
         raise ModelError(f"FFE weight {weight} is outside [0, 1)")
     return float(weight)
 
 
-def received(params, victim, aggressors, times, weight=0):
+def received(params, victim, aggressors, times, weight=0, aggressor_phases_s=(0.0, 0.0)):
     """Slicer-input voltage for symbol streams launched at k UI, victim and aggressors.
 
     v(t) = b + sum_k s(x_k) q(t - k UI) + 3 w sum_all_k p(t - k UI)
-             + sum_a [sum_k s(y_ak) g_a(t - k UI) + 3 w sum_all_k f_a(t - k UI)]
+             + sum_a [sum_k s(y_ak) g_a(t - k UI - d_a) + 3 w sum_all_k f_a(t - k UI - d_a)]
 
-    with q and g_a the victim's pulse and aggressor a's FEXT each with its post-tap. The
-    streams are level 0 before and after, the FFE's constant is there for ever, and every
-    DQ drives the same level steps s.
+    with q and g_a the victim's pulse and aggressor a's FEXT each with its post-tap, and
+    d_a aggressor a's launch after the victim's. The streams are level 0 before and after,
+    the FFE's constant is there for ever, and every DQ drives the same level steps s.
     """
     params = load(params)
     weight = _weight(weight)
@@ -198,14 +215,15 @@ def received(params, victim, aggressors, times, weight=0):
         raise ModelError("times must be a non-empty vector")
     unit = params["unit_interval_s"]
     steps = _level_steps(params)
+    launches = _aggressor_phases(aggressor_phases_s)
 
-    streams = [(params["pulse_v"], victim)]
-    streams += [(params["fext_v"][index], pattern) for index, pattern in enumerate(aggressors)]
+    streams = [(params["pulse_v"], victim, 0.0)]
+    streams += [(params["fext_v"][index], pattern, launches[index]) for index, pattern in enumerate(aggressors)]
     volts = numpy.full(times.shape, params["baseline_v"])
-    for response, levels in streams:
-        volts += 3 * weight * _every_slot(params, response, times)
+    for response, levels, launch in streams:
+        volts += 3 * weight * _every_slot(params, response, times - launch)
         for k in numpy.flatnonzero(levels):
-            volts += steps[levels[k]] * _launched(params, response, times - k * unit, weight)
+            volts += steps[levels[k]] * _launched(params, response, times - k * unit - launch, weight)
     return volts
 
 
@@ -311,28 +329,25 @@ def _isi_bounds(params, phases, weight, slot):
     return upper, lower
 
 
-def _crosstalk(params, delays, weight, aggressors):
-    """Lowest and highest FEXT at a victim sample taken delays after the aggressors' launch.
+def _crosstalk(params, delays, weight, index):
+    """Lowest and highest FEXT of one aggressor at a victim sample taken delays after its launch.
 
-    sum_a sum_j min(0, s(3) g_a(d + j UI)) + 3 w sum_j f_a(d + j UI), and the same with max.
+    sum_j min(0, s(3) g_a(d + j UI)) + 3 w sum_j f_a(d + j UI), and the same with max.
     """
     unit = params["unit_interval_s"]
     steps = _level_steps(params)
-    lowest = numpy.zeros(numpy.shape(delays))
-    highest = numpy.zeros(numpy.shape(delays))
-    for index in aggressors:
-        response = params["fext_v"][index]
-        constant = 3 * weight * _every_slot(params, response, delays)
-        lowest += constant
-        highest += constant
-        for j in _cursor_offsets(params, delays):
-            cursor = steps[3] * _launched(params, response, delays + j * unit, weight)
-            lowest += numpy.minimum(0.0, cursor)
-            highest += numpy.maximum(0.0, cursor)
+    response = params["fext_v"][index]
+    constant = 3 * weight * _every_slot(params, response, delays)
+    lowest, highest = constant.copy(), constant.copy()
+    for j in _cursor_offsets(params, delays):
+        cursor = steps[3] * _launched(params, response, delays + j * unit, weight)
+        lowest += numpy.minimum(0.0, cursor)
+        highest += numpy.maximum(0.0, cursor)
     return lowest, highest
 
 
-def _peak_distortion(params, weight, q, phases, aggressors, aggressor_phase):
+def _prepared(params, weight, q, phases):
+    """The victim's bounds and each aggressor's FEXT bounds, which every aggressor phase shares."""
     unit = params["unit_interval_s"]
     noise = params["noise"]
 
@@ -343,48 +358,50 @@ def _peak_distortion(params, weight, q, phases, aggressors, aggressor_phase):
     sampled = phases[:, None] + numpy.linspace(-jitter, jitter, count)[None, :]
 
     # victim ISI for each TX slot; FEXT against the sample's delay after the
-    # aggressors' launch, which repeats every UI
-    isi = [_isi_bounds(params, sampled, weight, slot) for slot in range(SLOTS)]
+    # aggressor's launch, which repeats every UI
     delays = numpy.arange(CROSSTALK_POINTS) / CROSSTALK_POINTS * unit
-    lowest, highest = _crosstalk(params, delays, weight, aggressors)
+    return {"phases": phases, "q": q, "sampled": sampled, "delays": delays,
+            "isi": [_isi_bounds(params, sampled, weight, slot) for slot in range(SLOTS)],
+            "fext": [_crosstalk(params, delays, weight, index) for index in range(2)]}
 
-    # The byte's DQs keep one fixed skew, so the aggressors' phase is one value for every
-    # sampling phase: the worst is the one that leaves the smallest best opening.
-    candidates = [aggressor_phase] if aggressor_phase is not None else delays[::CROSSTALK_POINTS // AGGRESSOR_PHASES]
-    worst = None
-    for phase in candidates:
-        at = sampled - phase
-        low = numpy.interp(at, delays, lowest, period=unit)
-        high = numpy.interp(at, delays, highest, period=unit)
-        upper = numpy.array([(isi_upper + low).min(axis=2) for isi_upper, _ in isi]) - q * noise["slicer_noise_v"]
-        lower = numpy.array([(isi_lower + high).max(axis=2) for _, isi_lower in isi]) + q * noise["slicer_noise_v"]
-        best = float(numpy.max(numpy.min(upper.min(axis=0) - lower.max(axis=0), axis=0)))
-        if worst is None or best < worst[0]:
-            worst = (best, float(phase), upper, lower)
-    _, phase, upper, lower = worst
+
+def _bounds(params, prepared, launches):
+    """Eye bounds with aggressor a launched launches[a] after the victim, for each a given."""
+    unit, q = params["unit_interval_s"], prepared["q"]
+    slicer_noise = q * params["noise"]["slicer_noise_v"]
+    sampled, delays, phases = prepared["sampled"], prepared["delays"], prepared["phases"]
+    low, high = numpy.zeros(sampled.shape), numpy.zeros(sampled.shape)
+    for index, launch in launches.items():
+        lowest, highest = prepared["fext"][index]
+        low += numpy.interp(sampled - launch, delays, lowest, period=unit)
+        high += numpy.interp(sampled - launch, delays, highest, period=unit)
+    upper = numpy.array([(isi_upper + low).min(axis=2) for isi_upper, _ in prepared["isi"]]) - slicer_noise
+    lower = numpy.array([(isi_lower + high).max(axis=2) for _, isi_lower in prepared["isi"]]) + slicer_noise
 
     # FEXT closure where the eye is most open
     opening = numpy.min(upper.min(axis=0) - lower.max(axis=0), axis=0)
-    at = phases[int(numpy.argmax(opening))] - phase
-    crosstalk = float(numpy.interp(at, delays, highest - lowest, period=unit))
+    best = phases[int(numpy.argmax(opening))]
+    crosstalk = sum(float(numpy.interp(best - launch, delays, prepared["fext"][index][1] - prepared["fext"][index][0],
+                                       period=unit)) for index, launch in launches.items())
 
     # A bank samples every other symbol, so it sees slots 0 and 2 or 1 and 3 only.
     return {
-        "phases_s": phases, "q": q, "aggressor_phase_s": phase, "crosstalk_v": crosstalk,
+        "phases_s": phases, "q": q, "crosstalk_v": crosstalk,
+        "aggressor_phases_s": [float(launches[index]) if index in launches else None for index in range(2)],
         "eyes": [{"upper_v": upper[:, eye].min(axis=0), "lower_v": lower[:, eye].max(axis=0)} for eye in range(3)],
         "by_parity": [[{"upper_v": upper[parity::2, eye].min(axis=0), "lower_v": lower[parity::2, eye].max(axis=0)}
                        for eye in range(3)] for parity in (0, 1)],
     }
 
 
-def peak_distortion(params, weight=0, ber=1e-12, phases=None, aggressor_phase_s=None):
+def peak_distortion(params, weight=0, ber=1e-12, phases=None, aggressor_phases_s=(0.0, 0.0)):
     """Worst-case inner bounds of the three eyes against sampling phase, at the BER's Q.
 
     Phases are sampling times after the sampled symbol's launch (default three UI about
     the pulse's peak). Each bound is the worst over all level sequences, the four TX
-    slots and the random jitter's window. Both aggressors launch aggressor_phase_s after
-    the victim; left out, that phase is swept over the UI and the one that leaves the
-    smallest best opening is taken. Returns phases_s, aggressor_phase_s, crosstalk_v (the
+    slots and the random jitter's window. Aggressor a launches aggressor_phases_s[a]
+    after the victim; 0 is the byte with no skew, where the aggressors switch with the
+    victim at the TX pads. Returns phases_s, aggressor_phases_s, crosstalk_v (the
     aggressors' worst closure where the eye is most open), per eye upper_v and lower_v,
     and by_parity, the same for the symbols of slots 0 and 2 and of slots 1 and 3
     (symbol k leaves in slot k mod 4).
@@ -393,7 +410,8 @@ def peak_distortion(params, weight=0, ber=1e-12, phases=None, aggressor_phase_s=
     phases = _phase_grid(params) if phases is None else _array(phases, "phases")
     if phases.ndim != 1 or phases.size == 0:
         raise ModelError("phases must be a non-empty vector")
-    return _peak_distortion(params, _weight(weight), _q_of(ber), phases, (0, 1), aggressor_phase_s)
+    launches = dict(enumerate(_aggressor_phases(aggressor_phases_s)))
+    return _bounds(params, _prepared(params, _weight(weight), _q_of(ber), phases), launches)
 
 
 # ----------------------------------------------------------------------------
@@ -485,11 +503,17 @@ def _trained_point(params, view):
     return best[1], best[2]
 
 
-def _estimate(params, found):
-    unit = params["unit_interval_s"]
+def _best_code(params, found):
+    """The model's own best code on a peak-distortion result, with its margins (s) each side."""
     view = _view(params, found)
     ck_sel, dly = _trained_point(params, view)
     eyes = _margins_at(params, view, ck_sel, dly)
+    return view, ck_sel, dly, eyes
+
+
+def _estimate(params, found):
+    unit = params["unit_interval_s"]
+    view, ck_sel, dly, eyes = _best_code(params, found)
     left, right = min(eye[0] for eye in eyes), min(eye[1] for eye in eyes)
     samplers = _samplers(params, view, ck_sel, dly)
     sampling = samplers[0, 1][0]
@@ -502,36 +526,36 @@ def _estimate(params, found):
         "height_v": float(min(eye[2] for eye in eyes)), "width_ui": float((left + right) / unit),
         "centre_ui": float((sampling + (right - left) / 2) / unit), "sampling_ui": float(sampling / unit),
         "left_ui": float(left / unit), "right_ui": float(right / unit),
-        "crosstalk_v": found["crosstalk_v"], "aggressor_phase_ui": found["aggressor_phase_s"] / unit,
+        "crosstalk_v": found["crosstalk_v"],
+        "aggressor_phases_ui": [None if phase is None else phase / unit for phase in found["aggressor_phases_s"]],
         "trained": {"ck_sel": ck_sel, "dly": dly}, "eyes": each,
     }
 
 
-def eye_estimate(params, weight=0, ber=1e-12, aggressor_phase_s=None):
+def eye_estimate(params, weight=0, ber=1e-12, aggressor_phases_s=(0.0, 0.0)):
     """Eye of the worst DQ of the byte at the BER, sampled at the model's own trained point.
 
     The trained point is the ck_sel and dly that centre all six slicers best. height_v is
     the smallest opening there, width_ui the span over which all six stay open together
     (aperture skew and duty-cycle error included), centre_ui its middle and sampling_ui
     the trained point, both as bank 0's mid slicer's phase after its symbol's launch.
-    The inner DQs (two aggressors) set the figures; the edge DQs' are under "edge_dq".
-    The aggressors' phase is swept for the worst unless aggressor_phase_s fixes it.
+    The inner DQs (two aggressors, each launched at its own phase after the victim) set
+    the figures; the edge DQs' are under "edge_dq".
     """
     params = load(params)
-    weight, q = _weight(weight), _q_of(ber)
-    phases = _phase_grid(params)
+    launches = dict(enumerate(_aggressor_phases(aggressor_phases_s)))
+    prepared = _prepared(params, _weight(weight), _q_of(ber), _phase_grid(params))
 
-    estimate = _estimate(params, _peak_distortion(params, weight, q, phases, (0, 1), aggressor_phase_s))
+    estimate = _estimate(params, _bounds(params, prepared, launches))
     estimate["dqs"] = {"inner": INNER_DQS, "edge": 16 - INNER_DQS}
 
-    edges = [_estimate(params, _peak_distortion(params, weight, q, phases, (aggressor,), aggressor_phase_s))
-             for aggressor in (0, 1)]
+    edges = [_estimate(params, _bounds(params, prepared, {index: launches[index]})) for index in (0, 1)]
     edge = min(edges, key=lambda figures: (figures["height_v"], figures["width_ui"]))
     estimate["edge_dq"] = {key: edge[key] for key in ("height_v", "width_ui", "left_ui", "right_ui")}
     return estimate
 
 
-def margins(params, trained, weight=0, ber=1e-12, aggressor_phase_s=None):
+def margins(params, trained, weight=0, ber=1e-12, aggressor_phases_s=(0.0, 0.0)):
     """Margin (UI) each side of the trained sampling instants, the worst of six slicers.
 
     Swapping the banks only reorders the decisions, so bank_swap leaves the instants and
@@ -542,11 +566,74 @@ def margins(params, trained, weight=0, ber=1e-12, aggressor_phase_s=None):
         ck_sel, dly = trained["ck_sel"], trained["dly"]
     except (KeyError, TypeError):
         raise ModelError("trained must give ck_sel and dly") from None
-    found = _peak_distortion(params, _weight(weight), _q_of(ber), _phase_grid(params), (0, 1), aggressor_phase_s)
-    eyes = _margins_at(params, _view(params, found), _code(ck_sel, CLOCK_PHASES, "ck_sel"),
-                       _code(dly, DELAY_CODES, "dly"))
+    ck_sel, dly = _code(ck_sel, CLOCK_PHASES, "ck_sel"), _code(dly, DELAY_CODES, "dly")
+    found = peak_distortion(params, weight, ber, aggressor_phases_s=aggressor_phases_s)
+    eyes = _margins_at(params, _view(params, found), ck_sel, dly)
     unit = params["unit_interval_s"]
     return float(min(eye[0] for eye in eyes) / unit), float(min(eye[1] for eye in eyes) / unit)
+
+
+# ----------------------------------------------------------------------------
+# Aggressor phase searches
+# ----------------------------------------------------------------------------
+
+def _search(params, prepared, pairs):
+    unit = params["unit_interval_s"]
+    worst = None
+    for pair in pairs:
+        _, ck_sel, dly, eyes = _best_code(params, _bounds(params, prepared, dict(enumerate(pair))))
+        left, right = min(eye[0] for eye in eyes), min(eye[1] for eye in eyes)
+        if worst is None or min(left, right) < worst[0]:
+            worst = (min(left, right), pair, left, right, ck_sel, dly)
+    margin, pair, left, right, ck_sel, dly = worst
+    return {"aggressor_phases_s": [float(phase) for phase in pair], "margin_ui": float(margin / unit),
+            "left_ui": float(left / unit), "right_ui": float(right / unit),
+            "trained": {"ck_sel": ck_sel, "dly": dly}}
+
+
+def worst_of(params, pairs, weight=0, ber=1e-12):
+    """The worst of the given aggressor phase pairs, by margin at the model's best code.
+
+    Returns the pair with its smaller margin, both sides and the code; the first of equals.
+    """
+    params = load(params)
+    pairs = [tuple(_aggressor_phases(pair)) for pair in pairs]
+    if not pairs:
+        raise ModelError("no aggressor phase pair to try")
+    return _search(params, _prepared(params, _weight(weight), _q_of(ber), _phase_grid(params)), pairs)
+
+
+def window_phases(params, window_s=SKEW_WINDOW_S):
+    """Aggressor phases tried across +-window_s, at most WINDOW_STEP_S apart, 0 among them."""
+    window = _window(load(params), window_s)
+    count = math.ceil(window / WINDOW_STEP_S - 1e-9)
+    return numpy.linspace(-window, window, 2 * count + 1)
+
+
+def worst_phases(params, weight=0, ber=1e-12, window_s=SKEW_WINDOW_S):
+    """The worst aggressor phases inside the byte's skew window, by margin.
+
+    Each aggressor's phase is swept on its own over +-window_s about the aligned phase,
+    and at each pair the model trains to its own best code. The pair whose smaller margin
+    there is least is returned with that margin, its sides and the code.
+    """
+    params = load(params)
+    grid = window_phases(params, window_s)
+    prepared = _prepared(params, _weight(weight), _q_of(ber), _phase_grid(params))
+    return _search(params, prepared, [(first, second) for first in grid for second in grid])
+
+
+def stress(params, weight=0, ber=1e-12):
+    """The worst common aggressor phase anywhere in the UI, by margin at the model's best code.
+
+    Both aggressors share one phase, swept over the whole UI in STRESS_PHASES steps. A
+    byte whose DQs share one launch never sees most of these phases, so the figure holds
+    no limit.
+    """
+    params = load(params)
+    grid = numpy.arange(STRESS_PHASES) / STRESS_PHASES * params["unit_interval_s"]
+    prepared = _prepared(params, _weight(weight), _q_of(ber), _phase_grid(params))
+    return _search(params, prepared, [(phase, phase) for phase in grid])
 
 
 # ----------------------------------------------------------------------------
@@ -578,7 +665,7 @@ def same_pattern_eye(params, victim, aggressors, instants, levels, weight=0):
 # Bathtub
 # ----------------------------------------------------------------------------
 
-def plot_bathtub(params, path, weight=0, trained=None, aggressor_phase_s=None):
+def plot_bathtub(params, path, weight=0, trained=None, aggressor_phases_s=(0.0, 0.0)):
     """Each eye's open region against phase and BER, with the trained instants if given, as a PNG."""
     import matplotlib
     matplotlib.use("Agg")
@@ -589,15 +676,13 @@ def plot_bathtub(params, path, weight=0, trained=None, aggressor_phase_s=None):
     unit = params["unit_interval_s"]
     phases = _phase_grid(params)
 
-    # one aggressor phase for every BER, the worst at 1e-12 unless given
-    design = _peak_distortion(params, weight, _q_of(1e-12), phases, (0, 1), aggressor_phase_s)
-    aggressor_phase_s = design["aggressor_phase_s"]
-    view = _view(params, design)
+    launches = dict(enumerate(_aggressor_phases(aggressor_phases_s)))
+    view = _view(params, _bounds(params, _prepared(params, weight, _q_of(1e-12), phases), launches))
 
     exponents = numpy.arange(-3, -16, -1)
     openings = numpy.empty((3, exponents.size, phases.size))
     for index, exponent in enumerate(exponents):
-        found = _peak_distortion(params, weight, _q_of(10.0 ** exponent), phases, (0, 1), aggressor_phase_s)
+        found = _bounds(params, _prepared(params, weight, _q_of(10.0 ** exponent), phases), launches)
         for eye in range(3):
             openings[eye, index] = found["eyes"][eye]["upper_v"] - found["eyes"][eye]["lower_v"]
 
@@ -614,7 +699,7 @@ def plot_bathtub(params, path, weight=0, trained=None, aggressor_phase_s=None):
     axes.set_xlabel("sampling phase after the symbol's launch (UI)")
     axes.set_ylabel("log10 BER")
     axes.set_title(f"Worst-case eye contours, {params['corner']}, model, w = {weight:.3g},\n"
-                   f"aggressors {aggressor_phase_s / unit:.2f} UI after the victim", fontsize=9)
+                   f"aggressors {launches[0] / unit:.2f} and {launches[1] / unit:.2f} UI after the victim", fontsize=9)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8, loc="upper right")
     figure.tight_layout()

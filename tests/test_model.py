@@ -136,27 +136,113 @@ def doublet(start, height):
 
 
 def test_aggressor_phases():
-    """The worst common phase puts the doublets' largest sum on the eye's sharp peak.
+    """Each aggressor's launch moves its own doublet against the eye's sharp peak.
 
-    Aligned, the two doublets add to 7 mV at one delay, 3 x 7 mV of closure; half a UI
-    apart they never meet and the larger alone closes 3 x 4 mV.
+    Both launched 0.1 UI late, the doublets add to 7 mV at the peak, 3 x 7 mV of closure;
+    with the second half a UI later still they never meet and the first alone closes
+    3 x 4 mV.
     """
     first, second = doublet(0.8, 4e-3), doublet(0.85, 3e-3)
-    found = {}
-    for name, fext in (("aligned", [first, second]), ("swapped", [second, first]),
-                       ("half a UI", [first, doublet(1.35, 3e-3)]), ("one UI", [first, doublet(1.85, 3e-3)])):
-        found[name] = model.peak_distortion(parameter_set(two_cursor(), fext))
+    cases = {"together": ([first, second], (0.1 * UI, 0.1 * UI)), "swapped": ([second, first], (0.1 * UI, 0.1 * UI)),
+             "half a UI": ([first, second], (0.1 * UI, 0.6 * UI)), "one UI": ([first, second], (0.1 * UI, 1.1 * UI))}
+    found = {name: model.peak_distortion(parameter_set(two_cursor(), fext), aggressor_phases_s=launches)
+             for name, (fext, launches) in cases.items()}
 
     def bounds(name):
         return numpy.array([[eye["upper_v"], eye["lower_v"]] for eye in found[name]["eyes"]])
 
-    assert numpy.allclose(bounds("swapped"), bounds("aligned"), atol=1e-12)
-    assert numpy.allclose(bounds("one UI"), bounds("aligned"), atol=1e-9)
-    for name, closure in (("aligned", 21e-3), ("half a UI", 12e-3)):
-        assert found[name]["aggressor_phase_s"] == pytest.approx(0.1 * UI, abs=1e-15)
+    assert numpy.allclose(bounds("swapped"), bounds("together"), atol=1e-12)
+    assert numpy.allclose(bounds("one UI"), bounds("together"), atol=1e-9)
+    assert found["half a UI"]["aggressor_phases_s"] == pytest.approx([0.1 * UI, 0.6 * UI], abs=1e-15)
+    for name, closure in (("together", 21e-3), ("half a UI", 12e-3)):
         assert found[name]["crosstalk_v"] == pytest.approx(closure, abs=1e-9)
         for upper, lower in bounds(name):
             assert numpy.max(upper - lower) == pytest.approx(0.16 - closure, abs=1e-9)
+
+
+def bump(centre, height=0.2, half=0.02):
+    return corners((centre - half, 0), (centre, height), (centre + half, 0))
+
+
+def test_training_point_and_margin_agree_at_a_fixed_phase():
+    params = parameter_set(two_cursor(), [doublet(0.8, 4e-3), doublet(0.9, 6e-3)], noise__jitter_rms_s=2e-12)
+    launches = (20e-12, -35e-12)
+    estimate = model.eye_estimate(params, aggressor_phases_s=launches)
+    left, right = model.margins(params, estimate["trained"], aggressor_phases_s=launches)
+    assert (left, right) == pytest.approx((estimate["left_ui"], estimate["right_ui"]), abs=1e-12)
+
+    # The point trained with the aggressors aligned is worse at the skewed phases.
+    aligned = model.eye_estimate(params)["trained"]
+    assert aligned != estimate["trained"]
+    assert min(model.margins(params, aligned, aggressor_phases_s=launches)) < min(left, right)
+
+
+@pytest.mark.parametrize("centre, worst", [(0.66, -30e-12), (0.54, 30e-12)])
+def test_worst_phase_in_the_window_by_margin(centre, worst):
+    """A tall bump on aggressor 1 cuts the flat-topped eye; the worst cut is at its centre.
+
+    The eye is open from 0.15 to 1.05 UI, so a cut at 0.6 UI leaves 0.45 UI less the cut
+    (0.033 UI) each side, and the best code's smaller margin is half of that.
+    """
+    params = parameter_set(trapezoid(), [bump(centre), numpy.zeros(TIME.size)])
+    found = model.worst_phases(params)
+    assert found["aggressor_phases_s"][0] == pytest.approx(worst, abs=1e-15)
+    assert found["margin_ui"] == pytest.approx((0.45 - 0.0333) / 2, abs=0.006)
+    assert found["margin_ui"] == min(found["left_ui"], found["right_ui"])
+    estimate = model.eye_estimate(params, aggressor_phases_s=found["aggressor_phases_s"])
+    assert found["trained"] == estimate["trained"]
+
+
+def test_worst_pair_is_found_in_either_order():
+    params = parameter_set(trapezoid(), [bump(0.68), bump(0.4)])
+    found = model.worst_phases(params)
+    assert found["aggressor_phases_s"] == pytest.approx([-25e-12, -10e-12], abs=1e-15)
+    swapped = model.worst_phases(parameter_set(trapezoid(), [bump(0.4), bump(0.68)]))
+    assert swapped["aggressor_phases_s"] == pytest.approx([-10e-12, -25e-12], abs=1e-15)
+    assert swapped["margin_ui"] == pytest.approx(found["margin_ui"], abs=1e-12)
+
+    # the worst of a coarser grid is no worse, and of two unequal pairs the worse is
+    # found whichever comes first
+    grid = model.window_phases(params)[::2]
+    coarse = model.worst_of(params, [(first, second) for first in grid for second in grid])
+    assert coarse["margin_ui"] > found["margin_ui"]
+    pairs = [(-25e-12, -10e-12), (0.0, 0.0)]
+    for order in (pairs, pairs[::-1]):
+        assert model.worst_of(params, order)["aggressor_phases_s"] == pytest.approx(pairs[0], abs=1e-15)
+
+
+def test_stress_sweeps_the_whole_unit_interval():
+    """A bump the window cannot bring to the eye's centre: the window's edge is its worst,
+    while the common phase anywhere in the UI finds the centre."""
+    params = parameter_set(trapezoid(), [bump(0.76), numpy.zeros(TIME.size)])
+    found = model.worst_phases(params)
+    assert found["aggressor_phases_s"][0] == pytest.approx(-50e-12, abs=1e-15)
+    stress = model.stress(params)
+    assert stress["aggressor_phases_s"][0] == stress["aggressor_phases_s"][1]
+    assert numpy.mod(0.76 + stress["aggressor_phases_s"][0] / UI, 1) == pytest.approx(0.6, abs=0.011)
+    assert stress["margin_ui"] < found["margin_ui"] - 0.025
+    narrow = model.worst_phases(params, window_s=20e-12)
+    assert narrow["aggressor_phases_s"][0] == pytest.approx(-20e-12, abs=1e-15)
+    assert narrow["margin_ui"] > found["margin_ui"]
+
+
+@pytest.mark.parametrize("window", [-5e-12, float("nan"), 300e-12, "wide", [50e-12, 50e-12], None])
+def test_garbled_phase_window_fails(window):
+    params = parameter_set(two_cursor())
+    with pytest.raises(model.ModelError):
+        model.worst_phases(params, window_s=window)
+
+
+@pytest.mark.parametrize("launches", [(0.0,), (0.0, float("inf")), "aligned", (0.0, 0.0, 0.0), None])
+def test_garbled_aggressor_phases_fail(launches):
+    params = parameter_set(two_cursor())
+    for call in (lambda: model.peak_distortion(params, aggressor_phases_s=launches),
+                 lambda: model.margins(params, {"ck_sel": 0, "dly": 4}, aggressor_phases_s=launches),
+                 lambda: model.worst_of(params, [launches])):
+        with pytest.raises(model.ModelError):
+            call()
+    with pytest.raises(model.ModelError):
+        model.worst_of(params, [])
 
 
 def test_peak_distortion_is_the_worst_received_sequence():
@@ -165,7 +251,7 @@ def test_peak_distortion_is_the_worst_received_sequence():
     params = model.load(parameter_set(pulse, [fext, numpy.zeros(TIME.size)], level_steps=[0.97, 2.02, 3.05]))
     weight, phase = 1 / 12, 1.2 * UI
     moment = [2 * UI + phase]
-    found = model.peak_distortion(params, weight, phases=[phase], aggressor_phase_s=0.0)
+    found = model.peak_distortion(params, weight, phases=[phase])
 
     # Symbol 2 is sampled; victim symbols 0 to 3 and aggressor symbols 1 and 2 reach it.
     quiet = model.received(params, [0, 0, 0, 0], [], moment, weight)[0]
@@ -206,7 +292,8 @@ def test_slot_error_narrows_the_eye():
 
 
 def test_inner_dq_is_the_worst():
-    estimate = model.eye_estimate(parameter_set(two_cursor(), [doublet(0.8, 4e-3), doublet(0.85, 3e-3)]))
+    params = parameter_set(two_cursor(), [doublet(0.8, 4e-3), doublet(0.85, 3e-3)])
+    estimate = model.eye_estimate(params, aggressor_phases_s=(0.1 * UI, 0.1 * UI))
     assert estimate["dqs"] == {"inner": 14, "edge": 2}
     assert estimate["height_v"] < estimate["edge_dq"]["height_v"]
     assert estimate["width_ui"] <= estimate["edge_dq"]["width_ui"]
