@@ -42,12 +42,21 @@ class FrontEnd:
     Each DQ is a victim of its two neighbours (one for the edge DQs) and may have its own
     extra skew, which delays its data against the shared forwarded clock. Sample n of
     bank b of DQ d is taken at instant_b + 2 UI n - skew_d, and one receive word of the DQ
-    carries samples 4 g + offset_d .. 4 g + offset_d + 3 of both banks.
+    carries samples 4 g + offset_d .. 4 g + offset_d + 3 of both banks. Aggressor a of
+    every DQ (the lower neighbour, then the upper) launches aggressor_phases_s[a] after
+    its victim, as in the model; left out, the parameter set's entry of that name is
+    taken, and without one the byte has no skew.
     """
 
     def __init__(self, params, dqs=16, skews_s=None, seed=1, clock_shift_s=0.0, noise=True,
-                 replica_tables=None, reference_ohm=replica.REFERENCE_OHM, active=None):
+                 replica_tables=None, reference_ohm=replica.REFERENCE_OHM, active=None, aggressor_phases_s=None):
         self.params = model.load(params)
+        if aggressor_phases_s is None:
+            aggressor_phases_s = self.params.get("aggressor_phases_s", (0.0, 0.0))
+        try:
+            self.launches = model.aggressor_launches(aggressor_phases_s)
+        except model.ModelError as failure:
+            raise FrontEndError(str(failure)) from None
         self.dqs = dqs
         self.active = numpy.arange(dqs) if active is None else numpy.asarray(sorted(active))
         self.unit = self.params["unit_interval_s"]
@@ -133,16 +142,18 @@ class FrontEnd:
         pulse, fext = self.params["pulse_v"], self.params["fext_v"]
         victim = self._launched(pulse, t, weight)
         victim_slope = (self._launched(pulse, t + slope, weight) - self._launched(pulse, t - slope, weight)) / (2 * slope)
-        aggressor = numpy.stack([self._launched(fext[a], t, weight) for a in range(2)], axis=-2)
-        aggressor_slope = numpy.stack([(self._launched(fext[a], t + slope, weight)
-                                        - self._launched(fext[a], t - slope, weight)) / (2 * slope)
+        late = [t - self.launches[a] for a in range(2)]
+        aggressor = numpy.stack([self._launched(fext[a], late[a], weight) for a in range(2)], axis=-2)
+        aggressor_slope = numpy.stack([(self._launched(fext[a], late[a] + slope, weight)
+                                        - self._launched(fext[a], late[a] - slope, weight)) / (2 * slope)
                                        for a in range(2)], axis=-2)
 
         # The FFE's constant: 3 w times each stream's every-slot sum, for the streams present
         constant = 3 * weight * self._every_slot(pulse, phase)
         present = (self.neighbours != self.dqs).astype(float)
         for a in range(2):
-            constant = constant + 3 * weight * present[:, a, None, None, None, None] * self._every_slot(fext[a], phase)
+            constant = constant + 3 * weight * present[:, a, None, None, None, None] * self._every_slot(
+                fext[a], phase - self.launches[a])
 
         # A wrap of one sample moves each cursor by two symbols, so the wrap is folded
         # into cursors that reach WIDEN symbols further each way.

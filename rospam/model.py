@@ -173,7 +173,7 @@ def _pattern(levels, name):
     return levels.astype(int)
 
 
-def _aggressor_phases(phases):
+def aggressor_launches(phases):
     """Each aggressor's launch after the victim's, as two finite seconds."""
     found = _array(phases, "aggressor_phases_s")
     if found.shape != (2,):
@@ -215,7 +215,7 @@ def received(params, victim, aggressors, times, weight=0, aggressor_phases_s=(0.
         raise ModelError("times must be a non-empty vector")
     unit = params["unit_interval_s"]
     steps = _level_steps(params)
-    launches = _aggressor_phases(aggressor_phases_s)
+    launches = aggressor_launches(aggressor_phases_s)
 
     streams = [(params["pulse_v"], victim, 0.0)]
     streams += [(params["fext_v"][index], pattern, launches[index]) for index, pattern in enumerate(aggressors)]
@@ -410,7 +410,7 @@ def peak_distortion(params, weight=0, ber=1e-12, phases=None, aggressor_phases_s
     phases = _phase_grid(params) if phases is None else _array(phases, "phases")
     if phases.ndim != 1 or phases.size == 0:
         raise ModelError("phases must be a non-empty vector")
-    launches = dict(enumerate(_aggressor_phases(aggressor_phases_s)))
+    launches = dict(enumerate(aggressor_launches(aggressor_phases_s)))
     return _bounds(params, _prepared(params, _weight(weight), _q_of(ber), phases), launches)
 
 
@@ -543,7 +543,7 @@ def eye_estimate(params, weight=0, ber=1e-12, aggressor_phases_s=(0.0, 0.0)):
     the figures; the edge DQs' are under "edge_dq".
     """
     params = load(params)
-    launches = dict(enumerate(_aggressor_phases(aggressor_phases_s)))
+    launches = dict(enumerate(aggressor_launches(aggressor_phases_s)))
     prepared = _prepared(params, _weight(weight), _q_of(ber), _phase_grid(params))
 
     estimate = _estimate(params, _bounds(params, prepared, launches))
@@ -597,7 +597,7 @@ def worst_of(params, pairs, weight=0, ber=1e-12):
     Returns the pair with its smaller margin, both sides and the code; the first of equals.
     """
     params = load(params)
-    pairs = [tuple(_aggressor_phases(pair)) for pair in pairs]
+    pairs = [tuple(aggressor_launches(pair)) for pair in pairs]
     if not pairs:
         raise ModelError("no aggressor phase pair to try")
     return _search(params, _prepared(params, _weight(weight), _q_of(ber), _phase_grid(params)), pairs)
@@ -676,7 +676,7 @@ def plot_bathtub(params, path, weight=0, trained=None, aggressor_phases_s=(0.0, 
     unit = params["unit_interval_s"]
     phases = _phase_grid(params)
 
-    launches = dict(enumerate(_aggressor_phases(aggressor_phases_s)))
+    launches = dict(enumerate(aggressor_launches(aggressor_phases_s)))
     view = _view(params, _bounds(params, _prepared(params, weight, _q_of(1e-12), phases), launches))
 
     exponents = numpy.arange(-3, -16, -1)

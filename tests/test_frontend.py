@@ -48,6 +48,25 @@ def test_matches_model_received():
         assert numpy.allclose(volts[1].reshape(6, 24), expected, atol=1e-9)
 
 
+def test_aggressor_phases_match_model_received():
+    params = parameter_set()
+    levels = numpy.random.default_rng(8).integers(0, 4, size=(3, 256))
+    launches = (30e-12, -45e-12)
+    instants = [model.instant(params, bank, slicer, 1, 9) + 1e-9 * (40 + numpy.arange(24))
+                for bank in (0, 1) for slicer in model.SLICERS]
+    found = {}
+    for name, front in (("argument", frontend.FrontEnd(params, dqs=3, noise=False, aggressor_phases_s=launches)),
+                        ("set", frontend.FrontEnd(dict(params, aggressor_phases_s=list(launches)), dqs=3, noise=False))):
+        front.send(*words_of(levels))
+        found[name] = front.sampled(codes_for(3, 2), numpy.full(3, 40), 24)[0][1].reshape(6, 24)
+    expected = [model.received(params, levels[1], [levels[0], levels[2]], times, 2 / 24, launches)
+                for times in instants]
+    aligned = [model.received(params, levels[1], [levels[0], levels[2]], times, 2 / 24) for times in instants]
+    for name in found:
+        assert numpy.allclose(found[name], expected, atol=1e-9)
+    assert not numpy.allclose(expected, aligned, atol=1e-4)
+
+
 def test_swapped_clock_edges_swap_the_banks():
     params = parameter_set()
     swapped = copy.deepcopy(params)
@@ -84,6 +103,9 @@ def test_refuses_missing_inputs():
     del params["pulse_v"]
     with pytest.raises(model.ModelError):
         frontend.FrontEnd(params)
+    for launches in ((0.0,), (float("nan"), 0.0), "aligned"):
+        with pytest.raises(frontend.FrontEndError):
+            frontend.FrontEnd(parameter_set(), aggressor_phases_s=launches)
     front = frontend.FrontEnd(parameter_set(), dqs=2, noise=False)
     with pytest.raises(frontend.FrontEndError):
         front.compare(0, 0, 16, 16, 0, 0)
