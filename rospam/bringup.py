@@ -323,6 +323,55 @@ def trained_codes(found, calibrated):
     }
 
 
+def trained_margins(params, found, logic):
+    """Margins at the logic's trained points, aligned and at the model's worst phase pair.
+
+    The logic trains a second time with the aggressors at the worst pair the model finds
+    in the byte's skew window. Calibration does not change the model's waveforms, so the
+    second run skips it. Each margin is read at that run's own trained point and phase,
+    and each side of the row is the smaller of the two runs'.
+    """
+    aligned = (0.0, 0.0)
+    weight = found["ffe"] / 24
+    worst = model.worst_phases(params, weight, window_s=model.SKEW_WINDOW_S)
+    stress = model.stress(params, weight)
+    launches = worst["aggressor_phases_s"]
+    skewed_params = {key: value for key, value in params.items() if key != "replica"}
+    skewed = logic.train(dict(skewed_params, aggressor_phases_s=launches))
+
+    runs = {}
+    for name, run_found, phases in (("aligned", found, aligned), ("worst", skewed, launches)):
+        trained = {"ck_sel": run_found["ck_sel"], "dly": run_found["dly"], "bank_swap": run_found["bank_swap"]}
+        run_weight = run_found["ffe"] / 24
+        left, right = model.margins(params, trained, run_weight, aggressor_phases_s=phases)
+        best = model.eye_estimate(params, run_weight, aggressor_phases_s=phases)
+        runs[name] = {"left": left, "right": right, "loss": min(best["left_ui"], best["right_ui"]) - min(left, right),
+                      "best": min(best["left_ui"], best["right_ui"]), "estimate": best}
+
+    estimate = runs["worst"]["estimate"]
+    figures = {
+        "margin_left_ui":          min(run["left"] for run in runs.values()),
+        "margin_right_ui":         min(run["right"] for run in runs.values()),
+        "margin_aligned_left_ui":  runs["aligned"]["left"],
+        "margin_aligned_right_ui": runs["aligned"]["right"],
+        "margin_worst_left_ui":    runs["worst"]["left"],
+        "margin_worst_right_ui":   runs["worst"]["right"],
+        "aggressor1_phase_ps":     launches[0] * 1e12,
+        "aggressor2_phase_ps":     launches[1] * 1e12,
+        "skew_window_ps":          model.SKEW_WINDOW_S * 1e12,
+        "model_margin_aligned_ui": runs["aligned"]["best"],
+        "model_margin_worst_ui":   runs["worst"]["best"],
+        "training_loss_ui":        max(run["loss"] for run in runs.values()),
+        "stress_margin_ui":        stress["margin_ui"],
+        "stress_phase_ps":         stress["aggressor_phases_s"][0] * 1e12,
+        "model_height_mv":         estimate["height_v"] * 1e3,
+        "model_width_ui":          estimate["width_ui"],
+        "code_delay_worst":        float(skewed["dly"]),
+        "code_clock_phase_worst":  float(skewed["ck_sel"]),
+    }
+    return figures, skewed
+
+
 def run(where, timing):
     """Calibrate, characterise and train at the corner; returns the set, the codes and figures."""
     logic = bench_module("logic")
@@ -345,20 +394,15 @@ def run(where, timing):
         found = logic.train(params)
     codes = trained_codes(found, calibrated)
     driver = replica.driver(where, codes)
-    trained = {"ck_sel": codes["clock_phase"], "dly": codes["delay"], "bank_swap": codes["bank_swap"]}
-    left, right = model.margins(params, trained, weight=codes["ffe"] / 24)
-    estimate = model.eye_estimate(params, weight=codes["ffe"] / 24)
+    timing_figures, skewed = trained_margins(params, found, logic)
 
     figures = {
         "zout_pu_ohm":       driver["zout_pu_ohm"],
         "zout_pd_ohm":       driver["zout_pd_ohm"],
         "rlm_trimmed":       driver["rlm"],
         "rlm_untrimmed":     driver["rlm_untrimmed"],
-        "margin_left_ui":    left,
-        "margin_right_ui":   right,
-        "model_height_mv":   estimate["height_v"] * 1e3,
-        "model_width_ui":    estimate["width_ui"],
-        "timeout":           float(found.get("timeout", 0)),
+        **timing_figures,
+        "timeout":           float(max(found["flags"]["timeout"], skewed["flags"]["timeout"])),
         "analysis_s":        seconds,
     }
     figures.update({f"code_{name}": float(value) for name, value in codes.items() if name != "thresholds"})

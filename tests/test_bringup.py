@@ -2,13 +2,17 @@
 # test_bringup.py    Pulse fit and edge phases of the bring-up bench
 # ----------------------------------------------------------------------------
 
+import json
+import pathlib
+
 import numpy
 import pytest
 
-from rospam import bringup, measure
+from rospam import bringup, measure, model
 
 UI = bringup.UI
 ORIGIN = 2e-9
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 
 def waveform(symbols, pulse, steps, baseline, step=1e-12):
@@ -95,3 +99,44 @@ def test_dac_lines_from_the_two_ends_of_the_code():
     del table["v(xrxd.vl0)"]
     with pytest.raises(KeyError):
         bringup.dac_lines(table, time, 1e-9)
+
+
+class ModelTrainer:
+    """Stands in for the logic's trainer: the model's own best code, late by one delay code."""
+
+    def __init__(self):
+        self.calls = []
+
+    def train(self, params):
+        self.calls.append(params)
+        launches = params.get("aggressor_phases_s", (0.0, 0.0))
+        trained = model.eye_estimate(params, aggressor_phases_s=launches)["trained"]
+        return {"ck_sel": trained["ck_sel"], "dly": min(trained["dly"] + 1, 31), "bank_swap": 0, "ffe": 0,
+                "flags": {"timeout": 0}}
+
+
+def test_trained_margins_take_the_worse_run_at_each_runs_own_point():
+    with open(CASES / "corner_tt.json") as handle:
+        params = json.load(handle)
+    aligned = ModelTrainer().train(params)
+    trainer = ModelTrainer()
+    figures, skewed = bringup.trained_margins(params, aligned, trainer)
+
+    # the second training sees the worst pair of the window and skips calibration
+    worst = model.worst_phases(params)
+    assert len(trainer.calls) == 1 and "replica" not in trainer.calls[0]
+    assert trainer.calls[0]["aggressor_phases_s"] == worst["aggressor_phases_s"]
+    assert [figures["aggressor1_phase_ps"], figures["aggressor2_phase_ps"]] == pytest.approx(
+        [phase * 1e12 for phase in worst["aggressor_phases_s"]])
+    assert figures["model_margin_worst_ui"] == pytest.approx(worst["margin_ui"], abs=1e-12)
+
+    sides = {}
+    for name, found, launches in (("aligned", aligned, (0.0, 0.0)), ("worst", skewed, worst["aggressor_phases_s"])):
+        sides[name] = model.margins(params, found, aggressor_phases_s=launches)
+        assert (figures[f"margin_{name}_left_ui"], figures[f"margin_{name}_right_ui"]) == pytest.approx(sides[name])
+    assert figures["margin_left_ui"] == min(sides["aligned"][0], sides["worst"][0])
+    assert figures["margin_right_ui"] == min(sides["aligned"][1], sides["worst"][1])
+    losses = [figures["model_margin_aligned_ui"] - min(sides["aligned"]), worst["margin_ui"] - min(sides["worst"])]
+    assert figures["training_loss_ui"] == pytest.approx(max(losses), abs=1e-12)
+    assert min(losses) > 0
+    assert figures["stress_margin_ui"] < figures["model_margin_worst_ui"]
