@@ -18,8 +18,13 @@ PRECURSORS     = 2
 STEP           = 5e-12
 RESPONSE_UI    = 20
 DAC_CODES      = (0, 63)
-AGGRESSOR_EDGE = 60e-12
 DAC_WINDOW     = 10e-9
+EDGE_WINDOW    = UI / 2
+EDGE_STEP      = 1e-12
+EDGE_ROUNDS    = 3
+EDGE_AIM       = 0.04           # aggressor against victim edge, aimed inside the 10 % limit
+EDGE_NOISE     = 1e-5           # Wiener term of the edge correction, of the pad's peak power
+FEXT_START     = 1e-9
 
 
 class BringupError(RuntimeError):
@@ -138,10 +143,11 @@ def aggressor_delay(timing, phase):
 
     The aggressors are bench sources, so their edges do not follow the corner's transmit
     delay by themselves; the nominal delay is moved by less than one UI to meet the
-    victim's crossings, half an aggressor edge after each source transition starts.
+    victim's crossings, which come the measured pad lag after each source edge's middle.
     """
     nominal = timing["aggressor_delay_ns"] * 1e-9
-    return nominal + float(numpy.mod(phase - AGGRESSOR_EDGE / 2 - nominal, UI))
+    lag = timing["aggressor_pad_lag_ns"] * 1e-9
+    return nominal + float(numpy.mod(phase - lag - nominal, UI))
 
 
 def clock_phase_of(time, volts, vdd, origin, rising, start):
@@ -216,39 +222,130 @@ def phase_table(where):
 
 
 # ----------------------------------------------------------------------------
-# FEXT: each aggressor's pulse at the victim's slicer input, channel and pads only
+# Aggressor edges: the victim transmitter's own pad edge, behind 50 ohm
 # ----------------------------------------------------------------------------
 
-def fext_deck(where, aggressor):
-    """A one-level-step pulse on one aggressor behind 50 ohm; the victim's driver is 50 ohm to vdd/2."""
+def victim_edges(time, volts, timing):
+    """Full-swing edges of the victim's transmit pad in the front run, after its first word."""
+    settled = time > timing["first_word_ns"] * 1e-9 + 8 * UI
+    low, high = numpy.percentile(volts[settled], [2, 98])
+    return measure.edge_figures(time[settled], volts[settled], low, high, EDGE_WINDOW, EDGE_STEP)
+
+
+def source_edges(shapes):
+    """PWL breakpoints of each direction's source shape."""
+    return {name: [values.tolist() for values in lane.breakpoints(grid, shape)] for name, (grid, shape) in shapes.items()}
+
+
+def channel_deck(where, sources, probes, stop, output):
+    """Aggressor sources behind 50 ohm on the package; the victim's driver is 50 ohm to vdd/2."""
     vdd = where["vdd"]
-    step = vdd / 3
-    pulse = f"pulse(0 {step:.4f} 1n 60p 60p {UI - 60e-12:.4g} 100n)"
-    lines = ["* bringup, far-end crosstalk", spice.preamble(where, ["chan_pkg.sp"]), "",
+    lines = ["* bringup, aggressors on the package", spice.preamble(where, ["chan_pkg.sp"]), "",
              f"vhigh high 0 {vdd}", f"vpad vdd_pad 0 {vdd}"]
     for index in (1, 2):
-        source = pulse if index == aggressor else "0"
-        lines += [f"va{index} agg{index}_s 0 {source}", lane.poly(f"ra{index}", f"agg{index}_s", f"txa{index}", 50)]
+        lines += [f"va{index} agg{index}_s 0 {sources.get(index, 'dc 0')}",
+                  lane.poly(f"ra{index}", f"agg{index}_s", f"txa{index}", 50)]
     lines += [lane.poly("rvup", "high", "txpad", 100), lane.poly("rvdn", "txpad", "0", 100)]
     for name in ("txpad", "txa1", "txa2", "rxpad", "rxa1", "rxa2"):
         lines.append(f"xp{name} {name} vdd_pad 0 pad_esd")
     for name in ("rxpad", "rxa1", "rxa2"):
         lines.append(f"xt{name} {name} high vdd_pad 0 term")
     lines += ["xchan txpad txa1 txa2 rxpad rxa1 rxa2 0 chan_pkg", "",
-              ".control", f"tran {STEP:.4g} {1e-9 + RESPONSE_UI * UI:.4g}",
-              "wrdata fext.txt v(rxpad)", ".endc", ".end", ""]
+              ".control", f"tran {EDGE_STEP:.4g} {stop:.4g}",
+              f"wrdata {output} " + " ".join(probes), ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def fext_pulses(where):
+def edge_deck(where, source):
+    """Aggressor 1 sends the front run's symbols, full swing, with the given edges."""
+    symbols = front_pattern()
+    volts = [where["vdd"] * level / 3 for level in symbols]
+    text = f"pwl({lane.shaped_pwl(FEXT_START, UI, volts, source)})"
+    return channel_deck(where, {1: text}, ["v(txa1)"], FEXT_START + (len(symbols) + 2) * UI, "edges.txt")
+
+
+def aggressor_edges(where, victim):
+    """Aggressor source edges whose pad edges match the victim's, and their pad lag.
+
+    The source starts as the victim pad's mean edge. The aggressor's own pad and line
+    slow what the source gives them, so after each run the source is corrected by the
+    two pads' mean edges, the aggressor's taken at its lag from the source. Of at most
+    EDGE_ROUNDS runs, the one whose 20-80 % times and peak slopes lie closest to the
+    victim's is kept; it stops early once all lie within EDGE_AIM.
+    """
+    shapes = {name: (numpy.asarray(edge["grid_s"]), numpy.asarray(edge["shape"])) for name, edge in victim.items()}
+    best = None
+    for round_ in range(EDGE_ROUNDS):
+        source = source_edges(shapes)
+        folder = (where["folder"] / f"edges{round_}").resolve()
+        spice.run(edge_deck(where, source), folder, "edges")
+        time, wave = spice.waveforms(folder / "edges.txt", ["v(txa1)"])
+        pad = wave["v(txa1)"]
+        settled = time > FEXT_START + 8 * UI
+        low, high = numpy.percentile(pad[settled], [2, 98])
+        found = measure.edge_figures(time[settled], pad[settled], low, high, EDGE_WINDOW, EDGE_STEP)
+        phase = pad_phase(time, pad, FEXT_START, FEXT_START + 8 * UI)
+        lag = float(numpy.mod(phase + UI / 2, UI) - UI / 2)
+        error = max(abs(found[name][key] / victim[name][key] - 1) for name in shapes for key in ("time_s", "slope_v_per_s"))
+        if best is None or error < best["error"]:
+            best = {"source": source, "round": round_, "error": error, "lag_s": lag, "time": time, "pad": pad,
+                    "figures": edge_table(victim, found)}
+        if error <= EDGE_AIM:
+            break
+        for name, (grid, shape) in shapes.items():
+            wanted = numpy.interp(grid - lag, victim[name]["grid_s"], victim[name]["shape"], left=0.0, right=1.0)
+            given = numpy.interp(grid - lag, found[name]["grid_s"], found[name]["shape"], left=0.0, right=1.0)
+            shapes[name] = (grid, corrected(shape, wanted, given))
+    return best
+
+
+def corrected(source, wanted, given):
+    """The source edge that turns a pad edge given into the one wanted, all on one grid.
+
+    The pad is taken as linear between source and pad, so the source's spectrum is
+    scaled by wanted over given, with a Wiener term where the pad passes little. The
+    result is pinned to 0 and 1 at the grid's ends.
+    """
+    size = 4 * len(source)
+    spectra = [numpy.fft.rfft(numpy.diff(shape), size) for shape in (source, wanted, given)]
+    floor = EDGE_NOISE * numpy.max(numpy.abs(spectra[2]) ** 2)
+    pulse = numpy.fft.irfft(spectra[0] * spectra[1] * numpy.conj(spectra[2]) / (numpy.abs(spectra[2]) ** 2 + floor), size)
+    shape = numpy.concatenate([[0.0], numpy.cumsum(pulse[:len(source) - 1])])
+    return (shape - shape[0]) / (shape[-1] - shape[0])
+
+
+def edge_table(victim, aggressor):
+    """Printed edge figures of the victim's and an aggressor's transmit pads."""
+    figures = {}
+    for pad, found in (("victim", victim), ("aggressor", aggressor)):
+        for name in ("rising", "falling"):
+            figures[f"{pad}_{name}_20_80_ps"] = found[name]["time_s"] * 1e12
+            figures[f"{pad}_{name}_slope_v_per_ns"] = found[name]["slope_v_per_s"] * 1e-9
+            figures[f"{pad}_{name}_steepest_v_per_ns"] = found[name]["steepest_v_per_s"] * 1e-9
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# FEXT: each aggressor's pulse at the victim's slicer input, channel and pads only
+# ----------------------------------------------------------------------------
+
+def fext_deck(where, aggressor, source):
+    """A one-level-step pulse on one aggressor, with the given edges, from FEXT_START."""
+    pulse = f"pwl({lane.shaped_pwl(FEXT_START - UI, UI, [0.0, where['vdd'] / 3, 0.0], source)})"
+    return channel_deck(where, {aggressor: pulse}, ["v(rxpad)"], FEXT_START + RESPONSE_UI * UI, "fext.txt")
+
+
+def fext_pulses(where, source):
+    """Each aggressor's one-level-step FEXT at the victim's receive pad, from its middle crossing."""
     responses = []
     for aggressor in (1, 2):
         folder = (where["folder"] / f"fext{aggressor}").resolve()
-        spice.run(fext_deck(where, aggressor), folder, "fext")
+        spice.run(fext_deck(where, aggressor, source), folder, "fext")
         time, wave = spice.waveforms(folder / "fext.txt", ["v(rxpad)"])
-        grid = 1e-9 + numpy.arange(0, RESPONSE_UI * UI, STEP)
+        grid = FEXT_START + numpy.arange(0, RESPONSE_UI * UI, STEP)
         volts = numpy.interp(grid, time, wave["v(rxpad)"])
-        responses.append((volts - volts[0]).tolist())
+        quiet = float(numpy.interp(FEXT_START - UI, time, wave["v(rxpad)"]))
+        responses.append((volts - quiet).tolist())
     return responses
 
 
@@ -301,10 +398,15 @@ def parameter_set(where, codes, timing, front, delays, shifts, fext):
 def characterise(where, codes, timing):
     """The corner parameter set at the calibrated codes, from transistor runs of the blocks."""
     time, table, symbols, front_seconds = front_run(where, codes, timing)
+    edges = aggressor_edges(where, victim_edges(time, table["v(txpad)"], timing))
     delays, _ = delay_table(where)
     shifts, shift_seconds = phase_table(where)
-    fext = fext_pulses(where)
+    fext = fext_pulses(where, edges["source"])
+    timing = dict(timing, aggressor_pad_lag_ns=edges["lag_s"] * 1e9)
     params = parameter_set(where, codes, timing, (time, table, symbols), delays, shifts, fext)
+    params["aggressor_edges"] = edges["source"]
+    params["aggressor_pad_lag_s"] = edges["lag_s"]
+    params["edge_figures"] = edges["figures"]
     return params, front_seconds + shift_seconds
 
 
@@ -402,6 +504,8 @@ def run(where, timing):
         "rlm_trimmed":       driver["rlm"],
         "rlm_untrimmed":     driver["rlm_untrimmed"],
         **timing_figures,
+        **params["edge_figures"],
+        "aggressor_pad_lag_ps": params["aggressor_pad_lag_s"] * 1e12,
         "timeout":           float(max(found["flags"]["timeout"], skewed["flags"]["timeout"])),
         "analysis_s":        seconds,
     }
@@ -433,7 +537,8 @@ def main(argv=None):
                           handle, indent=1)
         if arguments.bench == "lane":
             bringup_figures = figures
-            timing = dict(settings["timing"], aggressor_delay_ns=params["aggressor_delay_s"] * 1e9)
+            timing = dict(settings["timing"], aggressor_delay_ns=params["aggressor_delay_s"] * 1e9,
+                          aggressor_edges=params["aggressor_edges"])
             figures = lane.run_lane({"codes": codes, "timing": timing}, params, arguments.plot)
             for name, value in bringup_figures.items():
                 figures["bringup_analysis_s" if name == "analysis_s" else name] = value

@@ -32,6 +32,37 @@ def pwl(start, period, values, edge):
     return " ".join(f"{time * 1e9:.4f}n {volts:.4f}" for time, volts in points)
 
 
+def shaped_pwl(start, period, values, edges):
+    """A PWL list for a stream whose every change follows a measured edge shape.
+
+    edges["rising"] and edges["falling"] are (times, shape) with the shape rising from 0
+    to 1 and its 50 % crossing at time 0; a change at start + k period goes from the old
+    value to the new one along the shape of its direction.
+    """
+    points = [(0.0, values[0])]
+    for index in range(1, len(values)):
+        old, new = values[index - 1], values[index]
+        if new == old:
+            continue
+        times, shape = edges["rising" if new > old else "falling"]
+        moment = start + index * period
+        for offset, fraction in zip(times, shape):
+            if moment + offset > points[-1][0] + 1e-14:
+                points.append((moment + offset, old + (new - old) * fraction))
+    return " ".join(f"{time * 1e9:.5f}n {volts:.4f}" for time, volts in points)
+
+
+def breakpoints(times, shape, resolution=0.01, longest=20e-12):
+    """The shape's points kept before it moves by resolution or longest passes, corners included."""
+    times, shape = numpy.asarray(times, dtype=float), numpy.asarray(shape, dtype=float)
+    kept = [0]
+    for index in range(1, len(times) - 1):
+        if abs(shape[index + 1] - shape[kept[-1]]) >= resolution or times[index + 1] - times[kept[-1]] >= longest:
+            kept.append(index)
+    kept.append(len(times) - 1)
+    return times[kept], shape[kept]
+
+
 def bus(name, width):
     return " ".join(f"{name}[{bit}]" for bit in reversed(range(width)))
 
@@ -130,10 +161,18 @@ def deck(where, codes, timing, symbols, aggressors, extra=()):
     lines += transmit_side(vdd, codes, timing, symbols)
     lines.append("")
 
-    # aggressors: PAM4 drivers behind 50 ohm with 60 ps edges
+    # aggressors: PAM4 sources behind 50 ohm with the victim transmitter's edges at the
+    # corner; a quiet aggressor needs none
     for index, pattern in enumerate(aggressors, start=1):
         volts = [vdd * level / 3 for level in pattern]
-        lines += [f"va{index} agg{index}_s 0 pwl({pwl(first + timing['aggressor_delay_ns'] * 1e-9, UI, volts, 60e-12)})",
+        start = first + timing["aggressor_delay_ns"] * 1e-9
+        if len(set(volts)) == 1:
+            source = f"dc {volts[0]:.4f}"
+        elif "aggressor_edges" in timing:
+            source = f"pwl({shaped_pwl(start, UI, volts, timing['aggressor_edges'])})"
+        else:
+            raise ValueError("switching aggressors need the transmitter's edges at the corner")
+        lines += [f"va{index} agg{index}_s 0 {source}",
                   poly(f"ra{index}", f"agg{index}_s", f"txa{index}", 50),
                   f"xpa{index} txa{index} vdd_agg 0 pad_esd",
                   f"xpr{index} rxa{index} vdd_agg 0 pad_esd",
@@ -318,6 +357,21 @@ def lane_figures(time, table, vdd, symbols, timing, params):
     }, aligned
 
 
+def pad_edges(time, table, timing):
+    """20-80 % time and peak slopes of the victim's and aggressor 1's transmit pads."""
+    settled = time > timing["settle_ns"] * 1e-9
+    figures = {}
+    for pad in ("txpad", "txa1"):
+        volts = table[f"v({pad})"][settled]
+        low, high = numpy.percentile(volts, [2, 98])
+        found = measure.edge_figures(time[settled], volts, low, high, UI / 2)
+        for name, edge in found.items():
+            figures[f"{pad}_{name}_20_80_ps"] = edge["time_s"] * 1e12
+            figures[f"{pad}_{name}_slope_v_per_ns"] = edge["slope_v_per_s"] * 1e-9
+            figures[f"{pad}_{name}_steepest_v_per_ns"] = edge["steepest_v_per_s"] * 1e-9
+    return figures
+
+
 def sampled_eye(time, table, symbols, aligned):
     """Worst eye at the slicer input about the clock edges that sampled the compared symbols."""
     _, _, _, moments, symbols_of = aligned
@@ -361,6 +415,7 @@ def run_lane(settings, params, plot=None, waveforms=None):
         waveforms = folder / "lane.txt"
     time, table = read_table(waveforms, probes)
     figures, aligned = lane_figures(time, table, where["vdd"], symbols, timing, params)
+    figures.update(pad_edges(time, table, timing))
     figures["devices"] = devices
     if log is not None:
         figures["analysis_s"] = spice.analysis_seconds(log)

@@ -31,6 +31,101 @@ def crossings(time, volts, level, rising=True):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def _full_swing(time, volts, low, high, rising):
+    """(20 % crossing, 80 % crossing, peak slope) of each full-swing edge."""
+    time, volts = _vector(time, "time"), _vector(volts, "volts")
+    if time.size != volts.size or numpy.any(numpy.diff(time) <= 0):
+        raise MeasureError("time must rise strictly and match volts")
+    if not numpy.isfinite([low, high]).all() or high <= low:
+        raise MeasureError(f"the levels {low}, {high} must be finite and rising")
+    swing = high - low
+    near, far = (low + 0.2 * swing, low + 0.8 * swing) if rising else (low + 0.8 * swing, low + 0.2 * swing)
+    starts = crossings(time, volts, near, rising)
+    ends = crossings(time, volts, far, rising)
+    backs = crossings(time, volts, near, not rising)
+    slope = numpy.diff(volts) / numpy.diff(time)
+
+    found = []
+    for start in starts:
+        later = ends[ends > start]
+        if later.size == 0 or numpy.any((backs > start) & (backs < later[0])):
+            continue
+        inside = (time[1:] > start) & (time[:-1] < later[0])
+        found.append((start, later[0], float(numpy.max(slope[inside] if rising else -slope[inside]))))
+    if not found:
+        raise MeasureError(f"no full-swing {'rising' if rising else 'falling'} edge between {low:.4g} and {high:.4g} V")
+    return found
+
+
+def full_swing_edges(time, volts, low, high, rising=True):
+    """20-80 % time and peak slope (V/s, a magnitude) of each full-swing edge, in time order.
+
+    A full-swing edge runs from below 20 % of the swing between low and high to above
+    80 % (or back, falling) without turning back across 20 %, so PAM4 steps of one or
+    two levels are left out, and a staircase of them that never turns back counts as one
+    slow edge. The peak slope is the steepest segment between the two crossings.
+    """
+    found = _full_swing(time, volts, low, high, rising)
+    return numpy.array([end - start for start, end, _ in found]), numpy.array([peak for _, _, peak in found])
+
+
+def edge_shape(time, volts, low, high, rising, window, step):
+    """Mean full-swing edge, 0 to 1, on a grid of step over +-window about its 50 % crossing.
+
+    Falling edges are turned over so that both directions rise. The ends of the mean
+    are pinned to 0 and 1 by a linear rescale, so a stream built of the shape meets each
+    level exactly.
+    """
+    found = _full_swing(time, volts, low, high, rising)
+    time, volts = numpy.asarray(time, dtype=float), numpy.asarray(volts, dtype=float)
+    if not 0 < step < window:
+        raise MeasureError("the shape's step must be positive and shorter than its window")
+    grid = numpy.arange(-window, window + step / 2, step)
+    shapes = []
+    for start, end, _ in found:
+        inside = (time > start) & (time < end)
+        piece = numpy.concatenate([[start], time[inside], [end]])
+        moment = crossings(piece, numpy.interp(piece, time, volts), (low + high) / 2, rising)[0]
+        if moment - window < time[0] or moment + window > time[-1]:
+            continue
+        sampled = (numpy.interp(moment + grid, time, volts) - low) / (high - low)
+        shapes.append(sampled if rising else 1 - sampled)
+    if not shapes:
+        raise MeasureError("no full-swing edge lies wholly inside the waveform")
+    mean = numpy.mean(shapes, axis=0)
+    return grid, (mean - mean[0]) / (mean[-1] - mean[0])
+
+
+def shape_time(grid, shape):
+    """20-80 % time of a rising 0 to 1 shape: first 80 % crossing less the last 20 % before it."""
+    grid, shape = _vector(grid, "grid"), _vector(shape, "shape")
+    top = crossings(grid, shape, 0.8, rising=True)
+    if top.size == 0:
+        raise MeasureError("the shape never reaches 80 %")
+    bottom = crossings(grid, shape, 0.2, rising=True)
+    bottom = bottom[bottom < top[0]]
+    if bottom.size == 0:
+        raise MeasureError("the shape does not start below 20 %")
+    return float(top[0] - bottom[-1])
+
+
+def edge_figures(time, volts, low, high, window, step=1e-12):
+    """20-80 % time of the mean full-swing edge and the edges' peak slopes, each direction.
+
+    The mean edge takes its levels window either side of its 50 % crossing, so the
+    slow settling that the channel adds long after an edge does not count in its time.
+    Returns {"rising": {"time_s", "slope_v_per_s" (mean of the edges' peak slopes),
+    "steepest_v_per_s", "grid_s", "shape"}, "falling": ...}.
+    """
+    found = {}
+    for name, rising in (("rising", True), ("falling", False)):
+        _, peaks = full_swing_edges(time, volts, low, high, rising)
+        grid, shape = edge_shape(time, volts, low, high, rising, window, step)
+        found[name] = {"time_s": shape_time(grid, shape), "slope_v_per_s": float(peaks.mean()),
+                       "steepest_v_per_s": float(peaks.max()), "grid_s": grid, "shape": shape}
+    return found
+
+
 # ----------------------------------------------------------------------------
 # Bit comparison
 # ----------------------------------------------------------------------------

@@ -77,10 +77,13 @@ def test_pad_phase_and_the_aggressor_delay_that_meets_it():
     pad = 0.5 + 0.3 * square(time, ORIGIN + 0.42 * UI, 2 * UI)
     phase = bringup.pad_phase(time, pad, ORIGIN, 5e-9)
     assert phase == pytest.approx(0.42 * UI, abs=2e-12)
-    delay = bringup.aggressor_delay({"aggressor_delay_ns": 1.962}, phase)
-    assert 1.962e-9 <= delay < 1.962e-9 + UI
-    crossing = delay + bringup.AGGRESSOR_EDGE / 2
-    assert numpy.mod(crossing - phase + UI / 2, UI) - UI / 2 == pytest.approx(0, abs=1e-15)
+    for lag in (18e-12, -7e-12):
+        delay = bringup.aggressor_delay({"aggressor_delay_ns": 1.962, "aggressor_pad_lag_ns": lag * 1e9}, phase)
+        assert 1.962e-9 <= delay < 1.962e-9 + UI
+        crossing = delay + lag
+        assert numpy.mod(crossing - phase + UI / 2, UI) - UI / 2 == pytest.approx(0, abs=1e-15)
+    with pytest.raises(KeyError):
+        bringup.aggressor_delay({"aggressor_delay_ns": 1.962}, phase)
     with pytest.raises(bringup.BringupError):
         bringup.pad_phase(time, numpy.full(time.shape, 0.5), ORIGIN, 5e-9)
 
@@ -140,3 +143,37 @@ def test_trained_margins_take_the_worse_run_at_each_runs_own_point():
     assert figures["training_loss_ui"] == pytest.approx(max(losses), abs=1e-12)
     assert min(losses) > 0
     assert figures["stress_margin_ui"] < figures["model_margin_worst_ui"]
+
+
+def smoothed(shape, width):
+    """A linear pad: the shape through a Gaussian of the given width in grid points."""
+    taps = numpy.exp(-0.5 * (numpy.arange(-4 * width, 4 * width + 1) / width) ** 2)
+    padded = numpy.concatenate([numpy.zeros(4 * width), shape, numpy.ones(4 * width)])
+    return numpy.convolve(padded, taps / taps.sum(), mode="valid")
+
+
+def test_corrected_source_gives_the_wanted_pad_edge():
+    grid = numpy.arange(-250, 251) * 1e-12
+    source = numpy.clip((grid + 40e-12) / 80e-12, 0, 1)
+    target = numpy.clip((grid + 15e-12) / 30e-12, 0, 1)
+    width = 8
+    given, wanted = smoothed(source, width), smoothed(target, width)
+    found = bringup.corrected(source, wanted, given)
+    assert found[0] == 0 and found[-1] == 1
+    assert numpy.max(numpy.abs(smoothed(found, width) - wanted)) < 0.02
+    assert measure.shape_time(grid, smoothed(found, width)) == pytest.approx(measure.shape_time(grid, wanted), rel=0.03)
+    # the source must be steeper than the one that gave the slow pad edge
+    assert measure.shape_time(grid, found) < 0.6 * measure.shape_time(grid, source)
+
+
+def test_channel_decks_drive_the_aggressors_through_kit_poly():
+    where = {"vdd": 1.71, "header": pathlib.Path("header.spice"), "netlist": pathlib.Path("cells.spice")}
+    edges = {"rising": [[-20e-12, 0.0, 20e-12], [0.0, 0.5, 1.0]], "falling": [[-10e-12, 0.0, 10e-12], [0.0, 0.5, 1.0]]}
+    text = bringup.fext_deck(where, 2, edges)
+    assert "va1 agg1_s 0 dc 0" in text
+    source = next(line for line in text.splitlines() if line.startswith("va2 "))
+    assert "0.98000n 0.0000" in source and "1.00000n 0.2850" in source and "1.51000n 0.0000" in source
+    assert "xra2 agg2_s txa2 sky130_fd_pr__res_generic_po" in text
+    assert "wrdata fext.txt v(rxpad)" in text
+    deck = bringup.edge_deck(where, edges)
+    assert "wrdata edges.txt v(txa1)" in deck and "va2 agg2_s 0 dc 0" in deck

@@ -16,6 +16,39 @@ def test_pwl_holds_each_value_one_period():
     assert volts == pytest.approx([0.0, 0.0, 1.8, 1.8, 0.0])
 
 
+def test_shaped_pwl_follows_each_direction_s_shape():
+    edges = {"rising": [[-20e-12, 0.0, 20e-12], [0.0, 0.4, 1.0]], "falling": [[-10e-12, 10e-12], [0.0, 1.0]]}
+    text = lane.shaped_pwl(1e-9, lane.UI, [0.0, 1.2, 1.2, 0.0, 0.6], edges)
+    points = [(float(time[:-1]), float(volts)) for time, volts in zip(text.split()[::2], text.split()[1::2])]
+    assert points == pytest.approx([(0.0, 0.0), (1.48, 0.0), (1.5, 0.48), (1.52, 1.2),
+                                    (2.49, 1.2), (2.51, 0.0), (2.98, 0.0), (3.0, 0.24), (3.02, 0.6)])
+
+
+def test_breakpoints_keep_the_ends_and_the_fast_part():
+    times = numpy.arange(-250, 251) * 1e-12
+    shape = numpy.clip((times + 10e-12) / 20e-12, 0, 1)
+    kept, values = lane.breakpoints(times, shape)
+    assert kept[0] == times[0] and kept[-1] == times[-1]
+    assert numpy.max(numpy.abs(numpy.interp(times, kept, values) - shape)) < 0.011
+    assert len(kept) < 60
+
+
+def test_switching_aggressors_need_the_transmitter_edges():
+    where = {"vdd": 1.71, "header": "header.spice", "netlist": "cells.spice"}
+    codes = {"zpu": 14, "zpd": 13, "trim1": 0, "trim2": -1, "clock_phase": 2, "delay": 20,
+             "thresholds": {"low": [44, 44], "mid": [31, 31], "high": [17, 17]}}
+    timing = {"words": 2, "first_word_ns": 7.36, "word_launch_ns": 1.24, "aggressor_delay_ns": 2.1,
+              "tail_ns": 1.0, "phase_start_ns": 0.2, "reset_release_ns": 2.9}
+    symbols, aggressors = lane.patterns(2)
+    with pytest.raises(ValueError):
+        lane.deck(where, codes, timing, symbols, aggressors)
+    quiet = [numpy.zeros(len(symbols), dtype=int)] * 2
+    assert "va1 agg1_s 0 dc 0.0000" in lane.deck(where, codes, timing, symbols, quiet)[0]
+    edges = {"rising": [[-20e-12, 20e-12], [0.0, 1.0]], "falling": [[-20e-12, 20e-12], [0.0, 1.0]]}
+    text = lane.deck(where, codes, dict(timing, aggressor_edges=edges), symbols, aggressors)[0]
+    assert "va1 agg1_s 0 pwl(" in text and "va2 agg2_s 0 pwl(" in text
+
+
 def test_signed_trim_codes():
     assert lane.signed_trim(0) == 0
     assert lane.signed_trim(3) == 0b1011

@@ -177,6 +177,78 @@ def test_eye_refuses_bad_input():
 
 
 # ----------------------------------------------------------------------------
+# Full-swing edges
+# ----------------------------------------------------------------------------
+
+def two_ramp_wave(levels, rise, fall, voltages=(0.45, 0.75, 1.05, 1.35), step=1e-12):
+    """PAM4 whose rising changes take rise and falling ones fall, centred on each boundary."""
+    voltages = numpy.asarray(voltages)
+    time = numpy.arange(0, (len(levels) + 1) * UI, step)
+    values = numpy.full(time.shape, voltages[levels[0]])
+    for index in range(1, len(levels)):
+        jump = voltages[levels[index]] - voltages[levels[index - 1]]
+        ramp = rise if jump > 0 else fall
+        values += jump * numpy.clip((time - index * UI + ramp / 2) / ramp, 0, 1)
+    return time, values
+
+
+def test_full_swing_edges_of_known_ramps():
+    """Full swing 0.9 V: 100 ps rising ramps give 60 ps and 9 V/ns, 50 ps falling ones 30 ps and 18 V/ns."""
+    levels = [0, 3, 3, 0, 1, 2, 0, 2, 0, 3, 0, 3, 2]
+    time, volts = two_ramp_wave(levels, 100e-12, 50e-12)
+    rising, rising_peaks = measure.full_swing_edges(time, volts, 0.45, 1.35, rising=True)
+    falling, falling_peaks = measure.full_swing_edges(time, volts, 0.45, 1.35, rising=False)
+
+    # 0 to 3 three times and 3 to 0 twice; the smaller steps are left out
+    assert rising == pytest.approx([60e-12] * 3, abs=0.1e-12)
+    assert rising_peaks == pytest.approx([9e9] * 3, rel=1e-6)
+    assert falling == pytest.approx([30e-12] * 2, abs=0.1e-12)
+    assert falling_peaks == pytest.approx([18e9] * 2, rel=1e-6)
+
+    found = measure.edge_figures(time, volts, 0.45, 1.35, UI / 2)
+    assert found["rising"]["time_s"] == pytest.approx(60e-12, abs=0.2e-12)
+    assert found["falling"]["time_s"] == pytest.approx(30e-12, abs=0.2e-12)
+    assert found["rising"]["slope_v_per_s"] == pytest.approx(9e9, rel=1e-6)
+    assert found["falling"]["steepest_v_per_s"] == pytest.approx(18e9, rel=1e-6)
+
+
+def test_swapped_edges_swap_the_figures():
+    levels = [0, 3, 0, 3, 0, 3, 0]
+    time, volts = two_ramp_wave(levels, 50e-12, 100e-12)
+    found = measure.edge_figures(time, volts, 0.45, 1.35, UI / 2)
+    assert found["rising"]["time_s"] == pytest.approx(30e-12, abs=0.2e-12)
+    assert found["falling"]["time_s"] == pytest.approx(60e-12, abs=0.2e-12)
+    assert found["rising"]["slope_v_per_s"] == pytest.approx(2 * found["falling"]["slope_v_per_s"], rel=1e-6)
+
+
+def test_edge_shape_is_the_mean_edge_turned_over():
+    time, volts = two_ramp_wave([0, 3, 0, 3, 0, 3, 0], 100e-12, 50e-12)
+    grid, rising = measure.edge_shape(time, volts, 0.45, 1.35, True, UI / 2, 1e-12)
+    _, falling = measure.edge_shape(time, volts, 0.45, 1.35, False, UI / 2, 1e-12)
+    assert rising[0] == 0 and rising[-1] == 1 and falling[0] == 0 and falling[-1] == 1
+    assert numpy.interp(25e-12, grid, rising) == pytest.approx(0.75, abs=1e-3)
+    assert numpy.interp(-12.5e-12, grid, falling) == pytest.approx(0.25, abs=1e-3)
+    assert measure.shape_time(grid, falling) == pytest.approx(30e-12, abs=0.2e-12)
+
+
+def test_edges_refuse_missing_or_garbled_input():
+    time, volts = two_ramp_wave([0, 3, 0, 3], 100e-12, 50e-12)
+    steps = two_ramp_wave([0, 1, 2, 1, 0], 100e-12, 50e-12)
+    for call in (lambda: measure.full_swing_edges([], [], 0.45, 1.35),
+                 lambda: measure.full_swing_edges(time, volts[:-1], 0.45, 1.35),
+                 lambda: measure.full_swing_edges(time, numpy.where(time > 1e-9, numpy.nan, volts), 0.45, 1.35),
+                 lambda: measure.full_swing_edges(time, volts, 1.35, 0.45),
+                 lambda: measure.full_swing_edges(time, volts, 0.45, float("nan")),
+                 lambda: measure.full_swing_edges(*steps, 0.45, 1.35),
+                 lambda: measure.edge_shape(time, volts, 0.45, 1.35, True, UI / 2, 0.0),
+                 lambda: measure.edge_shape(time, volts, 0.45, 1.35, True, 2 * UI, 1e-12),
+                 lambda: measure.shape_time([0.0, 1e-12, 2e-12], [0.0, 0.5, 0.7]),
+                 lambda: measure.shape_time([0.0, 1e-12, 2e-12], [0.3, 0.5, 0.9])):
+        with pytest.raises(measure.MeasureError):
+            call()
+
+
+# ----------------------------------------------------------------------------
 # Energy
 # ----------------------------------------------------------------------------
 
