@@ -21,7 +21,7 @@ DAC_CODES      = (0, 63)
 DAC_WINDOW     = 10e-9
 EDGE_WINDOW    = UI / 2
 EDGE_STEP      = 1e-12
-EDGE_ROUNDS    = 3
+EDGE_ROUNDS    = 4
 EDGE_AIM       = 0.04           # aggressor against victim edge, aimed inside the 10 % limit
 EDGE_NOISE     = 1e-5           # Wiener term of the edge correction, of the pad's peak power
 FEXT_START     = 1e-9
@@ -269,11 +269,15 @@ def aggressor_edges(where, victim):
 
     The source starts as the victim pad's mean edge. The aggressor's own pad and line
     slow what the source gives them, so after each run the source is corrected by the
-    two pads' mean edges, the aggressor's taken at its lag from the source. Of at most
-    EDGE_ROUNDS runs, the one whose 20-80 % times and peak slopes lie closest to the
-    victim's is kept; it stops early once all lie within EDGE_AIM.
+    two pads' mean edges, the aggressor's taken at its lag from the source. A mean edge
+    is smoother than the edges it averages, so after the second run the edge aimed at is
+    the victim's squeezed in time by that run's peak slope ratio over its 20-80 % time
+    ratio; the pad passes about half of the squeeze, which splits the miss between the
+    two figures. Of at most EDGE_ROUNDS runs, the one closest to the victim's
+    figures is kept; it stops early once all lie within EDGE_AIM.
     """
     shapes = {name: (numpy.asarray(edge["grid_s"]), numpy.asarray(edge["shape"])) for name, edge in victim.items()}
+    squeeze = {name: 1.0 for name in shapes}
     best = None
     for round_ in range(EDGE_ROUNDS):
         source = source_edges(shapes)
@@ -286,14 +290,19 @@ def aggressor_edges(where, victim):
         found = measure.edge_figures(time[settled], pad[settled], low, high, EDGE_WINDOW, EDGE_STEP)
         phase = pad_phase(time, pad, FEXT_START, FEXT_START + 8 * UI)
         lag = float(numpy.mod(phase + UI / 2, UI) - UI / 2)
-        error = max(abs(found[name][key] / victim[name][key] - 1) for name in shapes for key in ("time_s", "slope_v_per_s"))
+        ratios = {name: {key: found[name][key] / victim[name][key] for key in ("time_s", "slope_v_per_s")}
+                  for name in shapes}
+        error = max(abs(ratio - 1) for pair in ratios.values() for ratio in pair.values())
         if best is None or error < best["error"]:
             best = {"source": source, "round": round_, "error": error, "lag_s": lag, "time": time, "pad": pad,
                     "figures": edge_table(victim, found)}
         if error <= EDGE_AIM:
             break
         for name, (grid, shape) in shapes.items():
-            wanted = numpy.interp(grid - lag, victim[name]["grid_s"], victim[name]["shape"], left=0.0, right=1.0)
+            if round_ == 1:
+                squeeze[name] = ratios[name]["slope_v_per_s"] / ratios[name]["time_s"]
+            wanted = numpy.interp((grid - lag) / squeeze[name], victim[name]["grid_s"], victim[name]["shape"],
+                                  left=0.0, right=1.0)
             given = numpy.interp(grid - lag, found[name]["grid_s"], found[name]["shape"], left=0.0, right=1.0)
             shapes[name] = (grid, corrected(shape, wanted, given))
     return best

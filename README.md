@@ -36,8 +36,9 @@ traces (spice/chan_pkg.sp, spice/chan_clk.sp) are hand-written SPICE. Until a bl
 drawn, its schematic carries estimated parasitics: the driver's poly legs their
 capacitance to substrate, and the nets between cells their wire load. The lane deck
 (rospam/lane.py) holds the RTL words, the four 500 MHz phases and the two aggressor
-drivers as bench sources, each behind a kit poly resistor with real edges, and the bench
-compares the deserialised bits with the sent ones.
+drivers as bench sources, each behind a kit poly resistor with the victim transmitter's
+own pad edge at the corner, and the bench compares the deserialised bits with the sent
+ones.
 
 ## 2 Calibration and training
 
@@ -59,7 +60,10 @@ model's timing at the trained codes: each deserialised decision is traced to the
 clock edge that sampled it, and the symbol of that edge is the one whose eye centre the
 model places nearest it. Nothing is searched on the received bits. The aggressors are
 bench sources that carry PRBS9 and PRBS11, delayed at each corner so that their edges
-meet the victim's at the transmit pads.
+meet the victim's at the transmit pads. bringup shapes their edges from the victim's
+transmit pad in its front run and corrects the source in short runs of one aggressor on
+the package until its pad edge matches, and the lane bench prints both pads' 20-80 %
+times and peak slopes.
 
 ## 3 Results
 
