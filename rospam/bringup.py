@@ -273,8 +273,8 @@ def aggressor_edges(where, victim):
     is smoother than the edges it averages, so after the second run the edge aimed at is
     the victim's squeezed in time by that run's peak slope ratio over its 20-80 % time
     ratio; the pad passes about half of the squeeze, which splits the miss between the
-    two figures. Of at most EDGE_ROUNDS runs, the one closest to the victim's
-    figures is kept; it stops early once all lie within EDGE_AIM.
+    two figures. Of at most EDGE_ROUNDS runs, the one closest to the victim's figures and
+    mean edges is kept; it stops early once all lie within EDGE_AIM.
     """
     shapes = {name: (numpy.asarray(edge["grid_s"]), numpy.asarray(edge["shape"])) for name, edge in victim.items()}
     squeeze = {name: 1.0 for name in shapes}
@@ -292,7 +292,8 @@ def aggressor_edges(where, victim):
         lag = float(numpy.mod(phase + UI / 2, UI) - UI / 2)
         ratios = {name: {key: found[name][key] / victim[name][key] for key in ("time_s", "slope_v_per_s")}
                   for name in shapes}
-        error = max(abs(ratio - 1) for pair in ratios.values() for ratio in pair.values())
+        error = max(max(abs(ratio - 1) for pair in ratios.values() for ratio in pair.values()),
+                    max(shape_miss(victim[name], found[name]) for name in shapes))
         if best is None or error < best["error"]:
             best = {"source": source, "round": round_, "error": error, "lag_s": lag, "time": time, "pad": pad,
                     "figures": edge_table(victim, found)}
@@ -306,6 +307,16 @@ def aggressor_edges(where, victim):
             given = numpy.interp(grid - lag, found[name]["grid_s"], found[name]["shape"], left=0.0, right=1.0)
             shapes[name] = (grid, corrected(shape, wanted, given))
     return best
+
+
+def shape_miss(victim, aggressor):
+    """Largest gap between two mean edges, each about its own 50 % crossing, in parts of the swing.
+
+    A correction can ring ahead of the edge while the 20-80 % time and the peak slope
+    still match, so the kept source is judged on its whole shape as well.
+    """
+    grid = numpy.asarray(victim["grid_s"])
+    return float(numpy.max(numpy.abs(numpy.interp(grid, aggressor["grid_s"], aggressor["shape"]) - victim["shape"])))
 
 
 def corrected(source, wanted, given):

@@ -177,3 +177,15 @@ def test_channel_decks_drive_the_aggressors_through_kit_poly():
     assert "wrdata fext.txt v(rxpad)" in text
     deck = bringup.edge_deck(where, edges)
     assert "wrdata edges.txt v(txa1)" in deck and "va2 agg2_s 0 dc 0" in deck
+
+
+def test_shape_miss_of_a_ringing_edge():
+    grid = numpy.arange(-250, 251) * 1e-12
+    edge = numpy.clip((grid + 25e-12) / 50e-12, 0, 1)
+    ringing = edge - 0.2 * numpy.exp(-((grid + 75e-12) / 15e-12) ** 2)
+    victim = {"grid_s": grid, "shape": edge}
+    assert bringup.shape_miss(victim, {"grid_s": grid, "shape": edge}) == 0
+    assert bringup.shape_miss(victim, {"grid_s": grid, "shape": ringing}) == pytest.approx(0.2, abs=1e-3)
+    assert bringup.shape_miss({"grid_s": grid, "shape": ringing}, victim) == pytest.approx(0.2, abs=1e-3)
+    late = {"grid_s": grid + 10e-12, "shape": edge}
+    assert bringup.shape_miss(victim, late) == pytest.approx(0.2, abs=1e-3)
