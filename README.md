@@ -127,14 +127,25 @@ driver's output stage is drawn, CI judges them on the schematic driver with its
 estimated poly and wire capacitance.
 
 The model's margin rows are estimates at 1e-12 with 2 ps rms jitter on clock and data and
-1.5 mV rms slicer noise, with both aggressors at their worst phase and no FFE tap; the
-model gives a shut eye at 1e-12 there, so those rows stay open until the FFE tap. A
-lane run of about 270 bits shows no low error rate; it shows that those bits were right.
+1.5 mV rms slicer noise and no FFE tap. The aggressors are DQs of the same byte, so each
+one's phase to the victim is swept on its own over the byte's skew window of +-50 ps, and
+the pair that leaves the smallest margin at the model's own best code is the worst. The
+logic trains once with the aggressors aligned and once at that pair, and each side of the
+row is the smaller of the two runs' margins at the logic's own trained points. In a
+bringup run at ss outside CI (schematic, before the slicer apertures entered the
+parameter set) the worst pair was -50 and +50 ps, the logic's points gave 0.041 / 0.185 UI
+there and 0.089 / 0.187 UI aligned, and the model's best code had 0.100 UI at the worst
+pair; training lost 0.060 UI against it. bringup also prints a stress figure, the margin
+at the model's best code with both aggressors at one common phase anywhere in the UI
+(0.003 UI at 350 ps in that run), which a byte whose DQs share one launch never sees and
+which holds no limit. A lane run of about 270 bits shows no low error rate; it shows that
+those bits were right.
 
 The received eyes at tt (doc/plots/eye_tt.png) and ss (doc/plots/eye_ss.png) were drawn
 by the lane's plot function from the saved waveforms of the runs in the table, about the
 slicer clock edges that sampled each compared symbol. The model's worst-case contours at
-ss (doc/plots/bathtub_ss.png) show the eye at the aggressors' worst phase against BER,
+ss (doc/plots/bathtub_ss.png), drawn before the skew window, show the eye against BER
+with both aggressors at their worst common phase anywhere in the UI,
 with the trained sampling points. The channel's loss and pulse response
 (doc/plots/channel_loss.png) come from the channel bench's --plot option at tt.
 The training trace at ss (doc/plots/training_ss.png) comes from
