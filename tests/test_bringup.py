@@ -2,13 +2,17 @@
 # test_bringup.py    Pulse fit and edge phases of the bring-up bench
 # ----------------------------------------------------------------------------
 
+import json
+import pathlib
+
 import numpy
 import pytest
 
-from rospam import bringup, measure
+from rospam import bringup, measure, model
 
 UI = bringup.UI
 ORIGIN = 2e-9
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 
 def waveform(symbols, pulse, steps, baseline, step=1e-12):
@@ -73,10 +77,13 @@ def test_pad_phase_and_the_aggressor_delay_that_meets_it():
     pad = 0.5 + 0.3 * square(time, ORIGIN + 0.42 * UI, 2 * UI)
     phase = bringup.pad_phase(time, pad, ORIGIN, 5e-9)
     assert phase == pytest.approx(0.42 * UI, abs=2e-12)
-    delay = bringup.aggressor_delay({"aggressor_delay_ns": 1.962}, phase)
-    assert 1.962e-9 <= delay < 1.962e-9 + UI
-    crossing = delay + bringup.AGGRESSOR_EDGE / 2
-    assert numpy.mod(crossing - phase + UI / 2, UI) - UI / 2 == pytest.approx(0, abs=1e-15)
+    for lag in (18e-12, -7e-12):
+        delay = bringup.aggressor_delay({"aggressor_delay_ns": 1.962, "aggressor_pad_lag_ns": lag * 1e9}, phase)
+        assert 1.962e-9 <= delay < 1.962e-9 + UI
+        crossing = delay + lag
+        assert numpy.mod(crossing - phase + UI / 2, UI) - UI / 2 == pytest.approx(0, abs=1e-15)
+    with pytest.raises(KeyError):
+        bringup.aggressor_delay({"aggressor_delay_ns": 1.962}, phase)
     with pytest.raises(bringup.BringupError):
         bringup.pad_phase(time, numpy.full(time.shape, 0.5), ORIGIN, 5e-9)
 
@@ -151,3 +158,90 @@ def test_term_figures_name_each_bank_and_slot():
     del params["tx"]["slot_error_s"]
     with pytest.raises(KeyError):
         bringup.term_figures(params)
+
+
+class ModelTrainer:
+    """Stands in for the logic's trainer: the model's own best code, late by one delay code."""
+
+    def __init__(self):
+        self.calls = []
+
+    def train(self, params):
+        self.calls.append(params)
+        launches = params.get("aggressor_phases_s", (0.0, 0.0))
+        trained = model.eye_estimate(params, aggressor_phases_s=launches)["trained"]
+        return {"ck_sel": trained["ck_sel"], "dly": min(trained["dly"] + 1, 31), "bank_swap": 0, "ffe": 0,
+                "flags": {"timeout": 0}}
+
+
+def test_trained_margins_take_the_worse_run_at_each_runs_own_point():
+    with open(CASES / "corner_tt.json") as handle:
+        params = json.load(handle)
+    aligned = ModelTrainer().train(params)
+    trainer = ModelTrainer()
+    figures, skewed = bringup.trained_margins(params, aligned, trainer)
+
+    # the second training sees the worst pair of the window and skips calibration
+    worst = model.worst_phases(params)
+    assert len(trainer.calls) == 1 and "replica" not in trainer.calls[0]
+    assert trainer.calls[0]["aggressor_phases_s"] == worst["aggressor_phases_s"]
+    assert [figures["aggressor1_phase_ps"], figures["aggressor2_phase_ps"]] == pytest.approx(
+        [phase * 1e12 for phase in worst["aggressor_phases_s"]])
+    assert figures["model_margin_worst_ui"] == pytest.approx(worst["margin_ui"], abs=1e-12)
+
+    sides = {}
+    for name, found, launches in (("aligned", aligned, (0.0, 0.0)), ("worst", skewed, worst["aggressor_phases_s"])):
+        sides[name] = model.margins(params, found, aggressor_phases_s=launches)
+        assert (figures[f"margin_{name}_left_ui"], figures[f"margin_{name}_right_ui"]) == pytest.approx(sides[name])
+    assert figures["margin_left_ui"] == min(sides["aligned"][0], sides["worst"][0])
+    assert figures["margin_right_ui"] == min(sides["aligned"][1], sides["worst"][1])
+    losses = [figures["model_margin_aligned_ui"] - min(sides["aligned"]), worst["margin_ui"] - min(sides["worst"])]
+    assert figures["training_loss_ui"] == pytest.approx(max(losses), abs=1e-12)
+    assert min(losses) > 0
+    assert figures["stress_margin_ui"] < figures["model_margin_worst_ui"]
+
+
+def smoothed(shape, width):
+    """A linear pad: the shape through a Gaussian of the given width in grid points."""
+    taps = numpy.exp(-0.5 * (numpy.arange(-4 * width, 4 * width + 1) / width) ** 2)
+    padded = numpy.concatenate([numpy.zeros(4 * width), shape, numpy.ones(4 * width)])
+    return numpy.convolve(padded, taps / taps.sum(), mode="valid")
+
+
+def test_corrected_source_gives_the_wanted_pad_edge():
+    grid = numpy.arange(-250, 251) * 1e-12
+    source = numpy.clip((grid + 40e-12) / 80e-12, 0, 1)
+    target = numpy.clip((grid + 15e-12) / 30e-12, 0, 1)
+    width = 8
+    given, wanted = smoothed(source, width), smoothed(target, width)
+    found = bringup.corrected(source, wanted, given)
+    assert found[0] == 0 and found[-1] == 1
+    assert numpy.max(numpy.abs(smoothed(found, width) - wanted)) < 0.02
+    assert measure.shape_time(grid, smoothed(found, width)) == pytest.approx(measure.shape_time(grid, wanted), rel=0.03)
+    # the source must be steeper than the one that gave the slow pad edge
+    assert measure.shape_time(grid, found) < 0.6 * measure.shape_time(grid, source)
+
+
+def test_channel_decks_drive_the_aggressors_through_kit_poly():
+    where = {"vdd": 1.71, "header": pathlib.Path("header.spice"), "netlist": pathlib.Path("cells.spice")}
+    edges = {"rising": [[-20e-12, 0.0, 20e-12], [0.0, 0.5, 1.0]], "falling": [[-10e-12, 0.0, 10e-12], [0.0, 0.5, 1.0]]}
+    text = bringup.fext_deck(where, 2, edges)
+    assert "va1 agg1_s 0 dc 0" in text
+    source = next(line for line in text.splitlines() if line.startswith("va2 "))
+    assert "0.98000n 0.0000" in source and "1.00000n 0.2850" in source and "1.51000n 0.0000" in source
+    assert "xra2 agg2_s txa2 sky130_fd_pr__res_generic_po" in text
+    assert "wrdata fext.txt v(rxpad)" in text
+    deck = bringup.edge_deck(where, edges)
+    assert "wrdata edges.txt v(txa1)" in deck and "va2 agg2_s 0 dc 0" in deck
+
+
+def test_shape_miss_of_a_ringing_edge():
+    grid = numpy.arange(-250, 251) * 1e-12
+    edge = numpy.clip((grid + 25e-12) / 50e-12, 0, 1)
+    ringing = edge - 0.2 * numpy.exp(-((grid + 75e-12) / 15e-12) ** 2)
+    victim = {"grid_s": grid, "shape": edge}
+    assert bringup.shape_miss(victim, {"grid_s": grid, "shape": edge}) == 0
+    assert bringup.shape_miss(victim, {"grid_s": grid, "shape": ringing}) == pytest.approx(0.2, abs=1e-3)
+    assert bringup.shape_miss({"grid_s": grid, "shape": ringing}, victim) == pytest.approx(0.2, abs=1e-3)
+    late = {"grid_s": grid + 10e-12, "shape": edge}
+    assert bringup.shape_miss(victim, late) == pytest.approx(0.2, abs=1e-3)

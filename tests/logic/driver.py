@@ -74,9 +74,9 @@ def margin_loss(params, point):
     Both points' margins come from the model with aligned aggressors and no FFE.
     Returns (loss, margins at the point, the model's best point with its margins).
     """
-    best = model.eye_estimate(params, aggressor_phase_s=ALIGNED_PHASE_S)["trained"]
-    at_point = model.margins(params, point, aggressor_phase_s=ALIGNED_PHASE_S)
-    at_best = model.margins(params, best, aggressor_phase_s=ALIGNED_PHASE_S)
+    best = model.eye_estimate(params, aggressor_phases_s=(ALIGNED_PHASE_S, ALIGNED_PHASE_S))["trained"]
+    at_point = model.margins(params, point, aggressor_phases_s=(ALIGNED_PHASE_S, ALIGNED_PHASE_S))
+    at_best = model.margins(params, best, aggressor_phases_s=(ALIGNED_PHASE_S, ALIGNED_PHASE_S))
     return min(at_best) - min(at_point), at_point, dict(best, margins=at_best)
 
 

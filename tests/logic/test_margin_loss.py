@@ -23,7 +23,7 @@ def params():
 
 @pytest.fixture(scope="module")
 def best(params):
-    return model.eye_estimate(params, aggressor_phase_s=driver.ALIGNED_PHASE_S)["trained"]
+    return model.eye_estimate(params, aggressor_phases_s=(driver.ALIGNED_PHASE_S, driver.ALIGNED_PHASE_S))["trained"]
 
 
 def test_best_point_loses_nothing(params, best):
@@ -34,7 +34,7 @@ def test_best_point_loses_nothing(params, best):
 
 
 def test_points_either_side_lose_their_own_margin(params, best):
-    top = min(model.margins(params, best, aggressor_phase_s=0.0))
+    top = min(model.margins(params, best, aggressor_phases_s=(0.0, 0.0)))
     for step in (-2, 2):
         point = dict(best, dly=best["dly"] + step)
         loss, margins, _ = driver.margin_loss(params, point)
