@@ -43,6 +43,12 @@ module trainer #(
   // eye's steep side the error-free edge hardly moves with the offset; on its shallow
   // side it moves in to about as far outside the 1e-12 eye as the steep side's edge, so
   // the overlap is centred on that eye and not on the wider error-free one.
+  //
+  // The second scan runs over the first one's window only. Where a slicer's sampling
+  // instant crosses the word boundary its decisions move to the next sample, and the
+  // slicers of a bank, whose apertures differ, cross it a code or two apart. No bank
+  // order passes at those codes, so they can split one eye into two runs, and two
+  // scans that each kept their own longest run could keep different halves.
   localparam logic [5:0] THR_INSET = 6'd4;
 
   // Words checked a probe of the threshold and fine scans, less one. With a few words
@@ -95,7 +101,7 @@ module trainer #(
   logic [11:0] kept_mid, kept_low, kept_high, kept;
   logic [5:0]  inset0, inset1;
   logic        below_centre;
-  logic [4:0]  window_low, window_high, run_start, low_next, high_next;
+  logic [4:0]  window_low, window_high, run_start, scan_first, scan_last;
   logic [5:0]  window_sum;
 
   function automatic run_t tracked(input run_t now, input logic ok, input logic [4:0] at);
@@ -144,7 +150,7 @@ module trainer #(
   assign centre1 = centred(run1, wide);
 
   assign scan_over = phase == PH_THR  ? code == 6'd62 || closed :
-                     phase == PH_FINE ? code[4:0] == fine_to : code[4:0] == 5'd30;
+                     phase == PH_FINE ? code[4:0] == scan_last : code[4:0] == 5'd30;
 
   // A window cut by either end of the delay line counts half, since the eye's centre
   // may lie beyond it
@@ -157,8 +163,6 @@ module trainer #(
   assign inset0      = inset(kept[5:0], below_centre);
   assign inset1      = inset(kept[11:6], below_centre);
   assign run_start   = run0.best_end - run0.best_len + 5'd1;
-  assign low_next    = run_start > window_low ? run_start : window_low;
-  assign high_next   = run0.best_end < window_high ? run0.best_end : window_high;
   assign window_sum  = {1'b0, window_low} + {1'b0, window_high} + 6'd1;
 
   // The fine scans run by ones over the coarse window and its reach, within the line
@@ -167,6 +171,8 @@ module trainer #(
   assign fine_high    = {2'b00, coarse_top, 1'b0} + {1'b0, FINE_REACH};
   assign fine_from    = fine_low[6] ? 5'd0 : fine_low[4:0];
   assign fine_to      = fine_high[5] ? 5'd31 : fine_high[4:0];
+  assign scan_first   = below_centre ? window_low : fine_from;
+  assign scan_last    = below_centre ? window_high : fine_to;
 
   // --------------------------------------------------------------------------
   // Outputs
@@ -393,8 +399,9 @@ module trainer #(
                 step       <= SET;
               end
 
-            // Each fine scan narrows the shared window. The thresholds then move below
-            // their centres for the second scan, and after it go back. A scan with no
+            // Each fine scan's longest run becomes the shared window, which the second
+            // scan covers alone. The thresholds then move below their centres for the
+            // second scan, and after it go back. A scan with no
             // error-free code empties the window, and the search fails once the
             // thresholds are back.
             PH_FINE: begin
@@ -405,8 +412,8 @@ module trainer #(
                 below_centre <= 1'b0;
                 step         <= RESTORE;
               end else begin
-                window_low   <= low_next;
-                window_high  <= high_next;
+                window_low   <= run_start;
+                window_high  <= run0.best_end;
                 below_centre <= !below_centre;
                 if (below_centre) step <= RESTORE;
                 else              step <= INSET;
@@ -424,8 +431,6 @@ module trainer #(
             phase        <= PH_FINE;
             check        <= CHECK_MID;
             below_centre <= 1'b0;
-            window_low   <= 5'd0;
-            window_high  <= 5'd31;
             step         <= INSET;
           end else begin
             if (check == CHECK_MID) kept_mid <= {centre1, centre0};
@@ -440,11 +445,12 @@ module trainer #(
           end
 
         // Fine scans: the three slicers' thresholds moved one a word clock, then all six
-        // slicers checked over the coarse window and its reach
+        // slicers checked, first over the coarse window and its reach, then over the
+        // first scan's window
         INSET: begin
           check <= check + 2'd1;
           if (check == CHECK_HIGH) begin
-            code          <= {1'b0, fine_from};
+            code          <= {1'b0, scan_first};
             retry         <= 1'b0;
             run0.run_len  <= 5'd0;
             run0.best_len <= 5'd0;
