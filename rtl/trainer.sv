@@ -60,6 +60,11 @@ module trainer #(
   // sat at their nominal thresholds and may have shut before the trained ones do
   localparam logic [5:0] FINE_REACH = 6'd4;
 
+  // Failing codes a fine run may span where the passing bank order changes across
+  // them. The three slicers of a bank reach the word boundary up to 34 ps apart at
+  // tt, 46 ps at ss, so no bank order passes over two or three codes inside one eye.
+  localparam logic [1:0] SPLIT_CODES = 2'd3;
+
   typedef enum logic [2:0] {
     PH_CKSEL, PH_FFE, PH_COARSE, PH_PLACE, PH_THR, PH_FINE, PH_SETTLED
   } phase_t;
@@ -103,6 +108,10 @@ module trainer #(
   logic        below_centre;
   logic [4:0]  window_low, window_high, run_start, scan_first, scan_last;
   logic [5:0]  window_sum;
+  logic [1:0]  gap;
+  logic        run_bank;
+  run_t        held;
+  logic [5:0]  spanned;
 
   function automatic run_t tracked(input run_t now, input logic ok, input logic [4:0] at);
     run_t next = now;
@@ -164,6 +173,15 @@ module trainer #(
   assign inset1      = inset(kept[11:6], below_centre);
   assign run_start   = run0.best_end - run0.best_len + 5'd1;
   assign window_sum  = {1'b0, window_low} + {1'b0, window_high} + 6'd1;
+
+  // A fine run held over failing codes resumes past them in the other bank order and
+  // counts them; in the same order a new run begins
+  assign spanned = {1'b0, run0.run_len} + {4'd0, gap};
+  always_comb begin
+    held = run0;
+    if (gap != 2'd0)
+      held.run_len = bank == run_bank ? 5'd0 : spanned[5] ? 5'd31 : spanned[4:0];
+  end
 
   // The fine scans run by ones over the coarse window and its reach, within the line
   assign coarse_first = {1'b0, coarse_top} - coarse_len + 5'd1;
@@ -347,7 +365,11 @@ module trainer #(
                 end
               end else if (!retry)
                 retry <= 1'b1;
-              else
+              else if (phase == PH_SETTLED && code[4:0] != window_high) begin
+                code  <= code + 6'd1;
+                retry <= 1'b0;
+                step  <= SET;
+              end else
                 step <= FAILED;
 
             PH_THR: begin
@@ -362,7 +384,17 @@ module trainer #(
                 retry <= 1'b1;
               else begin
                 retry <= 1'b0;
-                run0  <= tracked(run0, pass, at);
+                if (phase != PH_FINE)
+                  run0 <= tracked(run0, pass, at);
+                else if (pass) begin
+                  run0     <= tracked(held, 1'b1, at);
+                  gap      <= 2'd0;
+                  run_bank <= bank;
+                end else if (gap == SPLIT_CODES || run0.run_len == 5'd0) begin
+                  run0.run_len <= 5'd0;
+                  gap          <= 2'd0;
+                end else
+                  gap <= gap + 2'd1;
                 if (pass && run0.run_len == 5'd0) run_from_zero <= code == 6'd0;
                 if (pass && run0.run_len >= run0.best_len)
                   best_from_zero <= run0.run_len == 5'd0 ? code == 6'd0 : run_from_zero;
@@ -452,6 +484,7 @@ module trainer #(
           if (check == CHECK_HIGH) begin
             code          <= {1'b0, scan_first};
             retry         <= 1'b0;
+            gap           <= 2'd0;
             run0.run_len  <= 5'd0;
             run0.best_len <= 5'd0;
             step          <= SET;
