@@ -110,7 +110,7 @@ module trainer #(
   logic [5:0]  window_sum;
   logic [1:0]  gap;
   logic        run_bank;
-  run_t        held;
+  logic [4:0]  held_len;
   logic [5:0]  spanned;
 
   function automatic run_t tracked(input run_t now, input logic ok, input logic [4:0] at);
@@ -174,14 +174,11 @@ module trainer #(
   assign run_start   = run0.best_end - run0.best_len + 5'd1;
   assign window_sum  = {1'b0, window_low} + {1'b0, window_high} + 6'd1;
 
-  // A fine run held over failing codes resumes past them in the other bank order and
-  // counts them; in the same order a new run begins
-  assign spanned = {1'b0, run0.run_len} + {4'd0, gap};
-  always_comb begin
-    held = run0;
-    if (gap != 2'd0)
-      held.run_len = bank == run_bank ? 5'd0 : spanned[5] ? 5'd31 : spanned[4:0];
-  end
+  // A fine run held over failing codes goes on past them in the other bank order and
+  // counts them. In the same order a new run begins.
+  assign spanned  = {1'b0, run0.run_len} + {4'd0, gap};
+  assign held_len = gap == 2'd0       ? run0.run_len :
+                    bank == run_bank ? 5'd0         : spanned[5] ? 5'd31 : spanned[4:0];
 
   // The fine scans run by ones over the coarse window and its reach, within the line
   assign coarse_first = {1'b0, coarse_top} - coarse_len + 5'd1;
@@ -365,6 +362,8 @@ module trainer #(
                 end
               end else if (!retry)
                 retry <= 1'b1;
+              // The middle of a window held over a word-boundary crossing can be a code
+              // no bank order passes, so the trained code moves on to the next that does
               else if (phase == PH_SETTLED && code[4:0] != window_high) begin
                 code  <= code + 6'd1;
                 retry <= 1'b0;
@@ -387,7 +386,7 @@ module trainer #(
                 if (phase != PH_FINE)
                   run0 <= tracked(run0, pass, at);
                 else if (pass) begin
-                  run0     <= tracked(held, 1'b1, at);
+                  run0     <= tracked({held_len, run0.best_len, run0.best_end}, 1'b1, at);
                   gap      <= 2'd0;
                   run_bank <= bank;
                 end else if (gap == SPLIT_CODES || run0.run_len == 5'd0) begin

@@ -65,3 +65,7 @@ with the previous trainer the same case lost 0.052 UI (ck_sel 1, dly 10).
 The logic grew from 7,547 to 7,790 cells (Yosys on the tt library, as the logic bench
 counts), and training sixteen DQs in the skews case took 45,491 word clocks against
 22,366 before; the four-DQ bring-up case took 11,678 against 5,946.
+
+The fine scans were changed afterwards for eyes split where the slicers cross the
+word boundary, as described in "Logic: fine window split where the slicers cross the
+word boundary".
