@@ -432,9 +432,8 @@ module trainer #(
 
             // Each fine scan's longest run becomes the shared window, which the second
             // scan covers alone. The thresholds then move below their centres for the
-            // second scan, and after it go back. A scan with no
-            // error-free code empties the window, and the search fails once the
-            // thresholds are back.
+            // second scan, and after it go back. A scan with no error-free code empties
+            // the window, and the search fails once the thresholds are back.
             PH_FINE: begin
               check <= CHECK_MID;
               if (run0.best_len == 5'd0) begin
