@@ -11,7 +11,7 @@ import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from rospam import lane, prbs, spice  # noqa: E402
+from rospam import lane, prbs, replica, spice  # noqa: E402
 from rospam.measure import MeasureError, crossings  # noqa: E402
 
 UI             = 500e-12
@@ -23,6 +23,7 @@ WORDS          = 12
 SEGMENTS       = ["a", "b", "c"]
 SER2_OUTPUTS   = ["qm", "ql"]
 ENCODED_WORDS  = ["qa", "qb", "qc", "qmid1", "qmid2"]
+POST_TAP_READ  = ["qm", "ql", "qa", "qb", "qc"]
 LEGS           = 6
 ALWAYS_ON_LEG  = 5
 SOURCE_EDGE    = 50e-12
@@ -38,11 +39,11 @@ RUN_WIDTH      = 0.65
 RUN_LENGTH     = 1700
 RUN_FF         = 340
 
-# Gate width on each p phase in tx_dq: two ser2 and five mux4q at the far end of the run,
+# Gate width on each p phase in tx_dq: two ser2 and eight mux4q at the far end of the run,
 # ser_div or its matching gates at the near end. Each load is one inverter whose n side
 # stays out of the kit's 5 to 7 um bin.
 PHASES         = ["p0", "p90", "p180", "p270"]
-FAR_LOAD_UM    = 12.54
+FAR_LOAD_UM    = 17.04
 NEAR_LOAD_UM   = 2.52
 LOAD_P_RATIO   = 2.5
 
@@ -50,6 +51,22 @@ LOAD_P_RATIO   = 2.5
 # transition of the unit falls once in each slot with the same history. The first two
 # blocks hold every single-bit transition, the last two the two-segment ones.
 UNITS = [[0, 1, 2, 3, 0], [0, 3, 2, 1, 0], [0, 2, 0, 2, 0], [0, 1, 3, 1, 0]]
+
+# FFE tap: one block of full-swing steps at each ffe code, held four symbols so that the
+# pad settles before and after each step. The code changes one symbol into its block,
+# taken at the block's mux window; the first symbol's window opens about 2.5 ns after
+# first_word_ns + word_launch_ns (2.4 to 2.9 ns over the corners), and the first step of
+# the block comes three symbols later.
+FFE_CODES      = [0, 1, 2, 3]
+FFE_STEP       = 1 / 24
+TAP_BLOCK      = [0] * 4 + [3] * 4 + [0] * 4 + [3] * 4
+TAP_WINDOW_NS  = 2.55
+TAP_SWITCH_UI  = 1
+TAP_SAMPLES_UI = (-0.5, 0.5, 3.5)
+
+# Driver impedance: pad held a step either side of vdd / 2 at a held level
+HOLD_STEP      = 0.1
+ZOUT_LEVELS    = {"pu": 3, "pd": 0}
 
 
 # ----------------------------------------------------------------------------
@@ -146,6 +163,59 @@ def shift_deck(where):
               "option numdgt=7", f"tran 10p {SHIFT_STOP * 1e9:.3f}n", "wrdata shift.txt " + " ".join(probes),
               "rusage all", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", probes
+
+
+def tap_pattern():
+    return numpy.array(TAP_BLOCK * len(FFE_CODES), dtype=int)
+
+
+def tap_deck(where, codes, timing):
+    """The data lane alone through one block of steps at each ffe code."""
+    vdd = where["vdd"]
+    symbols = tap_pattern()
+    words = len(symbols) // 8
+    first = timing["first_word_ns"] * 1e-9
+    launch = timing["word_launch_ns"] * 1e-9
+    stop = first + launch + (words + 2) * WORD
+
+    lines = ["* tx bench, FFE tap steps", spice.preamble(where, ["tx_dq.sp"]), ""]
+    lines += [f"vhigh high 0 {vdd}", f"vtxd vdd_txd 0 {vdd}", ""]
+    side = lane.transmit_side(vdd, dict(codes, ffe=0), timing, symbols, clock=False)
+    lines += [line for line in side if not line.startswith("xrffe_")]
+
+    # ffe code, one block each
+    window = first + launch + TAP_WINDOW_NS * 1e-9
+    for bit in range(2):
+        values = [vdd * (code >> bit & 1) for code in FFE_CODES]
+        start = window + TAP_SWITCH_UI * UI - len(TAP_BLOCK) * UI
+        lines += [f"vffe{bit} ffes{bit} 0 pwl({lane.pwl(start, len(TAP_BLOCK) * UI, [0.0] + values, 80e-12)})",
+                  lane.poly(f"rffe_{bit}", f"ffes{bit}", f"ffe[{bit}]", 1000)]
+    lines += pad_load("rtd", "txpad") + [""]
+
+    probes = ["v(txpad)"] + PHASE_NETS + [f'"xtxd.q{bit}[{slot}]"' for bit in "ml" for slot in range(4)]
+    lines += [".options klu", ".control", "save " + " ".join(probes), "set wr_singlescale", "set wr_vecnames",
+              "option numdgt=7", f"tran 10p {stop * 1e9:.3f}n", "wrdata tap.txt " + " ".join(probes),
+              "rusage all", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", probes, symbols
+
+
+def impedance_deck(where, codes):
+    """predrv and drv_out at DC, each ffe code and held level, pad held either side of vdd / 2."""
+    vdd = where["vdd"]
+    lines = replica.driver_deck(where)
+    steps = (replica.code_alters("zpu", 5, codes["zpu"], vdd) + replica.code_alters("zpd", 5, codes["zpd"], vdd)
+             + replica.code_alters("trim1", 4, 0, vdd) + replica.code_alters("trim2", 4, 0, vdd))
+    names = []
+    for code in FFE_CODES:
+        steps += replica.code_alters("ffe", 2, code, vdd)
+        for side, level in ZOUT_LEVELS.items():
+            steps += replica.level_alters(level, vdd)
+            for sign, tag in ((-1, "lo"), (1, "hi")):
+                name = f"i{side}{code}{tag}"
+                steps += [f"alter vheld dc = {vdd / 2 + sign * HOLD_STEP}", "op", f"let {name} = i(vheld)",
+                          f"print {name}"]
+                names.append(name)
+    return "\n".join(lines + replica.control(steps)) + "\n", names
 
 
 # ----------------------------------------------------------------------------
@@ -287,6 +357,94 @@ def shift_errors(delays, step, period):
     return shifts - step * numpy.arange(1, delays.size)
 
 
+def reading_spans(rows, slot, twice):
+    """Windows that read a slot's word; twice joins each with the next slot's window."""
+    rows = numpy.asarray(rows)
+    spans = []
+    for index in numpy.flatnonzero(rows[:, 2] == slot):
+        end = rows[index, 1]
+        if twice:
+            if index + 1 >= len(rows):
+                continue
+            if int(rows[index + 1, 2]) != (slot + 1) % 4:
+                raise MeasureError(f"the window after slot {slot} is not slot {(slot + 1) % 4}")
+            end = rows[index + 1, 1]
+        spans.append((rows[index, 0], end))
+    if not spans:
+        raise MeasureError(f"no window of slot {slot}")
+    return numpy.array(spans)
+
+
+def step_crossings(time, volts, count, spacing):
+    """Mid-level crossings of count alternating steps, rise first, spacing apart.
+
+    The steps are the first such run that follows a hold longer than the spacing, so
+    start-up edges ahead of the pattern and repeats after it are passed over.
+    """
+    low, high = numpy.percentile(volts, [1, 99])
+    middle = (low + high) / 2
+    rises, falls = crossings(time, volts, middle, True), crossings(time, volts, middle, False)
+    edges = sorted([(moment, True) for moment in rises] + [(moment, False) for moment in falls])
+    moments = numpy.array([moment for moment, _ in edges])
+    for start in range(len(edges) - count + 1):
+        run = edges[start:start + count]
+        if start and moments[start] - moments[start - 1] < 1.25 * spacing:
+            continue
+        if not all(rising == (index % 2 == 0) for index, (_, rising) in enumerate(run)):
+            continue
+        if numpy.all(numpy.abs(numpy.diff(moments[start:start + count]) - spacing) < spacing / 8):
+            return moments[start:start + count]
+    raise MeasureError(f"no run of {count} alternating pad steps {spacing * 1e12:.0f} ps apart")
+
+
+def tap_weight(before, first, settled):
+    """Post-tap weight w from the level before a full step, in its first UI and settled.
+
+    The first UI carries the whole step and the settled level gives back 2 w of it, so
+    w = (first - settled) / ((first - settled) + (first - before)).
+    """
+    overshoot, step = first - settled, first - before
+    if step == 0 or (overshoot + step) == 0 or numpy.sign(step) != numpy.sign(overshoot + step):
+        raise MeasureError("the step has no size or reverses")
+    return float(overshoot / (overshoot + step))
+
+
+def tap_figures(time, pad, symbols, codes, block):
+    """Measured weight of each code's steps, and the worst step against its nominal."""
+    changes = numpy.flatnonzero(numpy.diff(symbols)) + 1
+    moments = step_crossings(time, pad, len(changes), numpy.min(numpy.diff(changes)) * UI)
+    weights, worst = {code: [] for code in codes}, 0.0
+    for moment, index in zip(moments, changes):
+        if index % block == 0:
+            continue
+        code = codes[index // block]
+        before, first, settled = numpy.interp([moment + offset * UI for offset in TAP_SAMPLES_UI], time, pad)
+        weight = tap_weight(before, first, settled)
+        weights[code].append(weight)
+        worst = max(worst, abs(weight - code * FFE_STEP))
+    if any(not values for values in weights.values()):
+        raise MeasureError("a code has no step inside its block")
+    return {code: float(numpy.mean(values)) for code, values in weights.items()}, worst
+
+
+def peak_slopes(time, volts):
+    """Steepest rise and steepest fall in V/s, both as positive numbers."""
+    time, volts = numpy.asarray(time, dtype=float), numpy.asarray(volts, dtype=float)
+    if time.size < 3 or time.size != volts.size or numpy.any(numpy.diff(time) <= 0):
+        raise MeasureError("slopes need a rising time base matching the waveform")
+    slope = numpy.diff(volts) / numpy.diff(time)
+    if slope.max() <= 0 or slope.min() >= 0:
+        raise MeasureError("the waveform needs both a rise and a fall")
+    return float(slope.max()), float(-slope.min())
+
+
+def thevenin_ohms(low_amps, high_amps, step):
+    """Output resistance from the currents into a source held step below and above a point."""
+    if high_amps >= low_amps:
+        raise MeasureError("the held pad's current does not fall as its voltage rises")
+    return 2 * step / (low_amps - high_amps)
+
+
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
@@ -381,11 +539,13 @@ def data_figures(time, table, vdd, symbols, codes, timing):
             moments = [unique_edge(edges[segment], ideal[index] + lags[segment], UI / 2) for segment in switching]
             skews.append(max(moments) - min(moments))
 
-    # ser2 outputs and the thermometer words against their windows
+    # ser2 outputs and the thermometer words against the windows that read them
+    # The post-tap muxes read the segment words, so those words and ser2's outputs are
+    # held from their own window to the end of the next slot's window.
     setups, holds = [], []
     for slot in range(4):
-        spans = rows[rows[:, 2] == slot][:, :2]
         for word in SER2_OUTPUTS + ENCODED_WORDS:
+            spans = reading_spans(rows, slot, word in POST_TAP_READ)
             net = table[f'"xtxd.{word}[{slot}]"']
             changes = numpy.concatenate([crossings(time, net, vdd / 2, True), crossings(time, net, vdd / 2, False)])
             changes = changes[(changes > shown[0, 0] - PHASE_PERIOD) & (changes < shown[-1, 1])]
@@ -431,25 +591,81 @@ def shift_figures(time, table, vdd):
     return {"shift_error_ps": float(numpy.max(numpy.abs(errors))) * 1e12}
 
 
+def calibrated_codes(where):
+    """Impedance and trim codes that the replicas give at the corner, cal_cmp taken as ideal."""
+    folder = where["folder"].resolve() / "replica"
+    grid, zq = replica.zq_tables(where, folder)
+    levels, level_grid = replica.lvl_tables(where, folder)
+    if numpy.ptp(grid - level_grid) > 1e-9:
+        raise spice.SimulationError("zq_rep and lvl_rep were swept on different grids")
+    tables = {"vdd": where["vdd"], "grid_v": grid.tolist(), "reference_ohm": replica.REFERENCE_OHM, **zq, **levels}
+    found, _ = replica.calibrate(tables)
+    return found
+
+
+def impedance_figures(log):
+    found = spice.measures(log)
+    result = {}
+    for code in FFE_CODES:
+        for side in ZOUT_LEVELS:
+            names = [f"i{side}{code}{tag}" for tag in ("lo", "hi")]
+            if any(name not in found for name in names):
+                raise MeasureError(f"{names[0]} or {names[1]} is missing from the log")
+            result[f"zout_{side}_w{code}_ohm"] = thevenin_ohms(found[names[0]], found[names[1]], HOLD_STEP)
+    return result
+
+
+def tap_run(where, codes, timing):
+    folder = where["folder"].resolve()
+    text, probes, symbols = tap_deck(where, codes, timing)
+    log = spice.run(text, folder, "tap")
+    time, table = lane.read_table(folder / "tap.txt", probes)
+    weights, worst = tap_figures(time, table["v(txpad)"], symbols, FFE_CODES, len(TAP_BLOCK))
+    result = {f"tap_w{code}": weight for code, weight in weights.items()}
+    result["tap_error"] = worst
+    span = time > time[-1] - len(symbols) * UI - 2 * WORD
+    rise, fall = peak_slopes(time[span], table["v(txpad)"][span])
+    return result, (rise, fall), spice.analysis_seconds(log)
+
+
 def main():
     where = spice.corner()
     folder = where["folder"].resolve()
-    codes, timing = defaults()
+    defaults_codes, timing = defaults()
     symbols = pattern(WORDS)
     try:
+        calibrated = calibrated_codes(where)
+        codes = dict(defaults_codes, **calibrated)
         text, probes = lane_deck(where, codes, timing, symbols)
         log = spice.run(text, folder, "tx")
         time, table = lane.read_table(folder / "tx.txt", probes)
         result, ideal = data_figures(time, table, where["vdd"], symbols, codes, timing)
         result.update(clock_figures(time, table, ideal))
+        span = (time > ideal[0]) & (time < ideal[-1] + 3 * WORD)
+        slopes = [peak_slopes(time[span], table["v(txpad)"][span])]
         seconds = spice.analysis_seconds(log)
+
+        taps, tap_slopes, tap_seconds = tap_run(where, codes, timing)
+        result.update(taps)
+        slopes.append(tap_slopes)
+        result["pad_slope_rise_v_ns"] = max(rise for rise, _ in slopes) * 1e-9
+        result["pad_slope_fall_v_ns"] = max(fall for _, fall in slopes) * 1e-9
+        seconds += tap_seconds
+
+        text, names = impedance_deck(where, codes)
+        log = spice.run(text, folder / "replica", "impedance")
+        impedances = impedance_figures(log)
+        result.update(impedances)
+        result["zout_min_ohm"] = min(impedances.values())
+        result["zout_max_ohm"] = max(impedances.values())
 
         text, probes = shift_deck(where)
         log = spice.run(text, folder, "shift")
         time, table = lane.read_table(folder / "shift.txt", probes)
         result.update(shift_figures(time, table, where["vdd"]))
         result["analysis_s"] = seconds + spice.analysis_seconds(log)
-    except (spice.SimulationError, MeasureError, OSError) as failure:
+        result.update({f"code_{name}": float(value) for name, value in calibrated.items()})
+    except (spice.SimulationError, MeasureError, OSError, replica.ReplicaError) as failure:
         print(f"tx failed: {failure}", file=sys.stderr)
         return 1
     for name, value in result.items():

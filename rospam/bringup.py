@@ -5,6 +5,7 @@
 import argparse
 import importlib.util
 import json
+import os
 import sys
 import tomllib
 
@@ -335,14 +336,14 @@ def run(where, timing):
     codes = trained_codes(UNTRAINED, search)
     params, seconds = characterise(where, codes, timing)
     params["replica"] = replica_tables
-    found = logic.train(params)
+    found = logic.train(params, ffe_max=int(os.environ.get("ROSPAM_FFE_MAX", "3")))
     calibrated = {name: found[name] for name in ("zpu", "zpd", "trim1", "trim2")}
     if calibrated != {name: search[name] for name in calibrated}:
         codes = trained_codes(UNTRAINED, calibrated)
         params, more = characterise(where, codes, timing)
         params["replica"] = replica_tables
         seconds += more
-        found = logic.train(params)
+        found = logic.train(params, ffe_max=int(os.environ.get("ROSPAM_FFE_MAX", "3")))
     codes = trained_codes(found, calibrated)
     driver = replica.driver(where, codes)
     trained = {"ck_sel": codes["clock_phase"], "dly": codes["delay"], "bank_swap": codes["bank_swap"]}

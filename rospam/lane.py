@@ -77,8 +77,8 @@ def phase_sources(vdd, start_ns):
     return lines
 
 
-def transmit_side(vdd, codes, timing, symbols):
-    """Phases, reset, ser_div, the RTL words and the data and clock transmit lanes."""
+def transmit_side(vdd, codes, timing, symbols, clock=True):
+    """Phases, reset, ser_div, the RTL words and the data and, with clock, the clock transmit lane."""
     words = len(symbols) // 8
     first = timing["first_word_ns"] * 1e-9
     launch = timing["word_launch_ns"] * 1e-9
@@ -102,13 +102,15 @@ def transmit_side(vdd, codes, timing, symbols):
     # data and clock lanes, transmit side
     lines += ["xtxd " + " ".join([bus("dm", 8), bus("dl", 8), "clk250 ck0 ck90 ck180 ck270",
                                   "0 0 txp0 txp180 high", bus("zpu", 5), bus("zpd", 5), bus("t1", 4),
-                                  bus("t2", 4), "txpad vdd_txd 0 tx_dq"])]
+                                  bus("t2", 4), bus("ffe", 2), "txpad vdd_txd 0 tx_dq"])]
     lines += static_code("zpu", 5, codes["zpu"], "high") + static_code("zpd", 5, codes["zpd"], "high")
+    lines += static_code("ffe", 2, codes["ffe"], "high")
     lines += static_code("t1", 4, signed_trim(codes["trim1"]), "high")
     lines += static_code("t2", 4, signed_trim(codes["trim2"]), "high")
-    lines += ["xtxc " + " ".join(["ck0 ck90 ck180 ck270", bus("csel", 2), "high",
-                                  bus("zpu", 5), bus("zpd", 5), "txck vdd_txc 0 tx_clk"])]
-    lines += static_code("csel", 2, codes["clock_phase"], "high")
+    if clock:
+        lines += ["xtxc " + " ".join(["ck0 ck90 ck180 ck270", bus("csel", 2), "high",
+                                      bus("zpu", 5), bus("zpd", 5), "txck vdd_txc 0 tx_clk"])]
+        lines += static_code("csel", 2, codes["clock_phase"], "high")
     return lines
 
 

@@ -532,11 +532,15 @@ def driver_deck(where):
     for name in DATA_INPUTS:
         lines += [f"v{name} {name}_s 0 dc 0", lane.poly(f"r{name}", f"{name}_s", name, CODE_OHMS)]
     lines += code_sources("zpu", 5) + code_sources("zpd", 5) + code_sources("trim1", 4) + code_sources("trim2", 4)
+    lines += code_sources("ffe", 2)
     codes = f"{lane.bus('zpu', 5)} {lane.bus('zpd', 5)} {lane.bus('trim1', 4)} {lane.bus('trim2', 4)}"
+    # A held level is its own previous symbol.
+    prev = "c b a"
     for copy in ("load", "held"):
-        lines += [f"xpre_{copy} a b c mid1 mid2 en {codes} {lane.bus(f'pg_{copy}', 24)} {lane.bus(f'ng_{copy}', 24)} "
-                  "vdd 0 predrv",
-                  f"xdrv_{copy} {lane.bus(f'pg_{copy}', 24)} {lane.bus(f'ng_{copy}', 24)} pad_{copy} vdd 0 drv_out",
+        gates = " ".join(lane.bus(f"{kind}_{copy}", 24) for kind in ("pg", "ng"))
+        taps = " ".join(lane.bus(f"{kind}_{copy}", 3) for kind in ("pgf1", "pgf2", "ngf1", "ngf2"))
+        lines += [f"xpre_{copy} a b c mid1 mid2 en {codes} {prev} {lane.bus('ffe', 2)} {gates} {taps} vdd 0 predrv",
+                  f"xdrv_{copy} {gates} {taps} pad_{copy} vdd 0 drv_out",
                   f"xesd_{copy} pad_{copy} vdd 0 pad_esd"]
     lines += ["vload pad_load load 0", lane.poly("rloadup", "vdd", "load", 100), lane.poly("rloaddn", "load", "0", 100),
               f"vheld pad_held 0 {vdd / 2}", ""]

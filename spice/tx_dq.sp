@@ -10,7 +10,7 @@
 + dl[7] dl[6] dl[5] dl[4] dl[3] dl[2] dl[1] dl[0]
 + clk250 ck0 ck90 ck180 ck270 sel[1] sel[0] p0 p180 en
 + zpu[4] zpu[3] zpu[2] zpu[1] zpu[0] zpd[4] zpd[3] zpd[2] zpd[1] zpd[0]
-+ trim1[3] trim1[2] trim1[1] trim1[0] trim2[3] trim2[2] trim2[1] trim2[0]
++ trim1[3] trim1[2] trim1[1] trim1[0] trim2[3] trim2[2] trim2[1] trim2[0] ffe[1] ffe[0]
 + pad vdd vss
 
 * ----------------------------------------------------------------------------
@@ -91,20 +91,30 @@ xmuxc qc[3] qc[2] qc[1] qc[0] p0_end p90_end p180_end p270_end c vdd vss mux4q
 xmux1 qmid1[3] qmid1[2] qmid1[1] qmid1[0] p0_end p90_end p180_end p270_end mid1 vdd vss mux4q
 xmux2 qmid2[3] qmid2[2] qmid2[1] qmid2[0] p0_end p90_end p180_end p270_end mid2 vdd vss mux4q
 
+* post-tap muxes
+* Each takes the segment words rotated by one slot, so in window k it shows the word of
+* slot k - 1, the previous symbol, on the same phases as the main muxes.
+xmuxpa qa[2] qa[1] qa[0] qa[3] p0_end p90_end p180_end p270_end prev[0] vdd vss mux4q
+xmuxpb qb[2] qb[1] qb[0] qb[3] p0_end p90_end p180_end p270_end prev[1] vdd vss mux4q
+xmuxpc qc[2] qc[1] qc[0] qc[3] p0_end p90_end p180_end p270_end prev[2] vdd vss mux4q
+
 * driver
 xpre a b c mid1 mid2 en
 + zpu[4] zpu[3] zpu[2] zpu[1] zpu[0] zpd[4] zpd[3] zpd[2] zpd[1] zpd[0]
 + trim1[3] trim1[2] trim1[1] trim1[0] trim2[3] trim2[2] trim2[1] trim2[0]
++ prev[2] prev[1] prev[0] ffe[1] ffe[0]
 + pg[23] pg[22] pg[21] pg[20] pg[19] pg[18] pg[17] pg[16] pg[15] pg[14] pg[13] pg[12]
 + pg[11] pg[10] pg[9] pg[8] pg[7] pg[6] pg[5] pg[4] pg[3] pg[2] pg[1] pg[0]
 + ng[23] ng[22] ng[21] ng[20] ng[19] ng[18] ng[17] ng[16] ng[15] ng[14] ng[13] ng[12]
 + ng[11] ng[10] ng[9] ng[8] ng[7] ng[6] ng[5] ng[4] ng[3] ng[2] ng[1] ng[0]
++ pgf1[2] pgf1[1] pgf1[0] pgf2[2] pgf2[1] pgf2[0] ngf1[2] ngf1[1] ngf1[0] ngf2[2] ngf2[1] ngf2[0]
 + vdd vss predrv
 xdrv
 + pg[23] pg[22] pg[21] pg[20] pg[19] pg[18] pg[17] pg[16] pg[15] pg[14] pg[13] pg[12]
 + pg[11] pg[10] pg[9] pg[8] pg[7] pg[6] pg[5] pg[4] pg[3] pg[2] pg[1] pg[0]
 + ng[23] ng[22] ng[21] ng[20] ng[19] ng[18] ng[17] ng[16] ng[15] ng[14] ng[13] ng[12]
 + ng[11] ng[10] ng[9] ng[8] ng[7] ng[6] ng[5] ng[4] ng[3] ng[2] ng[1] ng[0]
++ pgf1[2] pgf1[1] pgf1[0] pgf2[2] pgf2[1] pgf2[0] ngf1[2] ngf1[1] ngf1[0] ngf2[2] ngf2[1] ngf2[0]
 + pad vdd vss drv_out
 xpad pad vdd vss pad_esd
 .ends tx_dq

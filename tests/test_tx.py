@@ -237,7 +237,7 @@ def test_figures_of_a_synthetic_lane():
     assert result["pad_latency_ps"] == pytest.approx(1600.0, abs=0.05)
     assert result["abc_skew_ps"] == pytest.approx(6.0, abs=0.05)
     assert result["ser2_setup_ps"] == pytest.approx(580.0, abs=0.5)
-    assert result["ser2_hold_ps"] == pytest.approx(800.0, abs=0.5)
+    assert result["ser2_hold_ps"] == pytest.approx(300.0, abs=0.5)
     assert result["level_span_mv"] == pytest.approx(900.0, abs=0.5)
     clock_result = tx.clock_figures(time, table, ideal)
     assert clock_result["clock_period_error_ps"] == pytest.approx(0.0, abs=0.05)
@@ -250,7 +250,132 @@ def test_a_late_thermometer_word_sets_the_setup():
     time, table = synthetic_lane(symbols, codes, timing, encode={("qmid2", 2): 450e-12})
     result, _ = tx.data_figures(time, table, VDD, symbols, codes, timing)
     assert result["ser2_setup_ps"] == pytest.approx(250.0, abs=0.5)
-    assert result["ser2_hold_ps"] == pytest.approx(800.0, abs=0.5)
+    assert result["ser2_hold_ps"] == pytest.approx(300.0, abs=0.5)
+
+
+def test_the_post_tap_mux_holds_only_the_segment_words_twice():
+    codes, timing = tx.defaults()
+    symbols = tx.pattern(tx.WORDS)
+    time, table = synthetic_lane(symbols, codes, timing, encode={("qmid1", 1): -200e-12})
+    result, _ = tx.data_figures(time, table, VDD, symbols, codes, timing)
+    assert result["ser2_hold_ps"] == pytest.approx(300.0, abs=0.5)
+    time, table = synthetic_lane(symbols, codes, timing, encode={("qc", 3): -200e-12})
+    result, _ = tx.data_figures(time, table, VDD, symbols, codes, timing)
+    assert result["ser2_hold_ps"] == pytest.approx(100.0, abs=0.5)
+
+
+def test_reading_spans_join_the_next_window():
+    rows = numpy.array([(0.0, 0.5, 0, 0), (0.5, 1.0, 1, 0), (1.0, 1.5, 2, 0), (1.5, 2.0, 3, 0), (2.0, 2.5, 0, 0)])
+    assert tx.reading_spans(rows, 0, True).tolist() == [[0.0, 1.0]]
+    assert tx.reading_spans(rows, 0, False).tolist() == [[0.0, 0.5], [2.0, 2.5]]
+    assert tx.reading_spans(rows, 3, True).tolist() == [[1.5, 2.5]]
+    with pytest.raises(MeasureError):
+        tx.reading_spans(rows[[0, 2]], 0, True)
+    with pytest.raises(MeasureError):
+        tx.reading_spans(rows[:1], 1, False)
+
+
+# ----------------------------------------------------------------------------
+# FFE tap, pad slopes and impedance
+# ----------------------------------------------------------------------------
+
+def ffe_pad(symbols, codes, block, edge=80e-12, late=None):
+    """Pad of an SST driver into a divider: (1 - w) of the present level, w of the previous inverted."""
+    time = numpy.arange(0, (len(symbols) + 8) * tx.UI, 2e-12)
+    start = 2 * tx.UI
+    levels = []
+    for index, level in enumerate(symbols):
+        weight = codes[index // block] * tx.FFE_STEP
+        previous = symbols[index - 1] if index else symbols[0]
+        levels.append(0.45 + 0.3 * ((1 - weight) * level + weight * (3 - previous)))
+    changes = start + tx.UI * numpy.arange(1, len(symbols))
+    if late is not None:
+        changes[late] += 0.6 * tx.UI
+    return time, ramp(time, changes, levels, edge)
+
+
+def test_tap_weight_of_a_known_step():
+    assert tx.tap_weight(0.0, 1.0, 0.8) == pytest.approx(0.1 / 0.6)
+    assert tx.tap_weight(1.0, 0.0, 0.2) == pytest.approx(0.1 / 0.6)
+    assert tx.tap_weight(0.0, 1.0, 1.0) == pytest.approx(0.0)
+    with pytest.raises(MeasureError):
+        tx.tap_weight(0.5, 0.5, 0.5)
+
+
+def test_tap_figures_find_each_code():
+    symbols = tx.tap_pattern()
+    time, pad = ffe_pad(symbols, tx.FFE_CODES, len(tx.TAP_BLOCK))
+    weights, worst = tx.tap_figures(time, pad, symbols, tx.FFE_CODES, len(tx.TAP_BLOCK))
+    for code in tx.FFE_CODES:
+        assert weights[code] == pytest.approx(code / 24, abs=1e-6)
+    assert worst == pytest.approx(0.0, abs=1e-6)
+
+
+def test_tap_figures_catch_a_doubled_or_swapped_code():
+    symbols = tx.tap_pattern()
+    block = len(tx.TAP_BLOCK)
+    time, pad = ffe_pad(symbols, [0, 2, 2, 3], block)
+    weights, worst = tx.tap_figures(time, pad, symbols, tx.FFE_CODES, block)
+    assert weights[1] == pytest.approx(2 / 24, abs=1e-6)
+    assert worst == pytest.approx(1 / 24, abs=1e-6)
+    time, pad = ffe_pad(symbols, [0, 2, 1, 3], block)
+    _, worst = tx.tap_figures(time, pad, symbols, tx.FFE_CODES, block)
+    assert worst == pytest.approx(1 / 24, abs=1e-6)
+
+
+def test_tap_figures_fail_on_a_missing_or_uneven_step():
+    symbols = tx.tap_pattern()
+    block = len(tx.TAP_BLOCK)
+    time, pad = ffe_pad(symbols, tx.FFE_CODES, block, late=19)
+    with pytest.raises(MeasureError):
+        tx.tap_figures(time, pad, symbols, tx.FFE_CODES, block)
+    time, pad = ffe_pad(symbols[:40], tx.FFE_CODES, block)
+    with pytest.raises(MeasureError):
+        tx.tap_figures(time, pad, symbols, tx.FFE_CODES, block)
+
+
+def test_peak_slopes_of_known_ramps():
+    time = numpy.arange(0, 4e-9, 1e-12)
+    volts = ramp(time, [1e-9, 3e-9], [0.0, 0.9, 0.0], 100e-12)
+    rise, fall = tx.peak_slopes(time, volts)
+    assert rise == pytest.approx(9e9, rel=1e-6)
+    assert fall == pytest.approx(9e9, rel=1e-6)
+    volts = ramp(time, [1e-9], [0.0, 0.9], 50e-12) - ramp(time, [3e-9], [0.0, 0.9], 200e-12)
+    rise, fall = tx.peak_slopes(time, volts)
+    assert rise == pytest.approx(18e9, rel=1e-6)
+    assert fall == pytest.approx(4.5e9, rel=1e-6)
+    rise, fall = tx.peak_slopes(time, -volts)
+    assert rise == pytest.approx(4.5e9, rel=1e-6)
+    assert fall == pytest.approx(18e9, rel=1e-6)
+
+
+def test_peak_slopes_refuse_a_one_way_or_broken_waveform():
+    time = numpy.arange(0, 2e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        tx.peak_slopes(time, ramp(time, [1e-9], [0.0, 0.9]))
+    with pytest.raises(MeasureError):
+        tx.peak_slopes(time[:-1], ramp(time, [0.5e-9, 1e-9], [0.0, 0.9, 0.0]))
+    with pytest.raises(MeasureError):
+        tx.peak_slopes([], [])
+
+
+def test_thevenin_ohms_from_two_held_points():
+    assert tx.thevenin_ohms(0.010, 0.006, 0.1) == pytest.approx(50.0)
+    assert tx.thevenin_ohms(-0.006, -0.010, 0.1) == pytest.approx(50.0)
+    with pytest.raises(MeasureError):
+        tx.thevenin_ohms(0.006, 0.010, 0.1)
+
+
+def test_impedance_figures_need_every_current():
+    lines = []
+    for code in tx.FFE_CODES:
+        for side, (low, high) in (("pu", (0.010, 0.006)), ("pd", (-0.006, -0.0105))):
+            lines += [f"i{side}{code}lo = {low}", f"i{side}{code}hi = {high}"]
+    result = tx.impedance_figures("\n".join(lines))
+    assert result["zout_pu_w3_ohm"] == pytest.approx(50.0)
+    assert result["zout_pd_w0_ohm"] == pytest.approx(0.2 / 0.0045)
+    with pytest.raises(MeasureError):
+        tx.impedance_figures("\n".join(lines[:-1]))
 
 
 def test_a_start_up_symbol_ahead_of_a_long_latency():

@@ -1,17 +1,56 @@
 # ----------------------------------------------------------------------------
-# cal_sheet.py    Sheet, gates and driver legs for the calibration cells
+# cal_sheet.py    Sheet and gates for the calibration comparator
 # ----------------------------------------------------------------------------
 
+import math
 import pathlib
-
-import drv_out
 
 CELLS = pathlib.Path(__file__).resolve().parent.parent
 
-W_MIN     = 0.42
-STATIC_WN = 0.42
-STATIC_WP = 0.84
-SEGMENT   = "a"
+W_MIN      = 0.42
+STATIC_WN  = 0.42
+STATIC_WP  = 0.84
+FINGER_MAX = 5.0
+
+
+# ----------------------------------------------------------------------------
+# Schematic text
+# ----------------------------------------------------------------------------
+
+def fingers(width):
+    return max(1, math.ceil(width / FINGER_MAX - 1e-9))
+
+
+def split_width(width, mult=1):
+    """Width and multiplier that keep a device out of the 5 to 7 um bin."""
+    # The kit's 5 to 7 um bins misbehave at ff and -40 C (the nfet fails its
+    # parameter check, the pfet runs weak), so such a device is split in two.
+    if 5.0 <= width < 7.0:
+        return round(width / 2, 2), 2 * mult
+    return width, mult
+
+
+def mos_line(name, model, x, y, width, nf, mult=1, length=0.15):
+    half_d = (nf + 1) // 2
+    half_s = (nf + 2) // 2
+    finger = width / nf
+    ad = half_d * finger * 0.29
+    as_ = half_s * finger * 0.29
+    pd = 2 * half_d * (finger + 0.29)
+    ps = 2 * half_s * (finger + 0.29)
+    nr = 0.29 / width
+    return (f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name} L={length:g} W={width:g} "
+            f"nf={nf} mult={mult} ad={ad:.4g} pd={pd:.4g} as={as_:.4g} ps={ps:.4g} "
+            f"nrd={nr:.4g} nrs={nr:.4g} sa=0 sb=0 sd=0 model={model} spiceprefix=X}}")
+
+
+def label(x, y, net, number, right=False):
+    flip = "0 1" if right else "0 0"
+    return f"C {{devices/lab_pin.sym}} {x} {y} {flip} {{name=l{number} lab={net}}}"
+
+
+def text(body, x, y, size=0.15):
+    return f"T {{{body}}} {x} {y} 0 0 {size} {size} {{}}"
 
 
 # ----------------------------------------------------------------------------
@@ -21,7 +60,7 @@ SEGMENT   = "a"
 class Sheet:
     def __init__(self, banner):
         self.lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
-                      drv_out.text(banner, -400, -1000, 0.3)]
+                      text(banner, -400, -1000, 0.3)]
         self.labels = 0
         self.devices = 0
         self.points = {}
@@ -33,12 +72,12 @@ class Sheet:
 
     def note(self, body, size=0.2):
         self.y += 40
-        self.add(drv_out.text(body, -200, self.y, size))
+        self.add(text(body, -200, self.y, size))
 
     def row(self, title):
         self.y += 400
         self.x = 0
-        self.add(drv_out.text(title, -200, self.y - 160, 0.25))
+        self.add(text(title, -200, self.y - 160, 0.25))
 
     def slot(self):
         x, y = self.x, self.y
@@ -53,7 +92,7 @@ class Sheet:
         if self.points.setdefault((x, y), net) != net:
             raise ValueError(f"{net} and {self.points[(x, y)]} meet at {x} {y}")
         self.labels += 1
-        self.add(drv_out.label(x, y, net, self.labels, right))
+        self.add(label(x, y, net, self.labels, right))
 
     def ports(self, ports):
         for n, (kind, net) in enumerate(ports):
@@ -63,14 +102,14 @@ class Sheet:
         x, y = self.slot()
         self.devices += 1
         model = "pfet_01v8" if pmos else "nfet_01v8"
-        width, mult = drv_out.split_width(round(max(W_MIN, width), 2), mult)
-        self.add(drv_out.mos_line(name, model, x, y, width, drv_out.fingers(width), mult, length))
+        width, mult = split_width(round(max(W_MIN, width), 2), mult)
+        self.add(mos_line(name, model, x, y, width, fingers(width), mult, length))
         top, bottom = (source, drain) if pmos else (drain, source)
         self.label(x - 20, y, gate)
         self.label(x + 20, y - 30, top, True)
         self.label(x + 20, y + 30, bottom, True)
         self.label(x + 20, y, "vdd" if pmos else "vss", True)
-        self.add(drv_out.text(reason, x + 40, y - 10))
+        self.add(text(reason, x + 40, y - 10))
 
     def resistor(self, name, model, plus, minus, width, length, reason, mult=1):
         x, y = self.slot()
@@ -81,7 +120,7 @@ class Sheet:
         self.label(x, y + 30, minus, True)
         if model != "res_generic_po":
             self.label(x - 20, y, "vss")
-        self.add(drv_out.text(reason, x + 40, y - 10))
+        self.add(text(reason, x + 40, y - 10))
 
     def capacitor(self, name, top, bottom, side, reason):
         x, y = self.slot()
@@ -90,7 +129,7 @@ class Sheet:
                  f"W={side:g} L={side:g} MF=1 spiceprefix=X}}")
         self.label(x, y - 30, top, True)
         self.label(x, y + 30, bottom, True)
-        self.add(drv_out.text(reason, x + 40, y - 10))
+        self.add(text(reason, x + 40, y - 10))
 
     def inv(self, name, a, y, reason, wn=STATIC_WN, wp=STATIC_WP):
         self.mos(f"MP{name}", True, a, y, "vdd", wp, reason)
@@ -139,36 +178,3 @@ def symbol(cell, title, left, right):
     lines += [f"T {{@symname}} 0 {half - 40} 0 0 0.2 0.2 {{hcenter=true}}",
               f"T {{@name}} 0 {half - 20} 0 0 0.2 0.2 {{hcenter=true}}"]
     (CELLS / f"{cell}.sym").write_text("\n".join(lines) + "\n")
-
-
-# ----------------------------------------------------------------------------
-# Driver legs
-# ----------------------------------------------------------------------------
-
-def segment_legs(side):
-    """The legs of one drv_out segment on one side, code bits first and the base leg last."""
-    return [leg for leg in drv_out.legs() if leg["group"] == SEGMENT and leg["side"] == side]
-
-
-def trim_legs(trim, side):
-    return [leg for leg in drv_out.legs() if leg["group"] == trim and leg["side"] == side]
-
-
-def half_leg(leg):
-    """A leg of half the conductance of a weight-1 leg, with the same poly share."""
-    return dict(leg, fet_w=round(leg["fet_w"] / 2, 2), res_l=round(2 * leg["res_l"], 2),
-                leg_ohm=2 * leg["leg_ohm"], name=leg["name"].replace("w1", "half"), code="half")
-
-
-def place_leg(sheet, leg, tag, gate, out, fold, reason):
-    """One leg as drv_out draws it, fold copies in parallel on the same nets."""
-    pull_up = leg["side"] == "pu"
-    node = f"{tag}_{leg['name']}"
-    rail = "vdd" if pull_up else "vss"
-    width, mult = drv_out.split_width(leg["fet_w"], leg["fet_mult"])
-    sheet.mos(f"M{tag.upper()}_{leg['name']}", pull_up, gate, node, rail, width,
-              f"{reason}; switch as in drv_out, {100 - 100 * leg['share']:.0f} % of {leg['leg_ohm']:.0f} ohm",
-              mult=mult * fold)
-    plus, minus = (node, out) if pull_up else (out, node)
-    sheet.resistor(f"R{tag.upper()}_{leg['name']}", "res_generic_po", plus, minus, leg["res_w"], leg["res_l"],
-                   f"poly as in drv_out, {100 * leg['share']:.0f} % of the leg", mult=leg["res_mult"] * fold)
