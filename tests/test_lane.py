@@ -35,7 +35,7 @@ def test_breakpoints_keep_the_ends_and_the_fast_part():
 
 def test_switching_aggressors_need_the_transmitter_edges():
     where = {"vdd": 1.71, "header": "header.spice", "netlist": "cells.spice"}
-    codes = {"zpu": 14, "zpd": 13, "trim1": 0, "trim2": -1, "clock_phase": 2, "delay": 20,
+    codes = {"zpu": 14, "zpd": 13, "trim1": 0, "trim2": -1, "clock_phase": 2, "delay": 20, "ffe": 0,
              "thresholds": {"low": [44, 44], "mid": [31, 31], "high": [17, 17]}}
     timing = {"words": 2, "first_word_ns": 7.36, "word_launch_ns": 1.24, "aggressor_delay_ns": 2.1,
               "tail_ns": 1.0, "phase_start_ns": 0.2, "reset_release_ns": 2.9}
