@@ -308,3 +308,108 @@ that covers it.
        matches the resistor one.
      - Transistor wake bench (make wake)
      - Yes, outside CI
+
+5 Review of the trained lane
+============================
+
+The trained lane, with the codes that the logic found on the model at tt, ss and ff, was
+read as netlists and as waveforms, and bringup's parameter sets were run through the model
+term by term. Its faults all sit in the timing margin at ss and at the crossed corners. A
+further reading of the fixes added R29 to R33. No limit was eased. The table below lists
+each fault, its fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 20 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Test exists
+   * - R24
+     - bringup gave the model an aperture of 0 for every slicer, a slot error of 0 for
+       every TX slot and an offset of 0 for every slicer, while the slicer bench
+       measured 17.8, 49.1 and 1.3 ps of aperture at ss.
+     - Hides margin loss
+     - bringup measures each slicer's aperture at its own threshold level and its offset
+       in both banks through the slicer bench's decks, and each TX slot's error at the
+       pad through the tx bench's lane deck. The model refuses a set without one of
+       them.
+     - Model tests (30 ps of aperture on one slicer costs about 0.06 UI, a set without a
+       bank's aperture fails); bringup prints every term at every corner
+     - Yes
+   * - R25
+     - The aggressors were 60 ps bench ramps, 12.5 V/ns at their pads against 21.9 V/ns
+       on the victim's falling edges at ss.
+     - The model and the lane see less crosstalk than the byte makes
+     - Each aggressor's source is shaped from the victim's own pad edge in bringup's
+       front run, in the lane and in the crosstalk runs; the lane and bringup print both
+       pads' 20-80 % times and peak slopes.
+     - Edge measurement tests; bringup and lane at every corner
+     - Yes
+   * - R26
+     - The model put both aggressors at their worst phase anywhere in the UI, chosen by
+       opening, and read the logic's trained point there, so every margin read 0.
+     - The margin row reads 0 where the eye is open
+     - Each aggressor's phase is swept on its own over the byte's +-50 ps skew window,
+       and the worst pair is found by margin. The whole-UI worst is printed as a stress
+       figure with no limit.
+     - Model tests (training's point and margin agree at a fixed phase, the worst found
+       in either order of two phases); bringup at every corner
+     - Yes
+   * - R27
+     - The logic's trained point was early by 0.03 to 0.06 UI at every corner, because
+       a few-word error-free window runs past the eye at 1e-12 on its slow side.
+     - Costs margin
+     - The fine search runs on the inner eye, with every threshold moved 4 codes above
+       and then below its centre, and takes the middle of both windows.
+     - bringup's training_loss row; the logic bench's lopsided-eye case
+     - Yes; both rows pending
+   * - R28
+     - At ss, -40 C, 1.71 V ck_phase gave no clock at sel 3, slicer_p read +10 mV as 0,
+       cal_cmp left an input undecided and the wake bench lost its framing.
+     - Blocks the slice inside the specified range
+     - LVT latch input in ck_phase, LVT regeneration pairs in slicer_p, an LVT input
+       pair in cal_cmp and a faster word-enable shut-off in deser4.
+     - make crossed (short benches at the four crossings, wake bench at ss cold)
+     - Yes, outside CI
+   * - R29
+     - The ss budget was read at the model's best code, while the trained point may sit
+       one delay step (up to 0.05 UI) away.
+     - Blocks timing_margin at ss
+     - Training may lose at most 0.02 UI against the model's best code; the TX pad's
+       slope is held to 12.5 V/ns at ss and the apertures' spread to 10 ps.
+     - bringup's training_loss row; tx bench's pad slope rows; slicer bench's aperture
+       spread row
+     - Yes; the spread is pending
+   * - R30
+     - The largest aperture gap, 48 ps, lies between the mid and high slicer_n of one
+       bank, while the row judged slicer_n against slicer_p.
+     - Degrades margin by about 0.04 UI
+     - The row is the spread across a bank's three slicers at their own threshold
+       levels, at ss and ff; the slicer bench clocks both banks through ck_split.
+     - Slicer bench at every corner
+     - Yes; pending
+   * - R31
+     - The margin row could take a trained point that the logic never reaches.
+     - Hides a training bias
+     - The logic's trainer runs again at the model's worst phase pair, and the smaller
+       of its margins there and at zero skew is the row.
+     - bringup at every corner; a test with a stand-in trainer one code late
+     - Yes
+   * - R32
+     - The +-50 ps skew window was assumed, not measured.
+     - Hides a margin loss
+     - A row for the neighbour's launch skew over a fixed-seed mismatch run at ss and
+       ff, plus the package's length mismatch.
+     - Not built
+     - No; listed in signoff/pending
+   * - R33
+     - With the FFE each ser2 output is read by the main mux and by the post-tap mux in
+       the next slot, so the hold counted after one window is no longer the hold.
+     - Fails ser2's hold at ff with the FFE
+     - The tx bench counts setup before the first window and hold after the second.
+     - tx bench at ss and ff
+     - Yes; ser2_hold is pending at 261 ps at ss and 152 ps at ff
