@@ -27,6 +27,8 @@ EDGE_STEP      = 1e-12
 EDGE_ROUNDS    = 4
 EDGE_AIM       = 0.04           # aggressor against victim edge, aimed inside the 10 % limit
 EDGE_NOISE     = 1e-5           # Wiener term of the edge correction, of the pad's peak power
+EDGE_POINTS    = 0.04           # source edge breakpoint spacing, in parts of the swing
+EDGE_LONGEST   = 40e-12
 FEXT_START     = 1e-9
 
 
@@ -359,8 +361,13 @@ def victim_edges(time, volts, timing):
 
 
 def source_edges(shapes):
-    """PWL breakpoints of each direction's source shape."""
-    return {name: [values.tolist() for values in lane.breakpoints(grid, shape)] for name, (grid, shape) in shapes.items()}
+    """PWL breakpoints of each direction's source shape.
+
+    Every breakpoint of an aggressor source is a time step of the whole lane, so the
+    edges keep about 30 points each; the edge runs correct the source as thinned.
+    """
+    return {name: [values.tolist() for values in lane.breakpoints(grid, shape, EDGE_POINTS, EDGE_LONGEST)]
+            for name, (grid, shape) in shapes.items()}
 
 
 def channel_deck(where, sources, probes, stop, output):
