@@ -29,8 +29,18 @@ words at the quarter rate, and five identical mux4q serialise them, so the three
 switch together. mux4q merges its four slots through identical pass-gate pairs, so no slot
 waits on a longer stack and the forwarded clock's periods are even.
 
-Leaf cells are xschem schematics in cells/ (large regular ones are written by the
-generators in cells/gen/), netlisted into build/cells/. The levels above them
+The driver has a one-tap FFE. Each segment's fixed leg is split into a base leg and FFE
+legs of 1/24 and 2/24 of the nominal segment conductance, and ffe[1:0] selects which FFE
+legs follow the previous symbol, inverted, instead of the present one. The output
+impedance therefore does not depend on the weight w = ffe / 24. The previous symbol comes
+from three more mux4q fed the segment words rotated by one slot, on the same p phases.
+The pre-driver delays the base legs behind the code legs, which holds the pad's peak
+slope to about 11 V/ns at ss, so the byte's neighbours see less crosstalk. The logic's
+training chooses w, and `ROSPAM_FFE_MAX=0` in the environment holds it at 0 for a lane
+run without the tap.
+
+Leaf cells are xschem schematics in cells/ (a few large regular ones are still written by
+the generators in cells/gen/), netlisted into build/cells/. The levels above them
 (spice/tx_dq.sp, spice/tx_clk.sp, spice/rx_dq.sp, spice/rx_clk.sp) and the package
 traces (spice/chan_pkg.sp, spice/chan_clk.sp) are hand-written SPICE. Until a block is
 drawn, its schematic carries estimated parasitics: the driver's poly legs their
