@@ -17,6 +17,10 @@ DEFAULTS = spice.ROOT / "config" / "lane_defaults.toml"
 SUPPLY_RAMP = 100e-12
 RX_WAKE = 2.0e-9
 
+# Without a bound ngspice stretches the step to a fiftieth of the run, and the ss lane
+# then failed to converge in the clock lane's pre-driver at 10.9 ns.
+MAX_STEP = 50e-12
+
 
 # ----------------------------------------------------------------------------
 # Stimulus
@@ -207,7 +211,7 @@ def deck(where, codes, timing, symbols, aggressors, extra=()):
     probes = probe_names() + list(extra)
     saved = " ".join(probe[2:-1] + "#branch" if probe.startswith("i(") else probe for probe in probes)
     lines += [".options klu", ".control", "save " + saved, "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-              f"tran 20p {stop * 1e9:.3f}n uic", "wrdata lane.txt " + " ".join(probes), "rusage all", "quit", ".endc", ".end"]
+              f"tran 20p {stop * 1e9:.3f}n 0 {MAX_STEP * 1e12:.0f}p uic", "wrdata lane.txt " + " ".join(probes), "rusage all", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", probes, stop
 
 
