@@ -137,31 +137,61 @@ driver's output stage is drawn, CI judges them on the schematic driver with its
 estimated poly and wire capacitance.
 
 The model's margin rows are estimates at 1e-12 with 2 ps rms jitter on clock and data and
-1.5 mV rms slicer noise and no FFE tap. The aggressors are DQs of the same byte, so each
-one's phase to the victim is swept on its own over the byte's skew window of +-50 ps, and
-the pair that leaves the smallest margin at the model's own best code is the worst. The
-logic trains once with the aggressors aligned and once at that pair, and each side of the
-row is the smaller of the two runs' margins at the logic's own trained points. In a
-bringup run at ss outside CI (schematic, before the slicer apertures entered the
-parameter set) the worst pair was -50 and +50 ps, the logic's points gave 0.041 / 0.185 UI
-there and 0.089 / 0.187 UI aligned, and the model's best code had 0.100 UI at the worst
-pair; training lost 0.060 UI against it. bringup also prints a stress figure, the margin
-at the model's best code with both aggressors at one common phase anywhere in the UI
-(0.003 UI at 350 ps in that run), which a byte whose DQs share one launch never sees and
-which holds no limit. A lane run of about 270 bits shows no low error rate; it shows that
-those bits were right.
+1.5 mV rms slicer noise, at the FFE weight that the logic chose. The aggressors are DQs
+of the same byte, so each one's phase to the victim is swept on its own over the byte's
+skew window of +-50 ps, and the pair that leaves the smallest margin at the model's own
+best code is the worst. The logic trains once with the aggressors aligned and once at
+that pair, and each side of the row is the smaller of the two runs' margins at the
+logic's own trained points. training_loss is the smaller margin at the model's best code
+less that at the logic's point. bringup also prints a stress figure, the margin at the
+model's best code with both aggressors at one common phase anywhere in the UI, which a
+byte whose DQs share one launch never sees and which holds no limit. A lane run of about
+270 bits shows no low error rate; it shows that those bits were right.
+
+The margin at ss is built up term by term in the table below. Each line adds one term to
+the line above and gives the margin each side at the model's own best code. The
+parameter set comes from a bringup run at ss outside CI on commit 6a52727 (schematic,
+model estimate), whose logic trained ck_sel 0, dly 16 and w = 1/24.
+
+| Term added | Left / right margin at ss |
+|---|---|
+| Victim alone: ISI, level steps, duty-cycle error, jitter and noise, no aperture, slot error or offset, FFE off | 0.144 / 0.167 UI |
+| Two aggressors switching with the victim, their pads' edges those of the victim's TX | 0.074 / 0.084 UI |
+| The six slicers' apertures as measured (13.1 to 49.3 ps after their clock edge, 46 ps spread in a bank) | 0.035 / 0.034 UI |
+| TX slot errors and slicer offsets as measured | 0.034 / 0.034 UI |
+| Aggressors at the worst pair in the +-50 ps window (-50 and -45 ps) | 0.008 / 0.018 UI |
+| FFE at the trained w = 1/24 (worst pair -45 and -40 ps) | 0.059 / 0.078 UI |
+| The same at w = 2/24 and at w = 3/24, nominal weights | 0.116 / 0.122 and 0.126 / 0.125 UI |
+| The logic's trained point, w = 1/24, aligned and at the worst pair | 0 / 0 UI |
+| Limit | 0.120 UI |
+
+The row is not met. The aperture spread and the aggressors cost the most. At the nominal
+w = 3/24 the model's best code clears the limit, but the tx bench measures the tap at
+about three quarters of its nominal weight at ss, and the logic chose w = 1/24 because its FFE search
+judges the mid slicers' few-word error-free window, which is widest there. The logic's
+point then lies outside the eye at 1e-12, since its fine search centres a few-word window
+that runs past the eye at 1e-12 on its slow side. The worst-case contours
+(doc/plots/bathtub_ss.png) show the three eyes at 1e-12 from about 10.80 to 11.08 UI
+after the launch, at the worst pair and w = 1/24, with the six trained instants between
+11.00 and 11.13 UI.
+
+The FFE's effect on the transistor lane at ss was measured on the FFE's own branch,
+before the aggressor edges and the measured model terms were merged (lane bench outside
+CI, schematic). At the trained w = 1/24 the lane had 0 errors in 272 bits and a worst eye
+of 125.5 mV and 0.535 UI. With w held at 0 (`ROSPAM_FFE_MAX=0`) it had 2 errors and
+103.4 mV and 0.470 UI, because the base legs' delayed switching that holds the pad slope
+to 12.5 V/ns also widens each edge. Before the slope control and the FFE the ss eye was
+112.1 mV and 0.585 UI.
 
 The received eyes at tt (doc/plots/eye_tt.png) and ss (doc/plots/eye_ss.png) were drawn
-by the lane's plot function from the saved waveforms of the runs in the table, about the
-slicer clock edges that sampled each compared symbol. The model's worst-case contours at
-ss (doc/plots/bathtub_ss.png), drawn before the skew window, show the eye against BER
-with both aggressors at their worst common phase anywhere in the UI,
-with the trained sampling points. The channel's loss and pulse response
-(doc/plots/channel_loss.png) come from the channel bench's --plot option at tt.
-The training trace at ss (doc/plots/training_ss.png) comes from
-`python3 -m rospam.bringup bringup --trace-plot` at ss: the logic's codes for DQ 0 while
-it calibrates on the replica tables and trains on the model, scanning the delay line at
-each TX phase, then the thresholds, then the fine delay.
+by the lane's plot function from saved lane runs of commit adac060,
+before the FFE, and were not redrawn. The model's worst-case contours at ss and the
+training trace at ss (doc/plots/training_ss.png) come from the bringup run of the budget
+above, the trace by `python3 -m rospam.bringup bringup --trace-plot`: the logic's codes
+for DQ 0 while it calibrates on the replica tables and trains on the model, scanning the
+delay line at each TX phase and FFE weight, then the thresholds, then the fine delay with
+the thresholds moved 4 codes above and below their centres. The channel's loss and pulse
+response (doc/plots/channel_loss.png) come from the channel bench's --plot option at tt.
 
 ### 3.1 Runs outside CI
 
