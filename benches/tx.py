@@ -479,6 +479,43 @@ def steady_delay(edges, instants):
     return float(candidates[int(numpy.argmax(counts))])
 
 
+def single_bit_edges(time, pad, symbols, ideal):
+    """Pad crossing delay after its ideal launch of each single-bit transition.
+
+    Returns the delays, the symbol indices, the (before, after) levels, the pad's
+    latency and its four levels.
+    """
+    # pad levels: a first guess from the extremes, then the middle of each symbol
+    span = (time > ideal[0]) & (time < ideal[-1])
+    if not span.any():
+        raise MeasureError("the pad has no samples between the first and the last symbol")
+    low, high = numpy.percentile(pad[span], [2, 98])
+    levels = low + (high - low) * numpy.arange(4) / 3
+    moves = numpy.flatnonzero(numpy.diff(symbols)) + 1
+    if moves.size == 0:
+        raise MeasureError("the pattern has no transition")
+    step = moves[0]
+    alike = [index for index in moves if (symbols[index - 1], symbols[index]) == (symbols[step - 1], symbols[step])]
+    threshold = (levels[symbols[step - 1]] + levels[symbols[step]]) / 2
+    latency = steady_delay(crossings(time, pad, threshold, symbols[step] > symbols[step - 1]), ideal[alike])
+    plateau = numpy.interp(ideal + latency + UI / 2, time, pad)
+    levels = numpy.array([numpy.median(plateau[symbols == level]) for level in range(4)])
+
+    found, delays, indices, classes = {}, [], [], []
+    for index in moves:
+        before, after = symbols[index - 1], symbols[index]
+        changed = [first_bit != second_bit for first_bit, second_bit in zip(prbs.PAIR[before], prbs.PAIR[after])]
+        if sum(changed) != 1:
+            continue
+        key = (before, after)
+        if key not in found:
+            found[key] = crossings(time, pad, (levels[before] + levels[after]) / 2, after > before)
+        delays.append(unique_edge(found[key], ideal[index] + latency, UI / 2) - ideal[index])
+        indices.append(index)
+        classes.append(key)
+    return delays, indices, classes, latency, levels
+
+
 def data_figures(time, table, vdd, symbols, codes, timing):
     rows = serialised(time, table, vdd)
     start = align(rows[:, 3].astype(int), symbols)
@@ -492,34 +529,9 @@ def data_figures(time, table, vdd, symbols, codes, timing):
     if numpy.any(shown[:, 0] <= ideal) or numpy.any(shown[:, 0] - ideal > PHASE_PERIOD):
         raise MeasureError("the mux windows do not follow the bench phases one symbol a slot")
 
-    # pad levels: a first guess from the extremes, then the middle of each symbol
-    pad = table["v(txpad)"]
-    span = (time > ideal[0]) & (time < ideal[-1])
-    low, high = numpy.percentile(pad[span], [2, 98])
-    levels = low + (high - low) * numpy.arange(4) / 3
-    found = {}
+    delays, indices, classes, latency, levels = single_bit_edges(time, table["v(txpad)"], symbols, ideal)
+    edge_slots = [slots[index] for index in indices]
     moves = numpy.flatnonzero(numpy.diff(symbols)) + 1
-    step = moves[0]
-    alike = [index for index in moves if (symbols[index - 1], symbols[index]) == (symbols[step - 1], symbols[step])]
-    threshold = (levels[symbols[step - 1]] + levels[symbols[step]]) / 2
-    latency = steady_delay(crossings(time, pad, threshold, symbols[step] > symbols[step - 1]), ideal[alike])
-    plateau = numpy.interp(ideal + latency + UI / 2, time, pad)
-    levels = numpy.array([numpy.median(plateau[symbols == level]) for level in range(4)])
-
-    # pad edges of the single-bit transitions
-    delays, edge_slots, classes = [], [], []
-    for index in moves:
-        before, after = symbols[index - 1], symbols[index]
-        changed = [first_bit != second_bit for first_bit, second_bit in zip(prbs.PAIR[before], prbs.PAIR[after])]
-        if sum(changed) != 1:
-            continue
-        key = (before, after)
-        if key not in found:
-            found[key] = crossings(time, pad, (levels[before] + levels[after]) / 2, after > before)
-        edge = unique_edge(found[key], ideal[index] + latency, UI / 2)
-        delays.append(edge - ideal[index])
-        edge_slots.append(slots[index])
-        classes.append(key)
     worst_slot, worst_edge = slot_error(delays, edge_slots, classes)
 
     # segment gates on the transitions that switch two or three segments

@@ -284,37 +284,7 @@ def pad_delays(time, pad, symbols, ideal):
 
     Returns the delays, the symbol indices and the (before, after) levels.
     """
-    bench = bench_module("tx")
-    symbols = numpy.asarray(symbols, dtype=int)
-    span = (time > ideal[0]) & (time < ideal[-1])
-    if not span.any():
-        raise BringupError("the TX pad has no samples between the first and the last symbol")
-    low, high = numpy.percentile(pad[span], [2, 98])
-    levels = low + (high - low) * numpy.arange(4) / 3
-    moves = numpy.flatnonzero(numpy.diff(symbols)) + 1
-    if moves.size == 0:
-        raise BringupError("the TX pattern has no transition")
-
-    # latency on the first transition's class, then each level's plateau
-    step = moves[0]
-    alike = [index for index in moves if (symbols[index - 1], symbols[index]) == (symbols[step - 1], symbols[step])]
-    threshold = (levels[symbols[step - 1]] + levels[symbols[step]]) / 2
-    latency = bench.steady_delay(measure.crossings(time, pad, threshold, symbols[step] > symbols[step - 1]),
-                                 ideal[alike])
-    plateau = numpy.interp(ideal + latency + UI / 2, time, pad)
-    levels = numpy.array([numpy.median(plateau[symbols == level]) for level in range(4)])
-
-    delays, indices, classes = [], [], []
-    for index in moves:
-        before, after = symbols[index - 1], symbols[index]
-        changed = [first != second for first, second in zip(prbs.PAIR[before], prbs.PAIR[after])]
-        if sum(changed) != 1:
-            continue
-        edges = measure.crossings(time, pad, (levels[before] + levels[after]) / 2, after > before)
-        delays.append(bench.unique_edge(edges, ideal[index] + latency, UI / 2) - ideal[index])
-        indices.append(index)
-        classes.append((before, after))
-    return delays, indices, classes
+    return bench_module("tx").single_bit_edges(time, pad, numpy.asarray(symbols, dtype=int), ideal)[:3]
 
 
 def tx_slot_errors(where, codes, timing):
