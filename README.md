@@ -235,10 +235,12 @@ pad level with the first good word 14.1 to 15.1 ns after the wake.
 Sign-off plants three deliberate test bugs, each a patch in tests/faults/ applied to a
 copy of the project, and expects a row to fail on it. A padding capacitor in pad_esd
 sized at tt must fail the channel bench's pad capacitance at ff. Pull-up switches in
-zq_rep's copies drawn with twice the driver's mult must pull the calibrated driver to
-57 to 58 ohm and fail the bringup bench's pull-up impedance at every corner (runs of the
-patched replica and bring-up outside CI, schematic; CI's fault check fails the row too). A calibration loop that reads cal_cmp the same
-way with its inputs swapped must fail the logic bench's bring-up on a time-out.
+zq_rep's copies drawn with twice the driver's mult must fail the bringup bench's pull-up
+impedance. The patch was remade for the replica with the FFE legs, and a bringup run of
+the patched copy at tt outside CI calibrated zpu 9 and 57.4 ohm. A calibration loop that
+reads cal_cmp the same way with its inputs swapped must fail the logic bench's bring-up
+on a time-out. The circuit fault that moves a row of the model is not planted yet,
+because the row it aims at, the timing margin at ss, is not met.
 
 ## 4 Use
 
