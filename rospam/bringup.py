@@ -551,6 +551,11 @@ def trained_codes(found, calibrated):
     }
 
 
+def ffe_limit():
+    """Largest FFE code training may choose; ROSPAM_FFE_MAX=0 runs the lane without the tap."""
+    return int(os.environ.get("ROSPAM_FFE_MAX", "3"))
+
+
 def trained_margins(params, found, logic):
     """Margins at the logic's trained points, aligned and at the model's worst phase pair.
 
@@ -565,7 +570,7 @@ def trained_margins(params, found, logic):
     stress = model.stress(params, weight)
     launches = worst["aggressor_phases_s"]
     skewed_params = {key: value for key, value in params.items() if key != "replica"}
-    skewed = logic.train(dict(skewed_params, aggressor_phases_s=launches))
+    skewed = logic.train(dict(skewed_params, aggressor_phases_s=launches), ffe_max=ffe_limit())
 
     runs = {}
     for name, run_found, phases in (("aligned", found, aligned), ("worst", skewed, launches)):
@@ -612,14 +617,14 @@ def run(where, timing):
     codes = trained_codes(UNTRAINED, search)
     params, seconds = characterise(where, codes, timing)
     params["replica"] = replica_tables
-    found = logic.train(params, ffe_max=int(os.environ.get("ROSPAM_FFE_MAX", "3")))
+    found = logic.train(params, ffe_max=ffe_limit())
     calibrated = {name: found[name] for name in ("zpu", "zpd", "trim1", "trim2")}
     if calibrated != {name: search[name] for name in calibrated}:
         codes = trained_codes(UNTRAINED, calibrated)
         params, more = characterise(where, codes, timing)
         params["replica"] = replica_tables
         seconds += more
-        found = logic.train(params, ffe_max=int(os.environ.get("ROSPAM_FFE_MAX", "3")))
+        found = logic.train(params, ffe_max=ffe_limit())
     codes = trained_codes(found, calibrated)
     driver = replica.driver(where, codes)
     timing_figures, skewed = trained_margins(params, found, logic)

@@ -165,9 +165,11 @@ class ModelTrainer:
 
     def __init__(self):
         self.calls = []
+        self.limits = []
 
-    def train(self, params):
+    def train(self, params, ffe_max=0):
         self.calls.append(params)
+        self.limits.append(ffe_max)
         launches = params.get("aggressor_phases_s", (0.0, 0.0))
         trained = model.eye_estimate(params, aggressor_phases_s=launches)["trained"]
         return {"ck_sel": trained["ck_sel"], "dly": min(trained["dly"] + 1, 31), "bank_swap": 0, "ffe": 0,
@@ -184,6 +186,7 @@ def test_trained_margins_take_the_worse_run_at_each_runs_own_point():
     # the second training sees the worst pair of the window and skips calibration
     worst = model.worst_phases(params)
     assert len(trainer.calls) == 1 and "replica" not in trainer.calls[0]
+    assert trainer.limits == [bringup.ffe_limit()]
     assert trainer.calls[0]["aggressor_phases_s"] == worst["aggressor_phases_s"]
     assert [figures["aggressor1_phase_ps"], figures["aggressor2_phase_ps"]] == pytest.approx(
         [phase * 1e12 for phase in worst["aggressor_phases_s"]])

@@ -151,7 +151,9 @@ byte whose DQs share one launch never sees and which holds no limit. A lane run 
 The margin at ss is built up term by term in the table below. Each line adds one term to
 the line above and gives the margin each side at the model's own best code. The
 parameter set comes from a bringup run at ss outside CI on commit 6a52727 (schematic,
-model estimate), whose logic trained ck_sel 0, dly 16 and w = 1/24.
+model estimate), whose logic trained ck_sel 0, dly 16 and w = 1/24. Its second training,
+at the worst pair, ran with the FFE held off, a slip in bringup that was mended after
+that run, so only the aligned training's point is given here.
 
 | Term added | Left / right margin at ss |
 |---|---|
@@ -162,7 +164,7 @@ model estimate), whose logic trained ck_sel 0, dly 16 and w = 1/24.
 | Aggressors at the worst pair in the +-50 ps window (-50 and -45 ps) | 0.008 / 0.018 UI |
 | FFE at the trained w = 1/24 (worst pair -45 and -40 ps) | 0.059 / 0.078 UI |
 | The same at w = 2/24 and at w = 3/24, nominal weights | 0.116 / 0.122 and 0.126 / 0.125 UI |
-| The logic's trained point, w = 1/24, aligned and at the worst pair | 0 / 0 UI |
+| The logic's trained point with the aggressors aligned, w = 1/24 | 0 / 0 UI |
 | Limit | 0.120 UI |
 
 The row is not met. The aperture spread and the aggressors cost the most. At the nominal
