@@ -167,6 +167,11 @@ that run, so only the aligned training's point is given here.
 | The logic's trained point with the aggressors aligned, w = 1/24 | 0 / 0 UI |
 | Limit | 0.120 UI |
 
+A bringup run at ss on commit 82ba2a5, after that slip was mended, gave the same aligned
+point (0 / 0 UI, the model's best code 0.087 UI). Its training at the worst pair (-50 and
+-45 ps) chose a larger weight, and there the logic's point had 0.160 / 0.095 UI and the
+model's best code 0.127 UI.
+
 The row is not met. The aperture spread and the aggressors cost the most. At the nominal
 w = 3/24 the model's best code clears the limit, but the tx bench measures the tap at
 about three quarters of its nominal weight at ss, and the logic chose w = 1/24 because its FFE search

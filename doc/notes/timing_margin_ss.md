@@ -10,7 +10,10 @@ design changes have been made for this row so far, each recorded with its figure
 | Fine delay search on the inner eye, thresholds 4 codes either side | included in the line above | |
 
 The first line is a bringup run at ss before the FFE was merged, the second the bringup
-run at ss on commit 6a52727 (both outside CI, schematic, model estimate).
+run at ss on commit 6a52727 (both outside CI, schematic, model estimate). A run on
+82ba2a5, where the training at the worst aggressor pair may choose the FFE weight as
+well, kept 0 / 0 UI at the aligned point; at the worst pair the logic chose a larger
+weight and its point had 0.160 / 0.095 UI against 0.127 UI at the model's best code.
 
 ## Cause
 
