@@ -307,6 +307,18 @@ def tx_slot_errors(where, codes, timing):
     return slot_offsets(delays, numpy.mod(indices, 4), classes), spice.analysis_seconds(log)
 
 
+def tx_tap_weights(where, codes, timing):
+    """The post-tap weight of ffe 1 to 3 at the pad, at the calibrated driver codes.
+
+    The FFE legs are fixed shares of the nominal segment, while calibration rescales the
+    rest of it, so the weight follows the corner and is measured there by the tx bench's
+    tap deck.
+    """
+    bench = bench_module("tx")
+    result, _, seconds = bench.tap_run(dict(where, folder=where["folder"] / "taps"), codes, timing)
+    return [result[f"tap_w{code}"] for code in (1, 2, 3)], seconds
+
+
 def term_figures(params):
     """The measured terms of a parameter set as printed figures."""
     figures = {}
@@ -316,6 +328,8 @@ def term_figures(params):
             figures[f"slicer_offset_{name}{bank}_mv"] = params["thresholds"]["slicer_offset_v"][name][bank] * 1e3
     for slot, error in enumerate(params["tx"]["slot_error_s"]):
         figures[f"slot_error_{slot}_ps"] = error * 1e12
+    for code, weight in enumerate(params["tx"]["ffe_weight"], start=1):
+        figures[f"ffe_weight_{code}"] = weight
     return figures
 
 
@@ -509,7 +523,7 @@ def parameter_set(where, codes, timing, front, delays, shifts, fext, terms):
             **dac_lines(table, time, time[-1] - DAC_WINDOW),
             "slicer_offset_v": terms["slicer_offset_v"],
         },
-        "tx":    {"slot_error_s": terms["slot_error_s"]},
+        "tx":    {"slot_error_s": terms["slot_error_s"], "ffe_weight": terms["ffe_weight"]},
         "noise": {"jitter_rms_s": 2e-12, "slicer_noise_v": 1.5e-3},
     }
 
@@ -527,13 +541,14 @@ def characterise(where, codes, timing):
     fext = fext_pulses(where, edges["source"])
     apertures, offsets, slicer_seconds = slicer_terms(where)
     slots, slot_seconds = tx_slot_errors(where, codes, timing)
-    terms = {"aperture_s": apertures, "slicer_offset_v": offsets, "slot_error_s": slots}
+    taps, tap_seconds = tx_tap_weights(where, codes, timing)
+    terms = {"aperture_s": apertures, "slicer_offset_v": offsets, "slot_error_s": slots, "ffe_weight": taps}
     timing = dict(timing, aggressor_pad_lag_ns=edges["lag_s"] * 1e9)
     params = parameter_set(where, codes, timing, (time, table, symbols), delays, shifts, fext, terms)
     params["aggressor_edges"] = edges["source"]
     params["aggressor_pad_lag_s"] = edges["lag_s"]
     params["edge_figures"] = edges["figures"]
-    return params, front_seconds + shift_seconds + slicer_seconds + slot_seconds
+    return params, front_seconds + shift_seconds + slicer_seconds + slot_seconds + tap_seconds
 
 
 UNTRAINED = {"ck_sel": 0, "dly": 0, "bank_swap": 0, "ffe": 0,
@@ -565,7 +580,7 @@ def trained_margins(params, found, logic):
     and each side of the row is the smaller of the two runs'.
     """
     aligned = (0.0, 0.0)
-    weight = found["ffe"] / 24
+    weight = model.ffe_weight(params, found["ffe"])
     worst = model.worst_phases(params, weight, window_s=model.SKEW_WINDOW_S)
     stress = model.stress(params, weight)
     launches = worst["aggressor_phases_s"]
@@ -575,7 +590,7 @@ def trained_margins(params, found, logic):
     runs = {}
     for name, run_found, phases in (("aligned", found, aligned), ("worst", skewed, launches)):
         trained = {"ck_sel": run_found["ck_sel"], "dly": run_found["dly"], "bank_swap": run_found["bank_swap"]}
-        run_weight = run_found["ffe"] / 24
+        run_weight = model.ffe_weight(params, run_found["ffe"])
         left, right = model.margins(params, trained, run_weight, aggressor_phases_s=phases)
         best = model.eye_estimate(params, run_weight, aggressor_phases_s=phases)
         runs[name] = {"left": left, "right": right, "loss": min(best["left_ui"], best["right_ui"]) - min(left, right),

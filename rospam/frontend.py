@@ -12,7 +12,6 @@ SLICERS    = model.SLICERS
 BANKS      = 2
 CK_SELS    = model.CLOCK_PHASES
 DELAYS     = model.DELAY_CODES
-FFE_STEP   = 1 / 24
 SAMPLES    = 4                    # each bank's decisions in one receive word
 WIDEN      = 2                    # symbols a one-sample wrap moves the cursors
 RECORD     = 16384                # symbols held for each DQ
@@ -131,7 +130,7 @@ class FrontEnd:
         """Cursors of every DQ at every sampling point for one FFE code, built once."""
         if ffe in self.tables:
             return self.tables[ffe]
-        weight = ffe * FFE_STEP
+        weight = model.ffe_weight(self.params, ffe)
         moments = numpy.zeros((self.dqs,) + self.instants().shape)
         moments[self.active] = self.instants()[None] - self.skews[self.active, None, None, None, None]
         wraps = numpy.floor(moments / (2 * self.unit)).astype(int)

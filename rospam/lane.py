@@ -432,7 +432,7 @@ def run_lane(settings, params, plot=None, waveforms=None):
         eye, sampled = sampled_eye(time, table, symbols, aligned)
         origin = timing["first_word_ns"] * 1e-9
         height, width = model.same_pattern_eye(params, symbols, aggressors, sampled[0] - origin, sampled[1],
-                                               weight=codes["ffe"] / 24)
+                                               weight=model.ffe_weight(params, codes["ffe"]))
     except (measure.MeasureError, model.ModelError) as failure:
         print(f"eye not measured: {failure}", file=sys.stderr)
         return figures

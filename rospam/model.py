@@ -14,6 +14,7 @@ SLICERS          = ("low", "mid", "high")     # deciding eye 0, 1 and 2
 SLOTS            = 4
 CLOCK_PHASES     = 4
 DELAY_CODES      = 32
+FFE_CODES        = 4                          # ffe 0 (off) to 3
 THRESHOLD_CODES  = 64
 RESPONSE_UI      = 16
 PHASE_POINTS     = 200                        # sampling phase grid points a unit interval
@@ -53,7 +54,7 @@ SCHEMA = {
         **{name: {"offset_v": 2, "step_v": 2} for name in SLICERS},
         "slicer_offset_v": {name: 2 for name in SLICERS},
     },
-    "tx":    {"slot_error_s": SLOTS},
+    "tx":    {"slot_error_s": SLOTS, "ffe_weight": FFE_CODES - 1},     # ffe 1 to 3
     "noise": {"jitter_rms_s": "not negative", "slicer_noise_v": "not negative"},
 }
 
@@ -186,6 +187,18 @@ def _window(params, window_s):
     if window.ndim != 0 or not 0 <= float(window) <= params["unit_interval_s"] / 2:
         raise ModelError(f"the skew window {window_s!r} must be one number from 0 to half a UI")
     return float(window)
+
+
+def ffe_weight(params, ffe):
+    """The post-tap weight w of an ffe code, as the tx bench measured it at the pad.
+
+    Code 0 switches no leg on the previous symbol, so its weight is 0; codes 1 to 3 take
+    the parameter set's measured weights, which follow the calibrated codes at the corner.
+    """
+    params = load(params)
+    if ffe not in range(FFE_CODES):
+        raise ModelError(f"ffe code {ffe!r} is not 0 to {FFE_CODES - 1}")
+    return 0.0 if ffe == 0 else _weight(params["tx"]["ffe_weight"][ffe - 1])
 
 
 def _weight(weight):

@@ -273,8 +273,8 @@ module trainer #(
           if (phase == PH_FFE && ffe_max == 2'd0) phase <= PH_COARSE;
         end
 
-        // Every DQ of a value that gets this far scored above the best, so the value
-        // becomes the best
+        // Every DQ of a value that gets this far scored above the best (an FFE weight:
+        // at least as high), so the value becomes the best
         FIND:
           if (dq_index[4]) begin
             if (phase == PH_CKSEL || phase == PH_FFE) begin
@@ -410,12 +410,18 @@ module trainer #(
 
         SCAN_END:
           case (phase)
-            // A value whose worst DQ so far is no better than the best is dropped early
+            // A value whose worst DQ so far is no better than the best is dropped early.
+            // An FFE weight that ties the best replaces it: the few-word window hardly
+            // widens past a small weight, while over the package trace's loss a larger
+            // one still opens the eye at low error rates, until it overshoots and the
+            // window narrows.
             PH_CKSEL, PH_FFE: begin
               min_score <= lowest;
               dq_index  <= dq_index + 5'd1;
-              if (outer != 2'd0 && lowest <= best_score) step <= OUTER_END;
-              else                                        step <= FIND;
+              if (outer != 2'd0 && (lowest < best_score || phase == PH_CKSEL && lowest == best_score))
+                step <= OUTER_END;
+              else
+                step <= FIND;
             end
 
             PH_COARSE:

@@ -149,12 +149,13 @@ def test_term_figures_name_each_bank_and_slot():
     params = {"clock": {"aperture_s": {name: [10e-12 * index, 10e-12 * index + 1e-12]
                                        for index, name in enumerate(("low", "mid", "high"))}},
               "thresholds": {"slicer_offset_v": {name: [1e-3, -2e-3] for name in ("low", "mid", "high")}},
-              "tx": {"slot_error_s": [1e-12, -1e-12, 2e-12, -2e-12]}}
+              "tx": {"slot_error_s": [1e-12, -1e-12, 2e-12, -2e-12], "ffe_weight": [0.03, 0.06, 0.1]}}
     figures = bringup.term_figures(params)
     assert figures["aperture_mid1_ps"] == pytest.approx(11.0)
     assert figures["aperture_high0_ps"] == pytest.approx(20.0)
     assert figures["slicer_offset_low1_mv"] == pytest.approx(-2.0)
     assert figures["slot_error_2_ps"] == pytest.approx(2.0)
+    assert figures["ffe_weight_3"] == pytest.approx(0.1)
     del params["tx"]["slot_error_s"]
     with pytest.raises(KeyError):
         bringup.term_figures(params)

@@ -36,6 +36,7 @@ def codes_for(dqs, ffe=0, ck_sel=1, dly=9):
 
 def test_matches_model_received():
     params = parameter_set()
+    params["tx"]["ffe_weight"] = [0.03, 0.07, 0.1]
     levels = numpy.random.default_rng(5).integers(0, 4, size=(3, 256))
     front = frontend.FrontEnd(params, dqs=3, noise=False)
     front.send(*words_of(levels))
@@ -43,9 +44,14 @@ def test_matches_model_received():
         volts, _ = front.sampled(codes_for(3, ffe), numpy.full(3, 40), 24)
         instants = [model.instant(params, bank, slicer, 1, 9) + 1e-9 * (40 + numpy.arange(24))
                     for bank in (0, 1) for slicer in model.SLICERS]
-        expected = [model.received(params, levels[1], [levels[0], levels[2]], times, weight=ffe / 24)
+        expected = [model.received(params, levels[1], [levels[0], levels[2]], times,
+                                   weight=model.ffe_weight(params, ffe))
                     for times in instants]
         assert numpy.allclose(volts[1].reshape(6, 24), expected, atol=1e-9)
+        if ffe:
+            nominal = [model.received(params, levels[1], [levels[0], levels[2]], times, weight=ffe / 24)
+                       for times in instants]
+            assert not numpy.allclose(volts[1].reshape(6, 24), nominal, atol=1e-4)
 
 
 def test_aggressor_phases_match_model_received():
@@ -59,9 +65,10 @@ def test_aggressor_phases_match_model_received():
                         ("set", frontend.FrontEnd(dict(params, aggressor_phases_s=list(launches)), dqs=3, noise=False))):
         front.send(*words_of(levels))
         found[name] = front.sampled(codes_for(3, 2), numpy.full(3, 40), 24)[0][1].reshape(6, 24)
-    expected = [model.received(params, levels[1], [levels[0], levels[2]], times, 2 / 24, launches)
+    weight = model.ffe_weight(params, 2)
+    expected = [model.received(params, levels[1], [levels[0], levels[2]], times, weight, launches)
                 for times in instants]
-    aligned = [model.received(params, levels[1], [levels[0], levels[2]], times, 2 / 24) for times in instants]
+    aligned = [model.received(params, levels[1], [levels[0], levels[2]], times, weight) for times in instants]
     for name in found:
         assert numpy.allclose(found[name], expected, atol=1e-9)
     assert not numpy.allclose(expected, aligned, atol=1e-4)

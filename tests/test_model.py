@@ -50,7 +50,7 @@ def parameter_set(pulse, fext=None, **changes):
             **{name: {"offset_v": [0.30, 0.31], "step_v": [5e-3, 4.9e-3]} for name in ("low", "mid", "high")},
             "slicer_offset_v": {name: [0.0, 0.0] for name in ("low", "mid", "high")},
         },
-        "tx":    {"slot_error_s": [0.0, 0.0, 0.0, 0.0]},
+        "tx":    {"slot_error_s": [0.0, 0.0, 0.0, 0.0], "ffe_weight": [1 / 24, 2 / 24, 3 / 24]},
         "noise": {"jitter_rms_s": 0.0, "slicer_noise_v": 0.0},
     }
     for name, value in changes.items():
@@ -400,7 +400,7 @@ def test_same_pattern_eye_of_a_clean_channel():
 
 @pytest.mark.parametrize("name", ["corner", "pulse_v", "level_steps", "clock.aperture_s.mid",
                                   "clock.delay_fall_s", "thresholds.high", "thresholds.slicer_offset_v.low",
-                                  "tx.slot_error_s", "noise.jitter_rms_s", "noise"])
+                                  "tx.slot_error_s", "tx.ffe_weight", "noise.jitter_rms_s", "noise"])
 def test_missing_parameter_fails(name):
     params = parameter_set(two_cursor())
     *outer, last = name.split(".")
@@ -426,6 +426,8 @@ def test_missing_parameter_fails(name):
     ("clock.rise_s",          1.2e-9),
     ("noise.slicer_noise_v",  -1e-3),
     ("tx.slot_error_s",       [0.0, float("inf"), 0.0, 0.0]),
+    ("tx.ffe_weight",         [0.04, 0.08]),
+    ("tx.ffe_weight",         0.04),
     ("clock.aperture_s.high", [12e-12]),
     ("clock.aperture_s.low",  12e-12),
     ("clock.aperture_s.mid",  [12e-12, None]),
@@ -433,6 +435,18 @@ def test_missing_parameter_fails(name):
 def test_garbled_parameter_fails(name, value):
     with pytest.raises(model.ModelError):
         model.load(changed(parameter_set(two_cursor()), name, value))
+
+
+def test_ffe_weight_is_the_measured_one():
+    params = parameter_set(two_cursor(), tx__ffe_weight=[0.03, 0.065, 0.095])
+    assert model.ffe_weight(params, 0) == 0.0
+    assert model.ffe_weight(params, 2) == pytest.approx(0.065)
+    assert model.ffe_weight(params, 3) == pytest.approx(0.095)
+    for code in (-1, 4, 1.5):
+        with pytest.raises(model.ModelError):
+            model.ffe_weight(params, code)
+    with pytest.raises(model.ModelError):
+        model.ffe_weight(parameter_set(two_cursor(), tx__ffe_weight=[0.03, 1.2, 0.095]), 2)
 
 
 def test_bad_arguments_fail():

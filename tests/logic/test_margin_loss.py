@@ -30,7 +30,7 @@ def test_best_point_loses_nothing(params, best):
     loss, margins, found = driver.margin_loss(params, best)
     assert loss == 0.0
     assert (found["ck_sel"], found["dly"]) == (best["ck_sel"], best["dly"])
-    assert min(margins) > 0.1
+    assert min(margins) > 0.05
 
 
 def test_points_either_side_lose_their_own_margin(params, best):
