@@ -100,7 +100,7 @@ def training_loss(params, dq=2, seed=1, folder=None):
     """Smaller margin (UI) lost at the logic's trained point against the model's best code.
 
     Trains one inner DQ, which like the model's worst DQ has two aggressors, and reads
-    both points' margins from the model with aligned aggressors and no FFE.
+    both points' margins from the model with aligned aggressors at the trained FFE weight.
     """
     from rospam import model
 
@@ -109,11 +109,11 @@ def training_loss(params, dq=2, seed=1, folder=None):
     import driver
 
     params = model.load(params) if isinstance(params, (str, pathlib.Path)) else params
-    found = train(params, dqs=(dq,), seed=seed, folder=folder)
+    found = train(params, dqs=(dq,), ffe_max=3, seed=seed, folder=folder)
     if not found["flags"]["trained"]:
         raise LogicBenchError(f"the logic did not train DQ {dq}: {found['flags']}")
     point = {"ck_sel": found["ck_sel"], "dly": found["dly"]}
-    loss, margins, best = driver.margin_loss(params, point)
+    loss, margins, best = driver.margin_loss(params, point, found["ffe"])
     return {"logic": dict(point, left_ui=margins[0], right_ui=margins[1]),
             "best": {"ck_sel": best["ck_sel"], "dly": best["dly"], "left_ui": best["margins"][0],
                      "right_ui": best["margins"][1]},

@@ -98,19 +98,22 @@ class FrontEnd:
     # ------------------------------------------------------------------------
 
     def instants(self):
-        """Sampling instant of every bank, slicer, ck_sel and delay code, modulo 2 UI.
+        """Sampling instant of every bank, slicer, ck_sel and delay code.
 
-        A clock shift moves the clock path's edges before the reduction, as a change of
-        rise_s and fall_s in the parameter set would.
+        The clock edge is taken modulo 2 UI and each slicer's aperture added after, so the
+        three slicers of a bank decide on the same edge and land in the same sample, as
+        their deserialisers capture them. A clock shift moves the edges before the
+        reduction, as a change of rise_s and fall_s in the parameter set would.
         """
         clock = self.params["clock"]
         edges = [(clock["rise_s"], clock["delay_rise_s"]), (clock["fall_s"], clock["delay_fall_s"])]
         aperture = numpy.array([clock["aperture_s"][name] for name in SLICERS]).T      # (bank, slicer)
         moments = numpy.empty((BANKS, len(SLICERS), CK_SELS, DELAYS))
         for bank, (edge, delay) in enumerate(edges):
-            moments[bank] = (edge + self.clock_shift + aperture[bank, :, None, None]
-                             + clock["phase_shift_s"][None, :, None] + delay[None, None, :])
-        return numpy.mod(moments, 2 * self.unit)
+            clocked = numpy.mod(edge + self.clock_shift + clock["phase_shift_s"][:, None] + delay[None, :],
+                                2 * self.unit)
+            moments[bank] = clocked[None] + aperture[bank, :, None, None]
+        return moments
 
     def _response(self, values, t):
         grid = numpy.arange(values.size) * self.params["step_s"]

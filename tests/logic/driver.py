@@ -68,15 +68,18 @@ def window_score(flags):
     return best // 2 if cut else best
 
 
-def margin_loss(params, point):
+def margin_loss(params, point, ffe=0):
     """Smaller margin (UI) lost at a trained point against the model's best code.
 
-    Both points' margins come from the model with aligned aggressors and no FFE.
-    Returns (loss, margins at the point, the model's best point with its margins).
+    Both points' margins come from the model with aligned aggressors at the trained
+    FFE code's weight. Returns (loss, margins at the point, the model's best point with
+    its margins).
     """
-    best = model.eye_estimate(params, aggressor_phases_s=(ALIGNED_PHASE_S, ALIGNED_PHASE_S))["trained"]
-    at_point = model.margins(params, point, aggressor_phases_s=(ALIGNED_PHASE_S, ALIGNED_PHASE_S))
-    at_best = model.margins(params, best, aggressor_phases_s=(ALIGNED_PHASE_S, ALIGNED_PHASE_S))
+    aligned = (ALIGNED_PHASE_S, ALIGNED_PHASE_S)
+    weight = model.ffe_weight(params, ffe)
+    best = model.eye_estimate(params, weight, aggressor_phases_s=aligned)["trained"]
+    at_point = model.margins(params, point, weight, aggressor_phases_s=aligned)
+    at_best = model.margins(params, best, weight, aggressor_phases_s=aligned)
     return min(at_best) - min(at_point), at_point, dict(best, margins=at_best)
 
 

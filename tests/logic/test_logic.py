@@ -33,6 +33,7 @@ SETTLE        = 3              # probe settle words, enough for this bench's pip
 CHECKS        = 0              # words checked a probe, less one
 LOPSIDED_DQ   = 2              # an inner DQ, with two aggressors as the model's worst
 LOSS_LIMIT    = 0.02           # UI of the smaller margin against the model's best code (R27)
+FFE_MAX       = 3              # FFE codes training may choose, as at bring-up on the slice
 
 
 # ----------------------------------------------------------------------------
@@ -63,11 +64,11 @@ class Record:
             json.dump({"figures": self.figures, "notes": self.notes, "found": self.found}, handle, indent=1)
 
 
-def train_config(settle=SETTLE, checks=CHECKS, ffe_max=0, cal_settle=4):
+def train_config(settle=SETTLE, checks=CHECKS, ffe_max=FFE_MAX, cal_settle=4):
     return (cal_settle << 8) | (ffe_max << 6) | (checks << 4) | settle
 
 
-async def bring_up(driver, mask, control, limit=TRAIN_WORDS, ffe_max=0):
+async def bring_up(driver, mask, control, limit=TRAIN_WORDS, ffe_max=FFE_MAX):
     """Starts a bring-up and waits for trained or a time-out; returns the word clocks."""
     dut = driver.dut
     await driver.write(drv.DQ_MASK, mask)
@@ -302,21 +303,23 @@ async def case_lopsided(driver, record, path):
         params = json.load(handle)
     driver.set_active([LOPSIDED_DQ])
     driver.use_params(params)
-    words = await bring_up(driver, 1 << LOPSIDED_DQ, drv.START | drv.SKIP_CAL)
+    # The mirrored pulse leads with the tail that the post-tap is made to cancel, so the
+    # case trains with the FFE held off
+    words = await bring_up(driver, 1 << LOPSIDED_DQ, drv.START | drv.SKIP_CAL, ffe_max=0)
     if words is None or driver.dut.trained.value != 1:
         record.fail("lopsided", f"not trained after {words} word clocks, status {await driver.read(drv.STATUS):04x}")
         return
     codes = trained_codes(driver, [LOPSIDED_DQ])
     point = {"ck_sel": codes["ck_sel"], "dly": codes["dly"][0]}
-    loss, margins, best = drv.margin_loss(params, point)
+    loss, margins, best = drv.margin_loss(params, point, codes["ffe"])
     record.found["lopsided"] = dict(point, margins_ui=margins, best=best, loss_ui=loss, word_clocks=words)
 
     # The loss is judged by its own row, so a point one code off is a listed miss of
     # that row rather than a failure of the logic.
     record.figures["lopsided_loss_ui"] = loss
     if loss > LOSS_LIMIT:
-        record.notes.append(f"lopsided: ck_sel {point['ck_sel']} dly {point['dly']} loses {loss:.3f} UI against "
-                            f"the model's ck_sel {best['ck_sel']} dly {best['dly']}")
+        record.notes.append(f"lopsided: ck_sel {point['ck_sel']} dly {point['dly']} ffe {codes['ffe']} loses {loss:.3f} "
+                            f"UI against the model's ck_sel {best['ck_sel']} dly {best['dly']}")
     wrong = await compare_words(driver, [LOPSIDED_DQ])
     if any(wrong.values()):
         record.fail("lopsided", f"wrong words {wrong}")
@@ -370,7 +373,7 @@ async def train_only(dut):
     cocotb.start_soon(driver.run())
     await driver.reset()
     control = drv.START | (0 if tables is not None else drv.SKIP_CAL)
-    words = await bring_up(driver, sum(1 << d for d in dqs), control, ffe_max=settings.get("ffe_max", 0))
+    words = await bring_up(driver, sum(1 << d for d in dqs), control, ffe_max=settings.get("ffe_max", FFE_MAX))
     status = await driver.read(drv.STATUS)
     found = trained_codes(driver, dqs)
     found["flags"] = {"cal_done": int(dut.cal_done.value), "trained": int(dut.trained.value),
