@@ -43,12 +43,8 @@ module trainer #(
   // eye's steep side the error-free edge hardly moves with the offset; on its shallow
   // side it moves in to about as far outside the 1e-12 eye as the steep side's edge, so
   // the overlap is centred on that eye and not on the wider error-free one.
-  //
-  // The second scan runs over the first one's window only. Where a slicer's sampling
-  // instant crosses the word boundary its decisions move to the next sample, and the
-  // slicers of a bank, whose apertures differ, cross it a code or two apart. No bank
-  // order passes at those codes, so they can split one eye into two runs, and two
-  // scans that each kept their own longest run could keep different halves.
+  // The second scan runs over the first one's window only, so that both windows
+  // belong to one eye.
   localparam logic [5:0] THR_INSET = 6'd4;
 
   // Words checked a probe of the threshold and fine scans, less one. With a few words
@@ -59,11 +55,6 @@ module trainer #(
   // Codes the fine scans reach beyond each end of the coarse window, whose mid slicers
   // sat at their nominal thresholds and may have shut before the trained ones do
   localparam logic [5:0] FINE_REACH = 6'd4;
-
-  // Failing codes a fine run may span where the passing bank order changes across
-  // them. The three slicers of a bank reach the word boundary up to 34 ps apart at
-  // tt, 46 ps at ss, so no bank order passes over two or three codes inside one eye.
-  localparam logic [1:0] SPLIT_CODES = 2'd3;
 
   typedef enum logic [2:0] {
     PH_CKSEL, PH_FFE, PH_COARSE, PH_PLACE, PH_THR, PH_FINE, PH_SETTLED
@@ -108,10 +99,6 @@ module trainer #(
   logic        below_centre;
   logic [4:0]  window_low, window_high, run_start, scan_first, scan_last;
   logic [5:0]  window_sum;
-  logic [1:0]  gap;
-  logic        run_bank;
-  logic [4:0]  held_len;
-  logic [5:0]  spanned;
 
   function automatic run_t tracked(input run_t now, input logic ok, input logic [4:0] at);
     run_t next = now;
@@ -173,12 +160,6 @@ module trainer #(
   assign inset1      = inset(kept[11:6], below_centre);
   assign run_start   = run0.best_end - run0.best_len + 5'd1;
   assign window_sum  = {1'b0, window_low} + {1'b0, window_high} + 6'd1;
-
-  // A fine run held over failing codes goes on past them in the other bank order and
-  // counts them. In the same order a new run begins.
-  assign spanned  = {1'b0, run0.run_len} + {4'd0, gap};
-  assign held_len = gap == 2'd0       ? run0.run_len :
-                    bank == run_bank ? 5'd0         : spanned[5] ? 5'd31 : spanned[4:0];
 
   // The fine scans run by ones over the coarse window and its reach, within the line
   assign coarse_first = {1'b0, coarse_top} - coarse_len + 5'd1;
@@ -362,8 +343,8 @@ module trainer #(
                 end
               end else if (!retry)
                 retry <= 1'b1;
-              // The middle of a window held over a word-boundary crossing can be a code
-              // no bank order passes, so the trained code moves on to the next that does
+              // A window's middle that fails its probe in both bank orders gives way to the
+              // next code that passes
               else if (phase == PH_SETTLED && code[4:0] != window_high) begin
                 code  <= code + 6'd1;
                 retry <= 1'b0;
@@ -383,17 +364,7 @@ module trainer #(
                 retry <= 1'b1;
               else begin
                 retry <= 1'b0;
-                if (phase != PH_FINE)
-                  run0 <= tracked(run0, pass, at);
-                else if (pass) begin
-                  run0     <= tracked({held_len, run0.best_len, run0.best_end}, 1'b1, at);
-                  gap      <= 2'd0;
-                  run_bank <= bank;
-                end else if (gap == SPLIT_CODES || run0.run_len == 5'd0) begin
-                  run0.run_len <= 5'd0;
-                  gap          <= 2'd0;
-                end else
-                  gap <= gap + 2'd1;
+                run0  <= tracked(run0, pass, at);
                 if (pass && run0.run_len == 5'd0) run_from_zero <= code == 6'd0;
                 if (pass && run0.run_len >= run0.best_len)
                   best_from_zero <= run0.run_len == 5'd0 ? code == 6'd0 : run_from_zero;
@@ -488,7 +459,6 @@ module trainer #(
           if (check == CHECK_HIGH) begin
             code          <= {1'b0, scan_first};
             retry         <= 1'b0;
-            gap           <= 2'd0;
             run0.run_len  <= 5'd0;
             run0.best_len <= 5'd0;
             step          <= SET;

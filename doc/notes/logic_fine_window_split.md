@@ -81,3 +81,13 @@ to the model's best code (loss 0) and the six DQs above to dly 21 or 22 (loss 0.
 0.017 UI), with every other case passing in 7,815 cells. It was not kept, because a
 larger inset narrows every fine window and it has not been run on the ss and ff sets,
 where an empty window ends training with cause 6.
+
+## Later finding
+
+The split came from the model's front end, not from the slice. The deserialisers of a
+bank capture their slicers on one clock edge, so the three slicers' decisions always share
+a sample, and an aperture only moves where on the waveform each slicer looks. The front
+end now reduces the clock edge modulo 2 UI and adds each aperture after, and the bank's
+slicers change framing together. With that, the span over failing codes trained the
+same codes as a plain longest run on the tt, ss and ff sets of the lane runs on commit
+077248e, and was removed (front end framing note).
