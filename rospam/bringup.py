@@ -658,25 +658,60 @@ def run(where, timing):
     figures.update({f"code_{name}": float(value) for name, value in codes.items() if name != "thresholds"})
     for name, pair in codes["thresholds"].items():
         figures.update({f"code_{name}_{bank}": float(value) for bank, value in enumerate(pair)})
-    return params, codes, figures, found["trace"]
+    return params, codes, figures, (found, skewed)
+
+
+def from_set(path):
+    """Training and margins on a written parameter set, with no transistor run."""
+    with open(path) as handle:
+        params = json.load(handle)
+    logic = bench_module("logic")
+    found = logic.train(params, ffe_max=ffe_limit())
+    figures, skewed = trained_margins(params, found, logic)
+    figures.update({f"code_{name}": float(found[name]) for name in ("ck_sel", "dly", "bank_swap", "ffe")})
+    return params, figures, (found, skewed)
+
+
+def draw(params, figures, runs, arguments):
+    """The training trace of the aligned run and the contours at the worst pair, as asked."""
+    found, skewed = runs
+    if arguments.trace_plot:
+        title = f"Calibration and training of DQ 0 on the model at {params['corner']} (logic in Icarus)"
+        bench_module("logic").plot_trace(found["trace"], title, arguments.trace_plot)
+    if arguments.bathtub_plot:
+        phases = (figures["aggressor1_phase_ps"] * 1e-12, figures["aggressor2_phase_ps"] * 1e-12)
+        point = {name: skewed[name] for name in ("ck_sel", "dly", "bank_swap")}
+        model.plot_bathtub(params, arguments.bathtub_plot, model.ffe_weight(params, skewed["ffe"]), point, phases)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="rospam bring-up and lane benches")
-    parser.add_argument("bench", choices=["bringup", "lane"])
+    parser.add_argument("bench", choices=["bringup", "lane", "plots"])
     parser.add_argument("--write-set", help="write the corner parameter set and the trained codes as JSON")
     parser.add_argument("--plot", help="lane: write the eye as a PNG")
     parser.add_argument("--trace-plot", help="write the logic's training trace as a PNG")
+    parser.add_argument("--bathtub-plot", help="write the model's contours at the worst aggressor pair as a PNG")
+    parser.add_argument("--set", help="plots: a parameter set written by --write-set, trained again on the model")
     arguments = parser.parse_args(argv)
+    if arguments.bench == "plots":
+        if not arguments.set:
+            parser.error("plots needs --set")
+        try:
+            params, figures, runs = from_set(arguments.set)
+            draw(params, figures, runs, arguments)
+        except (OSError, ValueError, KeyError) as failure:
+            print(f"plots failed: {failure}", file=sys.stderr)
+            return 1
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return 0
     with open(lane.DEFAULTS, "rb") as handle:
         settings = tomllib.load(handle)
     where = spice.corner()
     try:
-        params, codes, figures, trace = run(where, settings["timing"])
+        params, codes, figures, runs = run(where, settings["timing"])
         figures.update(term_figures(params))
-        if arguments.trace_plot:
-            title = f"Calibration and training of DQ 0 on the model at {where['name']} (logic in Icarus)"
-            bench_module("logic").plot_trace(trace, title, arguments.trace_plot)
+        draw(params, figures, runs, arguments)
         if arguments.write_set:
             with open(arguments.write_set, "w") as handle:
                 json.dump({"generated_by": f"python3 -m rospam.bringup {arguments.bench} --write-set {arguments.write_set} "

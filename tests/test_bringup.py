@@ -249,3 +249,12 @@ def test_shape_miss_of_a_ringing_edge():
     assert bringup.shape_miss({"grid_s": grid, "shape": ringing}, victim) == pytest.approx(0.2, abs=1e-3)
     late = {"grid_s": grid + 10e-12, "shape": edge}
     assert bringup.shape_miss(victim, late) == pytest.approx(0.2, abs=1e-3)
+
+
+def test_plots_need_a_readable_set(tmp_path):
+    with pytest.raises(SystemExit):
+        bringup.main(["plots"])
+    assert bringup.main(["plots", "--set", str(tmp_path / "missing.json")]) == 1
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{\"corner\": ")
+    assert bringup.main(["plots", "--set", str(garbled)]) == 1
