@@ -1,34 +1,43 @@
 # Timing margin at ss
 
-The model's margin each side of the trained point at ss is 0 UI against 0.120 UI. Three
-design changes have been made for this row so far, each recorded with its figure.
+The model's margin each side of the trained point at ss is 0.148 UI on the left and
+0.071 UI on the right against 0.120 UI. The left side is met; the right side is not.
+Five design changes have been made for this row, each recorded with its figure.
 
 | Change | Margin at the logic's point | Model's best code |
 |---|---|---|
 | Aggressors in the byte's +-50 ps window instead of the whole UI, measured apertures, slot errors and offsets in the model, FFE off | 0.024 / 0.097 UI | 0.056 UI at the worst pair |
 | One-tap TX FFE and the pad slope held to 12.5 V/ns, logic's choice w = 1/24 | 0 / 0 UI | 0.059 / 0.078 UI at the worst pair |
 | Fine delay search on the inner eye, thresholds 4 codes either side | included in the line above | |
+| FFE weights measured at the pad in the model, tied FFE scores kept at the larger weight (logic chooses ffe 3, 0.095 at ss) | 0.146 / 0.135 UI aligned, 0 / 0 UI at the worst pair (ffe 2 chosen there) | 0.117 UI at the worst pair |
+| Front end with one framing for a bank's slicers (front end framing note) | 0.148 / 0.071 UI | 0.117 UI at the worst pair, 0.138 UI aligned |
 
 The first line is a bringup run at ss before the FFE was merged, the second the bringup
-run at ss on commit 6a52727 (both outside CI, schematic, model estimate). A run on
-82ba2a5, where the training at the worst aggressor pair may choose the FFE weight as
-well, kept 0 / 0 UI at the aligned point; at the worst pair the logic chose a larger
-weight and its point had 0.160 / 0.095 UI against 0.127 UI at the model's best code.
+run at ss on commit 6a52727. The fourth line trained the logic on the ss set of a
+bringup run on commit 82ba2a5 with the tx bench's weights at ss added, and the last on
+the ss set that the lane bench wrote on commit e09b5c2, trained again with
+`python3 -m rospam.bringup plots` (outside CI, schematic, model estimate). The row is the smaller margin of two trainings at the logic's own points:
+with the aggressors aligned the logic trains ck_sel 0, dly 13 (0.148 / 0.137 UI), and at
+the worst pair of the window (both aggressors 50 ps early) ck_sel 3, dly 19 (0.166 /
+0.071 UI), one code after the model's best code there.
+
+Two changes were tried and not kept. Judging each FFE weight on the mid slicer's inner
+eye chose ffe 1 at the worst pair (0 / 0 UI). Threshold insets of 6, 8 and 10 codes in
+the fine search moved the worst-pair point to the model's best code at an inset of 8
+(0.121 / 0.117 UI) but left the tt point where it was, and the earlier of two middle
+codes lost the aligned point's left side (0.102 UI).
 
 ## Cause
 
-Three terms close the eye at 1e-12. Aggressors whose pads switch with the victim's TX
-edges take about 0.07 UI each side. The three slicers of a bank sample up to 46 ps apart,
-because slicer_n's aperture follows its input level, which takes about 0.04 UI. The
-worst pair in the skew window takes a further 0.02 to 0.03 UI. The FFE gives back most of
-it, but the logic chooses w = 1/24, where its mid slicers' few-word error-free window is
-widest, while the model's best code at ss needs w = 3/24 (0.126 / 0.125 UI at nominal
-weight). The tap at the pad is about three quarters of its nominal weight at ss, since
-the FFE legs are fixed shares of the nominal segment. The logic's trained point then
-misses the eye at 1e-12, whose slow side is narrower than the few-word window.
+The model's best code at the worst pair has 0.117 UI, below the limit before any
+training loss. The six slicers' instants spread over about 0.12 UI at the trained code
+(doc/plots/bathtub_ss.png), because the three slicers of a bank sample up to 46 ps apart
+and the two banks' clock edges differ. The FFE's largest code is 0.095 at ss, not its
+nominal 0.125, since its legs are fixed shares of the nominal segment. The logic's
+few-word window runs past the eye at 1e-12 on the late side, so its point at the worst
+pair is one code late.
 
 ## Next changes
 
-- FFE legs that follow the impedance code, so the tap holds its nominal weight.
-- An FFE choice judged on the inner eye, as the fine search is.
 - A per-slicer clock trim set by training, to remove the aperture spread.
+- FFE legs that follow the impedance code, so the tap holds its nominal weight.
