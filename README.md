@@ -32,11 +32,15 @@ waits on a longer stack and the forwarded clock's periods are even.
 The driver has a one-tap FFE. Each segment's fixed leg is split into a base leg and FFE
 legs of 1/24 and 2/24 of the nominal segment conductance, and ffe[1:0] selects which FFE
 legs follow the previous symbol, inverted, instead of the present one. The output
-impedance therefore does not depend on the weight w = ffe / 24. The previous symbol comes
+impedance therefore does not depend on the weight w, nominally ffe / 24. Calibration
+rescales the rest of each segment but not the FFE legs, so the weight follows the corner:
+the tx bench measures 0.030, 0.063 and 0.095 for ffe 1 to 3 at ss, and the model takes
+the weights that bringup measures at each corner. The previous symbol comes
 from three more mux4q fed the segment words rotated by one slot, on the same p phases.
 The pre-driver delays the base legs behind the code legs, which holds the pad's peak
 slope to about 11 V/ns at ss, so the byte's neighbours see less crosstalk. The logic's
-training chooses w, and `ROSPAM_FFE_MAX=0` in the environment holds it at 0 for a lane
+training chooses w, keeping the larger of two weights whose error-free windows tie, and
+`ROSPAM_FFE_MAX=0` in the environment holds it at 0 for a lane
 run without the tap.
 
 Leaf cells are xschem schematics in cells/ (a few large regular ones are still written by
