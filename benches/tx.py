@@ -516,7 +516,8 @@ def single_bit_edges(time, pad, symbols, ideal):
     return delays, indices, classes, latency, levels
 
 
-def data_figures(time, table, vdd, symbols, codes, timing):
+def launch_instants(time, table, vdd, symbols, timing):
+    """Every mux window, those that show the pattern, and each symbol's ideal launch."""
     rows = serialised(time, table, vdd)
     start = align(rows[:, 3].astype(int), symbols)
     shown = rows[start:start + len(symbols)]
@@ -528,6 +529,12 @@ def data_figures(time, table, vdd, symbols, codes, timing):
     ideal = first + slots[0] * UI + UI * numpy.arange(len(symbols))
     if numpy.any(shown[:, 0] <= ideal) or numpy.any(shown[:, 0] - ideal > PHASE_PERIOD):
         raise MeasureError("the mux windows do not follow the bench phases one symbol a slot")
+    return rows, shown, ideal
+
+
+def data_figures(time, table, vdd, symbols, codes, timing):
+    rows, shown, ideal = launch_instants(time, table, vdd, symbols, timing)
+    slots = shown[:, 2].astype(int)
 
     delays, indices, classes, latency, levels = single_bit_edges(time, table["v(txpad)"], symbols, ideal)
     edge_slots = [slots[index] for index in indices]
