@@ -16,7 +16,7 @@ from rospam import lane, replica, spice  # noqa: E402
 from rospam.measure import MeasureError, crossings  # noqa: E402
 
 UI           = tx.UI
-TIME_STEP    = 25e-12
+TIME_STEP    = 12.5e-12
 
 # The first window opens up to 2.9 ns after the word launch and the pad follows about
 # 2.2 ns later at ss, so the run ends that long after the last symbol's launch.
@@ -122,7 +122,10 @@ def deck(where, codes, timing, symbols):
     outside = dict(zip(ports, slices[0].split()[1:-1]))
 
     lines = ["* skew bench, two neighbouring data slices", spice.preamble(where), ""] + subcircuit + [""]
-    lines += [f"vhigh high 0 {vdd}", f"vtxd vdd_txd 0 {vdd}", ""]
+    # The supplies ramp from zero as in the lane, because the operating point of two
+    # slices with mismatch took Newton 10,000 iterations and gmin and source stepping at ff.
+    supply = f"pwl(0 0 {lane.SUPPLY_RAMP * 1e9:.3f}n {vdd})"
+    lines += [f"vhigh high 0 {supply}", f"vtxd vdd_txd 0 {supply}", ""]
     lines += [line for line in side if line not in slices] + [""]
 
     # the byte's ck_phase, run and balance gates, then one pitch on to the neighbour
@@ -140,7 +143,7 @@ def deck(where, codes, timing, symbols):
     probes = [VICTIM_PAD, NEIGHBOUR_PAD] + [f"v({node})" for tap in taps.values() for node in tap.values()]
     probes += [f'"xtxd.q{bit}[{slot}]"' for bit in "ml" for slot in range(4)]
     lines += [".options klu", ".control", "save " + " ".join(probes), "set wr_singlescale", "set wr_vecnames",
-              "option numdgt=7", f"tran {TIME_STEP * 1e12:g}p {stop * 1e9:.3f}n", "wrdata skew.txt " + " ".join(probes),
+              "option numdgt=7", f"tran {TIME_STEP * 1e12:g}p {stop * 1e9:.3f}n uic", "wrdata skew.txt " + " ".join(probes),
               "rusage all", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", probes
 
@@ -275,6 +278,7 @@ def package_skew():
 # ----------------------------------------------------------------------------
 
 def figures(time, table, vdd, timing):
+    """Skew figures; the pad skew holds the run's pitch between the two taps, shown alone as well."""
     victim_taps = [column(table, probe) for probe in tap_probes("victim")]
     neighbour_taps = [column(table, probe) for probe in tap_probes("neighbour")]
     phases = dict(table, **dict(zip(tx.PHASE_NETS, victim_taps)))
