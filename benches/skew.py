@@ -15,39 +15,43 @@ import tx  # noqa: E402
 from rospam import lane, replica, spice  # noqa: E402
 from rospam.measure import MeasureError, crossings  # noqa: E402
 
-UI           = tx.UI
-TIME_STEP    = 12.5e-12
+UI                  = tx.UI
+
+# Halving the step from 12.5 ps moved no pad edge by more than 1.1 ps in a mismatch
+# sample at ss; from 25 ps it moved them by up to 5.8 ps.
+TIME_STEP           = 12.5e-12
 
 # The first window opens up to 2.9 ns after the word launch and the pad follows about
 # 2.2 ns later at ss, so the run ends that long after the last symbol's launch.
-EDGE_TAIL    = 5.5e-9
+EDGE_TAIL           = 5.5e-9
 
 # Both slices take the same words: a walk over the single-bit transitions, nine
 # symbols long so that each repeat moves every transition into the next slot.
-WALK         = [0, 1, 2, 3, 0, 3, 2, 1, 0]
-WORDS        = 3
-SYMBOLS      = numpy.array((WALK * WORDS)[:8 * WORDS], dtype=int)
+WALK                = [0, 1, 2, 3, 0, 3, 2, 1, 0]
+WORDS               = 3
+SYMBOLS             = numpy.array((WALK * WORDS)[:8 * WORDS], dtype=int)
 
 # A byte's data slices share one ck_phase, one ser_div and one run of the p phases.
 # tx_dq.sp draws them inside the slice, so the deck takes them out of it once: the
 # victim sits where tx_dq puts its slice, at the far end of the run, and the
 # neighbour one DQ pitch further on.
-TX_DQ        = spice.ROOT / "spice" / "tx_dq.sp"
-SHARED       = re.compile(r"(xphase|rw_p\d+_\d+|cw_p\d+_\d+|xbal\d+[pn])")
-FAR_ENDS     = [f"{phase}_end" for phase in tx.PHASES]
-BYTE         = "byte_"
-VICTIM_PAD   = "v(txpad)"
-NEIGHBOUR_PAD = "v(txpadn)"
-DQS          = 16
-PITCH_UM     = tx.RUN_LENGTH / DQS
-PITCH_FF     = tx.RUN_FF / DQS
+TX_DQ               = spice.ROOT / "spice" / "tx_dq.sp"
+SHARED              = re.compile(r"(xphase|rw_p\d+_\d+|cw_p\d+_\d+|xbal\d+[pn])")
+FAR_ENDS            = [f"{phase}_end" for phase in tx.PHASES]
+BYTE                = "byte_"
+VICTIM_PAD          = "v(txpad)"
+NEIGHBOUR_PAD       = "v(txpadn)"
+DQS                 = 16
+PITCH_UM            = tx.RUN_LENGTH / DQS
+PITCH_FF            = tx.RUN_FF / DQS
 
 # Package: each trace of a byte is routed to the byte's length within LENGTH_TOLERANCE,
-# so two neighbours differ by up to twice that. Delay per mm is the inner line's phase
-# delay at the Nyquist frequency, its neighbours quiet.
-PACKAGE      = spice.ROOT / "spice" / "chan_pkg.sp"
+# so two neighbours differ by up to twice that. At the inner line's phase delay at the
+# Nyquist frequency, its neighbours quiet (about 9.1 ps per mm in chan_pkg.sp), 0.1 mm
+# keeps the package's share under 2 ps, small beside the slices' own.
+PACKAGE             = spice.ROOT / "spice" / "chan_pkg.sp"
 LENGTH_TOLERANCE_MM = 0.1
-NYQUIST      = 1e9
+NYQUIST             = 1e9
 
 
 # ----------------------------------------------------------------------------

@@ -128,6 +128,25 @@ def test_a_garbled_table_fails(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Slices on the byte's phases
+# ----------------------------------------------------------------------------
+
+def test_the_slice_takes_its_phases_at_the_far_ends():
+    ports, own, shared = skew.split_slice(skew.TX_DQ.read_text())
+    lines, slice_ports = skew.slice_subcircuit(ports, own)
+    assert [words[0] for words in shared].count("xphase") == 1
+    assert slice_ports[-4:] == skew.FAR_ENDS
+    assert not {"ck0", "p0", "p180", "sel[0]"} & set(slice_ports)
+    assert lines[0].startswith(".subckt tx_dq_slice") and lines[-1] == ".ends tx_dq_slice"
+
+
+def test_a_slice_line_on_the_near_end_fails():
+    text = skew.TX_DQ.read_text().replace("xserm dm[7]", "xserm p90_1 dm[6]", 1)
+    with pytest.raises(ValueError):
+        skew.split_slice(text)
+
+
+# ----------------------------------------------------------------------------
 # Phase run
 # ----------------------------------------------------------------------------
 

@@ -119,6 +119,7 @@ the schematic.
 | a, b, c skew at the driver gates | 0.89 ps | ss | at most 10 ps | tx bench |
 | ser2 setup / hold to its mux window | 394 / 651 ps | ss / ff | at least 300 ps | tx bench |
 | ck_phase shift error, sel 1 to 3 | 22.0 ps | ff | at most 40 ps | tx bench |
+| Neighbour's launch skew at the pads, with 0.2 mm of package length mismatch | 49.2 ps | ss, sample 2 | at most 50 ps | skew bench, 8 fixed-seed mismatch samples at ss and ff, run outside CI on 8c68830 |
 | Delay line largest step / range | 23.7 ps at ss / 288 ps at ff | | at most 25 / at least 240 ps | delay_line bench |
 | Duty-cycle error at the slicer clocks | 9.07 ps | ff | at most 10 ps | delay_line bench |
 | Slicer offset after trim | 2.73 mV | ff, sample 28 | at most 10 mV | slicer bench |
