@@ -364,7 +364,9 @@ each fault, its fix and the test or run that covers it.
        a few-word error-free window runs past the eye at 1e-12 on its slow side.
      - Costs margin
      - The fine search runs on the inner eye, with every threshold moved 4 codes above
-       and then below its centre, and takes the middle of both windows.
+       and then below its centre, and takes the middle of both windows. The model's
+       front end frames a bank's three slicers on one clock edge, as the deserialisers
+       do, so no framing split cuts the window.
      - bringup's training_loss row; the logic bench's lopsided-eye case
      - Yes; both rows pending
    * - R28
@@ -404,8 +406,10 @@ each fault, its fix and the test or run that covers it.
      - Hides a margin loss
      - A row for the neighbour's launch skew over a fixed-seed mismatch run at ss and
        ff, plus the package's length mismatch.
-     - Not built
-     - No; listed in signoff/pending
+     - Skew bench: two neighbouring data slices on one byte's p phases, 8 fixed-seed
+       samples at ss and ff (49.2 ps at ss, outside CI); its phase run carries one
+       slice's gates only, which signoff/pending lists
+     - Yes
    * - R33
      - With the FFE each ser2 output is read by the main mux and by the post-tap mux in
        the next slot, so the hold counted after one window is no longer the hold.
