@@ -720,7 +720,8 @@ def main(argv=None):
         if arguments.bench == "lane":
             bringup_figures = figures
             timing = dict(settings["timing"], aggressor_delay_ns=params["aggressor_delay_s"] * 1e9,
-                          aggressor_edges=params["aggressor_edges"])
+                          aggressor_edges=params["aggressor_edges"],
+                          aggressor_ffe_weight=model.ffe_weight(params, codes["ffe"]))
             figures = lane.run_lane({"codes": codes, "timing": timing}, params, arguments.plot)
             for name, value in bringup_figures.items():
                 figures["bringup_analysis_s" if name == "analysis_s" else name] = value

@@ -56,6 +56,19 @@ def shaped_pwl(start, period, values, edges):
     return " ".join(f"{time * 1e9:.5f}n {volts:.4f}" for time, volts in points)
 
 
+def ffe_levels(pattern, weight, vdd):
+    """Pad levels of a PAM4 stream behind a driver with a post-tap of weight w.
+
+    A share w of the driver follows the previous symbol inverted, so level k is
+    vdd / 3 ((1 - w) x_k + w (3 - x_(k-1))), with level 0 before the stream.
+    """
+    if not 0 <= weight < 0.5:
+        raise ValueError(f"FFE weight {weight} is outside [0, 0.5)")
+    levels = numpy.asarray(pattern, dtype=float)
+    previous = numpy.concatenate([[0.0], levels[:-1]])
+    return list(vdd / 3 * ((1 - weight) * levels + weight * (3 - previous)))
+
+
 def breakpoints(times, shape, resolution=0.01, longest=20e-12):
     """The shape's points kept before it moves by resolution or longest passes, corners included."""
     times, shape = numpy.asarray(times, dtype=float), numpy.asarray(shape, dtype=float)
@@ -167,17 +180,17 @@ def deck(where, codes, timing, symbols, aggressors, extra=()):
     lines += transmit_side(vdd, codes, timing, symbols)
     lines.append("")
 
-    # aggressors: PAM4 sources behind 50 ohm with the victim transmitter's edges at the
-    # corner; a quiet aggressor needs none
+    # aggressors: PAM4 sources behind 50 ohm with the victim transmitter's edges and FFE
+    # weight at the corner; a quiet aggressor needs neither
     for index, pattern in enumerate(aggressors, start=1):
-        volts = [vdd * level / 3 for level in pattern]
         start = first + timing["aggressor_delay_ns"] * 1e-9
-        if len(set(volts)) == 1:
-            source = f"dc {volts[0]:.4f}"
-        elif "aggressor_edges" in timing:
+        if len(set(pattern)) == 1:
+            source = f"dc {vdd * pattern[0] / 3:.4f}"
+        elif "aggressor_edges" in timing and "aggressor_ffe_weight" in timing:
+            volts = ffe_levels(pattern, timing["aggressor_ffe_weight"], vdd)
             source = f"pwl({shaped_pwl(start, UI, volts, timing['aggressor_edges'])})"
         else:
-            raise ValueError("switching aggressors need the transmitter's edges at the corner")
+            raise ValueError("switching aggressors need the transmitter's edges and FFE weight at the corner")
         lines += [f"va{index} agg{index}_s 0 {source}",
                   poly(f"ra{index}", f"agg{index}_s", f"txa{index}", 50),
                   f"xpa{index} txa{index} vdd_agg 0 pad_esd",

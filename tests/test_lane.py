@@ -45,8 +45,22 @@ def test_switching_aggressors_need_the_transmitter_edges():
     quiet = [numpy.zeros(len(symbols), dtype=int)] * 2
     assert "va1 agg1_s 0 dc 0.0000" in lane.deck(where, codes, timing, symbols, quiet)[0]
     edges = {"rising": [[-20e-12, 20e-12], [0.0, 1.0]], "falling": [[-20e-12, 20e-12], [0.0, 1.0]]}
-    text = lane.deck(where, codes, dict(timing, aggressor_edges=edges), symbols, aggressors)[0]
+    with pytest.raises(ValueError):
+        lane.deck(where, codes, dict(timing, aggressor_edges=edges), symbols, aggressors)
+    text = lane.deck(where, codes, dict(timing, aggressor_edges=edges, aggressor_ffe_weight=0.1), symbols,
+                     aggressors)[0]
     assert "va1 agg1_s 0 pwl(" in text and "va2 agg2_s 0 pwl(" in text
+
+
+def test_aggressor_levels_carry_the_post_tap():
+    vdd = 1.8
+    assert lane.ffe_levels([0, 3, 3, 0], 0.0, vdd) == pytest.approx([0.0, 1.8, 1.8, 0.0])
+    # w = 0.1: a step to 3 lands w of the swing above its settled level, a fall as far below
+    assert lane.ffe_levels([0, 3, 3, 0, 0], 0.1, vdd) == pytest.approx([0.18, 1.8, 1.62, 0.0, 0.18])
+    assert lane.ffe_levels([1, 2], 0.05, vdd)[1] == pytest.approx(0.6 * (0.95 * 2 + 0.05 * 2))
+    for weight in (-0.01, 0.5):
+        with pytest.raises(ValueError):
+            lane.ffe_levels([0, 3], weight, vdd)
 
 
 def test_signed_trim_codes():
