@@ -241,13 +241,13 @@ pad level with the first good word 14.1 to 15.1 ns after the wake.
 
 Sign-off plants three deliberate test bugs, each a patch in tests/faults/ applied to a
 copy of the project, and expects a row to fail on it. A padding capacitor in pad_esd
-sized at tt must fail the channel bench's pad capacitance at ff. Pull-up switches in
-zq_rep's copies drawn with twice the driver's mult must fail the bringup bench's pull-up
-impedance. The patch was remade for the replica with the FFE legs, and a bringup run of
-the patched copy at tt outside CI calibrated zpu 9 and 57.4 ohm. A calibration loop that
-reads cal_cmp the same way with its inputs swapped must fail the logic bench's bring-up
-on a time-out. The circuit fault that moves a row of the model is not planted yet,
-because the row it aims at, the timing margin at ss, is not met.
+sized at tt must fail the channel bench's pad capacitance at ff. An input pair in
+slicer_n drawn with the LVT device must fail the model's left timing margin at ss. The
+pair moves the mid and high slicers' apertures 16 to 23 ps earlier, and with the logic
+trained around them the left margin is 0.067 UI against 0.12 (bringup bench on a
+patched copy at ss outside CI, schematic, against 0.148 UI without the slip). A calibration loop that reads
+cal_cmp the same way with its inputs swapped must fail the logic bench's bring-up on a
+time-out.
 
 ## 4 Use
 
@@ -280,7 +280,9 @@ the three lane runs, each of which repeats its corner's bring-up before the whol
 and 14.4 minutes for the three planted faults. `signoff run` with -j 2 on a clean clone
 of an earlier commit, with the present logic but before the ck_rx and deser4 mends and
 the zq_rep fault, took 73.8 minutes (SIGNOFF OPEN) while six other single-threaded jobs
-shared the machine. The zq_rep fault adds three bring-up runs of 5 to 10 CPU-minutes.
+shared the machine. Both runs predate the slicer_n fault, which took the place of a
+zq_rep fault costing three bring-up runs of 5 to 10 CPU-minutes. The slicer_n fault
+judges a row held at ss only, and CI has not been timed with it yet.
 
 ## 5 Open items
 
