@@ -155,55 +155,62 @@ byte whose DQs share one launch never sees and which holds no limit. A lane run 
 
 The margin at ss is built up term by term in the table below. Each line adds one term to
 the line above and gives the margin each side at the model's own best code. The
-parameter set comes from a bringup run at ss outside CI on commit 6a52727 (schematic,
-model estimate), whose logic trained ck_sel 0, dly 16 and w = 1/24. Its second training,
-at the worst pair, ran with the FFE held off, a slip in bringup that was mended after
-that run, so only the aligned training's point is given here.
+parameter set is the one that the lane bench wrote at ss on commit 309ce83 outside CI
+(schematic, model estimate). Its FFE weights are those the tx bench's tap deck measured at
+the calibrated codes: 0.030, 0.063 and 0.095 for ffe 1 to 3.
 
 | Term added | Left / right margin at ss |
 |---|---|
-| Victim alone: ISI, level steps, duty-cycle error, jitter and noise, no aperture, slot error or offset, FFE off | 0.144 / 0.167 UI |
-| Two aggressors switching with the victim, their pads' edges those of the victim's TX | 0.074 / 0.084 UI |
-| The six slicers' apertures as measured (13.1 to 49.3 ps after their clock edge, 46 ps spread in a bank) | 0.035 / 0.034 UI |
-| TX slot errors and slicer offsets as measured | 0.034 / 0.034 UI |
-| Aggressors at the worst pair in the +-50 ps window (-50 and -45 ps) | 0.008 / 0.018 UI |
-| FFE at the trained w = 1/24 (worst pair -45 and -40 ps) | 0.059 / 0.078 UI |
-| The same at w = 2/24 and at w = 3/24, nominal weights | 0.116 / 0.122 and 0.126 / 0.125 UI |
-| The logic's trained point with the aggressors aligned, w = 1/24 | 0 / 0 UI |
+| Victim alone: ISI, level steps, duty-cycle error, jitter and noise, no aperture, slot error or offset, FFE off | 0.145 / 0.164 UI |
+| Two aggressors switching with the victim, their pads' edges those of the victim's TX | 0.083 / 0.072 UI |
+| The six slicers' apertures as measured (2.3 to 49.3 ps after their clock edge, 46 ps spread in a bank) | 0.032 / 0.037 UI |
+| TX slot errors and slicer offsets as measured | 0.032 / 0.036 UI |
+| Aggressors at the worst pair in the +-50 ps window (both 50 ps early) | 0.019 / 0.009 UI |
+| FFE at ffe 1, 2 and 3, each at its own worst pair | 0.063 / 0.046, 0.093 / 0.098 and 0.121 / 0.117 UI |
+| The logic's point, trained with the aggressors aligned (ck_sel 0, dly 13, ffe 3), aligned | 0.148 / 0.137 UI |
+| The logic's point, trained at the worst pair (ck_sel 3, dly 19, ffe 3), at that pair | 0.166 / 0.071 UI |
 | Limit | 0.120 UI |
 
-A bringup run at ss on commit 82ba2a5, after that slip was mended, gave the same aligned
-point (0 / 0 UI, the model's best code 0.087 UI). Its training at the worst pair (-50 and
--45 ps) chose a larger weight, and there the logic's point had 0.160 / 0.095 UI and the
-model's best code 0.127 UI.
+The row is the smaller of the two trainings' margins each side, 0.148 / 0.071 UI, so its
+left side is met and its right side is not. The logic chose ffe 3 in both trainings. At
+the worst pair even the model's best code has only 0.117 UI each side, since the six
+trained instants spread over about 0.12 UI (doc/plots/bathtub_ss.png, drawn at that pair
+with the worst-pair training's instants) and the largest tap is 0.095 where 0.125 was
+planned. The worst-pair training lands one code after the model's best code, because the
+few-word error-free window runs past the eye at 1e-12 on its late side. The stress figure,
+both aggressors at one common phase anywhere in the UI, is 0.071 UI at 320 ps.
 
-The row is not met. The aperture spread and the aggressors cost the most. At the nominal
-w = 3/24 the model's best code clears the limit, but the tx bench measures the tap at
-about three quarters of its nominal weight at ss, and the logic chose w = 1/24 because its FFE search
-judges the mid slicers' few-word error-free window, which is widest there. The logic's
-point then lies outside the eye at 1e-12, since its fine search centres a few-word window
-that runs past the eye at 1e-12 on its slow side. The worst-case contours
-(doc/plots/bathtub_ss.png) show the three eyes at 1e-12 from about 10.80 to 11.08 UI
-after the launch, at the worst pair and w = 1/24, with the six trained instants between
-11.00 and 11.13 UI.
+The same sets at the other corners, trained again with `python3 -m rospam.bringup plots`,
+give these margins at the logic's points (model estimate, schematic sets).
 
-The FFE's effect on the transistor lane at ss was measured on the FFE's own branch,
-before the aggressor edges and the measured model terms were merged (lane bench outside
-CI, schematic). At the trained w = 1/24 the lane had 0 errors in 272 bits and a worst eye
-of 125.5 mV and 0.535 UI. With w held at 0 (`ROSPAM_FFE_MAX=0`) it had 2 errors and
-103.4 mV and 0.470 UI, because the base legs' delayed switching that holds the pad slope
-to 12.5 V/ns also widens each edge. Before the slope control and the FFE the ss eye was
-112.1 mV and 0.585 UI.
+| Corner | Trained ck_sel, dly, ffe | Margin, left / right | Model's best code, worst pair | Training loss | FFE weights, ffe 1 to 3 |
+|---|---|---|---|---|---|
+| tt | 2, 18, 3 | 0.237 / 0.129 UI | 0.175 UI | 0.062 UI | 0.041, 0.083, 0.124 |
+| ss | 0, 13, 3 | 0.148 / 0.071 UI | 0.117 UI | 0.046 UI | 0.030, 0.063, 0.095 |
+| ff | 0, 19, 3 | 0.264 / 0.124 UI | 0.221 UI | 0.098 UI | 0.053, 0.107, 0.161 |
+
+The FFE's effect on the transistor lane at ss (lane bench outside CI, schematic): at the
+trained ffe 3 the lane had 0 errors in 272 bits and a worst eye of 157.7 mV and 0.575 UI
+(commit 309ce83). With the FFE held off (`ROSPAM_FFE_MAX=0`, commit e09b5c2, whose lane
+differs only in the aggressors' weight, which is 0 there) it trained dly 16 and had 2
+errors in 272 bits and a worst eye of 100.3 mV and 0.475 UI, because the base legs'
+delayed switching that holds the pad slope to 12.5 V/ns also widens each edge.
+
+In the lane each aggressor's source steps between the levels of a driver with the
+trained FFE weight, with the edge shape of the victim's pad measured with the FFE off.
+The victim's own pad edges with the FFE on are steeper: at ss its steepest rise and fall
+are 8.0 and 10.7 V/ns against 6.6 and 8.6 V/ns at aggressor 1's pad, and at tt 12.2 and
+16.0 against 8.8 and 13.2 V/ns, which signoff/pending lists.
 
 The received eyes at tt (doc/plots/eye_tt.png) and ss (doc/plots/eye_ss.png) were drawn
-by the lane's plot function from saved lane runs of commit adac060,
-before the FFE, and were not redrawn. The model's worst-case contours at ss and the
-training trace at ss (doc/plots/training_ss.png) come from the bringup run of the budget
-above, the trace by `python3 -m rospam.bringup bringup --trace-plot`: the logic's codes
-for DQ 0 while it calibrates on the replica tables and trains on the model, scanning the
-delay line at each TX phase and FFE weight, then the thresholds, then the fine delay with
-the thresholds moved 4 codes above and below their centres. The channel's loss and pulse
-response (doc/plots/channel_loss.png) come from the channel bench's --plot option at tt.
+by the lane's plot function in the lane runs of commit 309ce83 outside CI. The
+worst-case contours at ss and the training trace at ss (doc/plots/training_ss.png) were
+drawn by `python3 -m rospam.bringup plots --set` from the ss set above: the trace shows
+the logic's codes for DQ 0 while it calibrates on the replica tables and trains on the
+model, scanning the delay line at each TX phase and FFE weight, then the thresholds,
+then the fine delay with the thresholds moved 4 codes above and below their centres.
+The channel's loss and pulse response (doc/plots/channel_loss.png) come from the channel
+bench's --plot option at tt.
 
 ### 3.1 Runs outside CI
 
