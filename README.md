@@ -84,58 +84,63 @@ times and peak slopes.
 The table gives the figures of the benches that CI runs, each at its own corner, and
 names the run and the view. No layout is extracted yet, so every transistor figure comes
 from the schematic netlists with estimated parasitics. The bringup and lane figures come
-from the lane bench (`python3 -m rospam.bringup lane`) in the clean-clone CI run of the
-committed design at each corner. Runs of the same command outside signoff, with the kit
-headers of the three corners, gave the same figures except the analysis times, which
-depend on the load of the machine.
+from the lane bench (`python3 -m rospam.bringup lane`) in the clean-clone CI run of
+commit 51f1bdf at each corner. Runs of the same command outside signoff on commit
+309ce83, with the kit headers of the three corners, gave the same figures except the
+analysis times, which depend on the load of the machine.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
 | PRBS7 bits compared | 256 | 272 | 272 | at least 254 | lane bench, schematic |
 | Bit errors | 0 | 0 | 0 | 0 | lane bench, schematic |
-| Worst eye at the slicer inputs, height | 118.4 mV | 112.1 mV | 112.6 mV | at least 60 mV at ss | lane bench, schematic |
-| Worst eye at the slicer inputs, width | 0.675 UI | 0.585 UI | 0.685 UI | at least 0.40 UI at ss | lane bench, schematic |
-| Model eye on the lane's pattern, height | 116.2 mV | 113.0 mV | 115.4 mV |  | lane bench, model |
-| Model eye on the lane's pattern, width | 0.695 UI | 0.630 UI | 0.700 UI |  | lane bench, model |
-| Model against transistors, height | 1.9 % | 0.8 % | 2.5 % | at most 20 % | lane bench, model and schematic |
-| Model against transistors, width | 3.0 % | 7.7 % | 2.2 % | at most 20 % | lane bench, model and schematic |
-| Data path energy with termination | 10.40 pJ/bit | 8.93 pJ/bit | 12.15 pJ/bit | at most 24 pJ/bit at tt | lane bench, schematic |
-| Forwarded-clock path power | 46.6 mW | 42.2 mW | 52.6 mW | reported | lane bench, schematic |
-| Compared latency, first bank | 12 | 8 | 11 |  | lane bench, model timing |
-| Kit device instances in the lane deck | 3106 | 3106 | 3106 |  | lane bench |
-| ngspice transient analysis, lane | 917 s | 834 s | 1140 s |  | lane bench, CI run on 8 cores |
-| ngspice transient analysis, bringup's runs | 307 s | 282 s | 429 s |  | lane bench, CI run on 8 cores |
-| Driver pull-up impedance at the calibrated codes | 49.73 ohm | 49.77 ohm | 50.23 ohm | 45 to 55 ohm | bringup bench, schematic, CI run |
-| Driver pull-down impedance at the calibrated codes | 49.39 ohm | 49.79 ohm | 50.25 ohm | 45 to 55 ohm | bringup bench, schematic, CI run |
-| Level mismatch ratio, trimmed (untrimmed) | 0.992 (0.984) | 0.996 (0.989) | 0.989 (0.986) | at least 0.96 | bringup bench, schematic, CI run |
-| Timing margin each side of the trained point at 1e-12 | 0 / 0 UI | 0 / 0 UI | 0 / 0 UI | at least 0.12 UI at ss | bringup bench, model estimate, CI run |
-| Calibrated zpu, zpd, trim1, trim2 | 15, 14, +1, +0 | 27, 28, +1, +0 | 6, 3, +1, +0 | | logic on the model |
-| Trained ck_sel, dly, bank_swap | 3, 13, 1 | 0, 16, 0 | 1, 14, 0 | | logic on the model |
+| Worst eye at the slicer inputs, height | 181.8 mV | 157.7 mV | 123.3 mV | at least 60 mV at ss | lane bench, schematic |
+| Worst eye at the slicer inputs, width | 0.640 UI | 0.575 UI | 0.685 UI | at least 0.40 UI at ss | lane bench, schematic |
+| Model eye on the lane's pattern, height | 159.0 mV | 158.1 mV | 112.9 mV |  | lane bench, model |
+| Model eye on the lane's pattern, width | 0.695 UI | 0.635 UI | 0.735 UI |  | lane bench, model |
+| Model against transistors, height | 12.5 % | 0.2 % | 8.4 % | at most 20 % | lane bench, model and schematic |
+| Model against transistors, width | 8.6 % | 10.4 % | 7.3 % | at most 20 % | lane bench, model and schematic |
+| Data path energy with termination | 11.00 pJ/bit | 9.40 pJ/bit | 12.80 pJ/bit | at most 24 pJ/bit at tt | lane bench, schematic |
+| Forwarded-clock path power | 49.0 mW | 43.5 mW | 54.6 mW | reported | lane bench, schematic |
+| Compared latency, first bank | 12 | 6 | 11 |  | lane bench, model timing |
+| Kit device instances in the lane deck | 3534 | 3534 | 3534 |  | lane bench |
+| ngspice transient analysis, lane | 1258 s | 1305 s | 1490 s |  | lane bench, CI run on 8 cores |
+| ngspice transient analysis, bringup's runs | 328 s | 318 s | 790 s |  | lane bench, CI run on 8 cores |
+| Driver pull-up impedance at the calibrated codes | 49.73 ohm | 49.78 ohm | 50.24 ohm | 45 to 55 ohm | bringup bench, schematic, CI run |
+| Driver pull-down impedance at the calibrated codes | 49.38 ohm | 49.79 ohm | 50.70 ohm | 45 to 55 ohm | bringup bench, schematic, CI run |
+| Level mismatch ratio, trimmed (untrimmed) | 0.992 (0.984) | 0.996 (0.988) | 0.988 (0.988) | at least 0.96 | bringup bench, schematic, CI run |
+| Timing margin left / right of the trained point at 1e-12 | 0.237 / 0.129 UI | 0.148 / 0.071 UI | 0.264 / 0.124 UI | at least 0.12 UI at ss | bringup bench, model estimate, CI run |
+| Training loss against the model's best code | 0.062 UI | 0.046 UI | 0.098 UI | at most 0.02 UI, open | bringup bench, model estimate, CI run |
+| Calibrated zpu, zpd, trim1, trim2 | 15, 14, +1, +0 | 27, 28, +1, +0 | 6, 3, +0, +0 | | logic on the model |
+| Trained ck_sel, dly, bank_swap, ffe | 2, 18, 1, 3 | 0, 13, 0, 3 | 0, 19, 0, 3 | | logic on the model |
 
 The block benches' figures below are the worst over tt, ss and ff (30 fixed-seed
-mismatch samples a corner for the slicer offset) from the same clean-clone CI run, all on
-the schematic.
+mismatch samples a corner for the slicer offset, 8 at ss and ff for the launch skew) from
+the same clean-clone CI run, all on the schematic.
 
 | Figure | Worst | At | Limit | Run |
 |---|---|---|---|---|
-| TX slot error at the pad | 1.73 ps | ff | at most 5 ps | tx bench |
-| Forwarded clock period error at the pad | 0.66 ps | ff | at most 10 ps | tx bench |
-| a, b, c skew at the driver gates | 0.89 ps | ss | at most 10 ps | tx bench |
-| ser2 setup / hold to its mux window | 394 / 651 ps | ss / ff | at least 300 ps | tx bench |
-| ck_phase shift error, sel 1 to 3 | 22.0 ps | ff | at most 40 ps | tx bench |
-| Neighbour's launch skew at the pads, with 0.2 mm of package length mismatch | 49.2 ps | ss, sample 2 | at most 50 ps | skew bench, 8 fixed-seed mismatch samples at ss and ff, run outside CI on 8c68830 |
+| TX slot error at the pad | 1.16 ps | ff | at most 5 ps | tx bench |
+| Forwarded clock period error at the pad | 0.55 ps | ff | at most 10 ps | tx bench |
+| a, b, c skew at the driver gates | 1.63 ps | ss | at most 10 ps | tx bench |
+| ser2 setup / hold, counted before the main window and after the post-tap window | 365 / 152 ps | ss / ff | at least 300 ps, hold open | tx bench |
+| ck_phase shift error, sel 1 to 3 | 28.9 ps | ff | at most 40 ps | tx bench |
+| FFE tap weight against ffe / 24 | 0.037 | ff | at most 0.021, open | tx bench |
+| Output resistance at every FFE weight | 49.8 to 52.7 ohm | tt, ff | 45 to 55 ohm | tx bench |
+| TX pad's steepest rise / fall | 8.23 / 10.89 V/ns | ss | at most 12.5 V/ns at ss | tx bench |
+| Neighbour's launch skew at the pads, with 0.2 mm of package length mismatch | 49.2 ps | ss, sample 2 | at most 50 ps | skew bench |
 | Delay line largest step / range | 23.7 ps at ss / 288 ps at ff | | at most 25 / at least 240 ps | delay_line bench |
 | Duty-cycle error at the slicer clocks | 9.07 ps | ff | at most 10 ps | delay_line bench |
-| Slicer offset after trim | 2.73 mV | ff, sample 28 | at most 10 mV | slicer bench |
-| Slicer offset before trim, sigma | 7.42 mV | tt | reported | slicer bench |
-| deser4 setup / hold with a 10 mV input | 241 / 55.2 ps | ss / ff | at least 100 / 50 ps | slicer bench |
-| Slicer kickback onto thr_dac | 1.49 mV | ff | at most 2 mV | slicer bench |
-| Slicer aperture skew | 32.2 ps | ss | at most 10 ps, open | slicer bench |
+| Slicer offset after trim | 2.67 mV | ff, sample 18 | at most 10 mV | slicer bench |
+| Slicer offset before trim, sigma | 8.71 mV | tt | reported | slicer bench |
+| deser4 setup / hold with a 10 mV input | 224 / 52.9 ps | ss / ff | at least 100 / 50 ps | slicer bench |
+| Slicer kickback onto thr_dac | 1.67 mV | ff | at most 2 mV | slicer bench |
+| Slicer aperture spread within a bank | 45.8 ps | ss | at most 10 ps, open | slicer bench |
 | Slicer resolve, 10 mV | 526 ps | ss | at most 400 ps, open | slicer bench |
 | Victim loss / weaker crosstalk at 1 GHz | 3.22 dB / -29.9 dB | | at least 3.0 dB / -30 dB | channel bench, package model |
 | Pad capacitance | 205.4 fF | ff | at least 200 fF | channel bench |
-| Logic bench failures over 7 cases; wake to error-free words | 0; 13 word clocks | | 0; at most 16 | logic bench, Icarus, run outside CI on the committed logic |
-| Logic cells (Yosys, sky130hd) | 7,547 | | at most 8,000 | logic bench, run outside CI on the committed logic |
+| Logic bench failures over 8 cases; wake to error-free words | 0; 13 word clocks | | 0; at most 16 | logic bench, Icarus |
+| Logic cells (Yosys, sky130hd) | 7,757 | | at most 8,000 | logic bench |
+| Lopsided-eye training loss | 0.031 UI | | at most 0.02 UI, open | logic bench, Icarus on the model |
 
 The specification holds the PRBS and the ss eye rows on the extracted driver. Until the
 driver's output stage is drawn, CI judges them on the schematic driver with its
@@ -286,15 +291,14 @@ at another corner. `make wake` and `make calibration_mismatch` run the longer be
 outside CI at every corner and `make crossed` the short benches at the crossed corners;
 both leave their output in build/runs/.
 
-A whole CI run (.ci/run on a clean clone of the committed design, 8 cores, nothing else
-on the machine) took 43.6 minutes: 28.8 minutes for the specification rows, most of it in
+A whole CI run (.ci/run on a clean clone of commit 51f1bdf, 8 cores, nothing else on
+the machine) took 51.4 minutes: 43.7 minutes for the specification rows, most of it in
 the three lane runs, each of which repeats its corner's bring-up before the whole lane,
-and 14.4 minutes for the three planted faults. `signoff run` with -j 2 on a clean clone
-of an earlier commit, with the present logic but before the ck_rx and deser4 mends and
-the zq_rep fault, took 73.8 minutes (SIGNOFF OPEN) while six other single-threaded jobs
-shared the machine. Both runs predate the slicer_n fault, which took the place of a
-zq_rep fault costing three bring-up runs of 5 to 10 CPU-minutes. The slicer_n fault
-judges a row held at ss only, and CI has not been timed with it yet.
+and 7.1 minutes for the three planted faults. That is over the 45 minutes planned for
+it, and signoff/pending lists it. `signoff run` with -j 2 on a clean clone of an earlier
+commit, before the FFE, the skew bench and the slicer_n fault, took 73.8 minutes
+(SIGNOFF OPEN) while six other single-threaded jobs shared the machine; it was not
+repeated.
 
 ## 5 Open items
 
