@@ -178,7 +178,7 @@ the calibrated codes: 0.030, 0.063 and 0.095 for ffe 1 to 3.
 
 The row is the smaller of the two trainings' margins each side, 0.148 / 0.071 UI, so its
 left side is met and its right side is not. The logic chose ffe 3 in both trainings. At
-the worst pair even the model's best code has only 0.117 UI each side, since the six
+the worst pair even the model's best code has only 0.121 / 0.117 UI, since the six
 trained instants spread over about 0.12 UI (doc/plots/bathtub_ss.png, drawn at that pair
 with the worst-pair training's instants) and the largest tap is 0.095 where 0.125 was
 planned. The worst-pair training lands one code after the model's best code, because the
