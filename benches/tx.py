@@ -560,7 +560,7 @@ def data_figures(time, table, vdd, symbols, codes, timing):
 
     # ser2 outputs and the thermometer words against the windows that read them
     # The post-tap muxes read the held copies of the segment words in the next slot's
-    # window, and the sampling gates turn off with the words' own window.
+    # window, and the hold latches close with the words' own window.
     setups, holds = [], []
     for slot in range(4):
         for word in SER2_OUTPUTS + ENCODED_WORDS + HELD_WORDS:

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-T {tap_pass.sym    Post-tap sampling gates of one slot} -100 -100 0 0 0.2 0.2 {}
+T {tap_keep.sym    Post-tap hold latches of one slot} -100 -100 0 0 0.2 0.2 {}
 L 4 -60 -40 60 -40 {}
 L 4 60 -40 60 40 {}
 L 4 60 40 -60 40 {}
