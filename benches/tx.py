@@ -23,7 +23,7 @@ WORDS          = 12
 SEGMENTS       = ["a", "b", "c"]
 SER2_OUTPUTS   = ["qm", "ql"]
 ENCODED_WORDS  = ["qa", "qb", "qc", "qmid1", "qmid2"]
-HELD_WORDS     = ["ha", "hb", "hc"]
+POST_TAP_READ  = ["qm", "ql", "qa", "qb", "qc"]
 LEGS           = 6
 ALWAYS_ON_LEG  = 5
 SOURCE_EDGE    = 50e-12
@@ -106,7 +106,7 @@ def pad_load(name, pad):
 
 def lane_probes(codes):
     probes = ["v(txpad)", "v(txck)"] + PHASE_NETS
-    probes += [f'"xtxd.{word}[{slot}]"' for word in SER2_OUTPUTS + ENCODED_WORDS + HELD_WORDS for slot in range(4)]
+    probes += [f'"xtxd.{word}[{slot}]"' for word in SER2_OUTPUTS + ENCODED_WORDS for slot in range(4)]
     probes += [net for nets in gate_nets(codes).values() for net in nets]
     return probes
 
@@ -559,12 +559,12 @@ def data_figures(time, table, vdd, symbols, codes, timing):
             skews.append(max(moments) - min(moments))
 
     # ser2 outputs and the thermometer words against the windows that read them
-    # The post-tap muxes read the held copies of the segment words in the next slot's
-    # window, and the hold latches close with the words' own window.
+    # The post-tap muxes read the segment words, so those words and ser2's outputs are
+    # held from their own window to the end of the next slot's window.
     setups, holds = [], []
     for slot in range(4):
-        for word in SER2_OUTPUTS + ENCODED_WORDS + HELD_WORDS:
-            spans = reading_spans(rows, (slot + 1) % 4 if word in HELD_WORDS else slot, False)
+        for word in SER2_OUTPUTS + ENCODED_WORDS:
+            spans = reading_spans(rows, slot, word in POST_TAP_READ)
             net = table[f'"xtxd.{word}[{slot}]"']
             changes = numpy.concatenate([crossings(time, net, vdd / 2, True), crossings(time, net, vdd / 2, False)])
             changes = changes[(changes > shown[0, 0] - PHASE_PERIOD) & (changes < shown[-1, 1])]

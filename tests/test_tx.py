@@ -183,7 +183,6 @@ GATE_DELAY = 1100e-12
 FIRST      = 40
 SETUP      = 700e-12
 ENCODE     = 120e-12
-HELD       = 350e-12
 SLOT_LAG   = {2: 4e-12}
 B_LAG      = 6e-12
 
@@ -214,10 +213,6 @@ def synthetic_lane(symbols, codes, timing, held=None, encode=None, latency=LATEN
             values = [VDD * (level in levels) for level in shown]
             delay = (encode or {}).get((word, slot), ENCODE)
             table[f'"xtxd.{word}[{slot}]"'] = ramp(time, changes[1:] + delay, values)
-        for word, levels in (("ha", (1, 2, 3)), ("hb", (2, 3)), ("hc", (3,))):
-            values = [VDD * (level in levels) for level in shown]
-            delay = (encode or {}).get((word, slot), HELD)
-            table[f'"xtxd.{word}[{slot}]"'] = ramp(time, changes[1:] + delay, values)
 
     # pad and gates follow the symbols
     moments = ideal[1:] + numpy.array([SLOT_LAG.get(index % 4, 0.0) for index in range(1, count)])
@@ -242,7 +237,7 @@ def test_figures_of_a_synthetic_lane():
     assert result["pad_latency_ps"] == pytest.approx(1600.0, abs=0.05)
     assert result["abc_skew_ps"] == pytest.approx(6.0, abs=0.05)
     assert result["ser2_setup_ps"] == pytest.approx(580.0, abs=0.5)
-    assert result["ser2_hold_ps"] == pytest.approx(650.0, abs=0.5)
+    assert result["ser2_hold_ps"] == pytest.approx(300.0, abs=0.5)
     assert result["level_span_mv"] == pytest.approx(900.0, abs=0.5)
     clock_result = tx.clock_figures(time, table, ideal)
     assert clock_result["clock_period_error_ps"] == pytest.approx(0.0, abs=0.05)
@@ -255,18 +250,18 @@ def test_a_late_thermometer_word_sets_the_setup():
     time, table = synthetic_lane(symbols, codes, timing, encode={("qmid2", 2): 450e-12})
     result, _ = tx.data_figures(time, table, VDD, symbols, codes, timing)
     assert result["ser2_setup_ps"] == pytest.approx(250.0, abs=0.5)
-    assert result["ser2_hold_ps"] == pytest.approx(650.0, abs=0.5)
+    assert result["ser2_hold_ps"] == pytest.approx(300.0, abs=0.5)
 
 
-def test_the_held_words_hold_past_the_next_window_and_the_words_past_their_own():
+def test_the_post_tap_mux_holds_only_the_segment_words_twice():
     codes, timing = tx.defaults()
     symbols = tx.pattern(tx.WORDS)
-    time, table = synthetic_lane(symbols, codes, timing, encode={("hc", 3): -50e-12})
+    time, table = synthetic_lane(symbols, codes, timing, encode={("qmid1", 1): -200e-12})
     result, _ = tx.data_figures(time, table, VDD, symbols, codes, timing)
-    assert result["ser2_hold_ps"] == pytest.approx(250.0, abs=0.5)
+    assert result["ser2_hold_ps"] == pytest.approx(300.0, abs=0.5)
     time, table = synthetic_lane(symbols, codes, timing, encode={("qc", 3): -200e-12})
     result, _ = tx.data_figures(time, table, VDD, symbols, codes, timing)
-    assert result["ser2_hold_ps"] == pytest.approx(600.0, abs=0.5)
+    assert result["ser2_hold_ps"] == pytest.approx(100.0, abs=0.5)
 
 
 def test_reading_spans_join_the_next_window():
