@@ -98,3 +98,14 @@ leaves 1 ps of slot-error margin at ss. Neither is in the design. Landing one ne
 bench change above with its tests, the ser2_hold row's description and the shift
 bench's far phase load brought up to date, and a lane run. Until then the FFE runs with
 the smaller hold.
+
+## Lane on attempt 1
+
+The whole lane ran on commit 8dd28b6 at tt, ss and ff (`signoff sim -j 1
+signoff/rospam.toml lane`, outside CI, schematic, tx bench and its tests as in that
+commit). It had 0 errors in 256, 272 and 272 bits, with worst eyes of 181.9 mV and 0.640
+UI at tt, 157.3 mV and 0.580 UI at ss and 122.7 mV and 0.685 UI at ff, against 181.8 mV /
+0.640 UI, 157.7 mV / 0.575 UI and 123.3 mV / 0.685 UI without the latches (CI run on
+51f1bdf). The deck held 3,646 kit devices and its transient took 1,303, 1,280 and 1,414 s
+with three lanes sharing the machine. The trained codes were the same as without the
+latches. Landing it still needs the items above and a CI run.
