@@ -22,3 +22,9 @@ slicers of a bank share one framing and the aperture only moves their instants o
 waveform. The logic bench then passed every case on the new typical set (Icarus, 8
 cases, 0 failures), and its skews and bring-up cases passed on the ss set as well.
 The trainer's span over failing codes, which this artefact had called for, was removed.
+
+The model itself (rospam/model.py, instant) still reduces each slicer's instant with its
+aperture included. Its margins and the lane's latency tracing read those instants; the
+lanes at the trained codes of tt, ss and ff had no slicer of a bank on the other side of
+the reduction from the rest, but whether the model's margins are unchanged where one
+is has not been checked, and the model was not changed.
