@@ -627,8 +627,9 @@ def run(where, timing):
 
     # The blocks are characterised at the codes that the replica search gives, which
     # the logic's calibration must then find as well; a difference means the logic
-    # and the replica disagree, and the set is made again at the logic's codes.
-    search, _ = replica.calibrate(replica_tables)
+    # and the replica disagree, and the set is made again at the logic's codes. The
+    # search reads cal_cmp with the offset that the logic's front end applies.
+    search, _ = replica.calibrate(replica_tables, offset_v=replica_tables["offset_v"])
     codes = trained_codes(UNTRAINED, search)
     params, seconds = characterise(where, codes, timing)
     params["replica"] = replica_tables

@@ -258,3 +258,35 @@ def test_plots_need_a_readable_set(tmp_path):
     garbled = tmp_path / "garbled.json"
     garbled.write_text("{\"corner\": ")
     assert bringup.main(["plots", "--set", str(garbled)]) == 1
+
+
+def test_replica_search_reads_cal_cmp_with_the_logic_offset(monkeypatch):
+    # At ff a 29 uV offset moves trim1 by one code; a search at zero offset disagreed
+    # with the logic there and the whole set was made twice.
+    tables = {"offset_v": 2.93e-5}
+    logic_codes = {"zpu": 6, "zpd": 3, "trim1": 0, "trim2": 0}
+    asked, made = [], []
+
+    def calibrate(replica_tables, offset_v=0.0, **_):
+        asked.append(offset_v)
+        return (dict(logic_codes) if offset_v == tables["offset_v"] else dict(logic_codes, trim1=1)), True
+
+    class Logic:
+        @staticmethod
+        def train(params, ffe_max):
+            return dict(logic_codes, ck_sel=0, dly=19, bank_swap=0, ffe=3, flags={"timeout": 0},
+                        thresholds={name: [31, 31] for name in ("low", "mid", "high")})
+
+    monkeypatch.setattr(bringup.replica, "tables", lambda where: tables)
+    monkeypatch.setattr(bringup.replica, "calibrate", calibrate)
+    monkeypatch.setattr(bringup.replica, "driver", lambda where, codes: dict.fromkeys(
+        ("zout_pu_ohm", "zout_pd_ohm", "rlm", "rlm_untrimmed"), 1.0))
+    monkeypatch.setattr(bringup, "bench_module", lambda name: Logic)
+    monkeypatch.setattr(bringup, "characterise", lambda where, codes, timing: (made.append(codes) or {"edge_figures": {},
+                        "aggressor_pad_lag_s": 0.0}, 1.0))
+    monkeypatch.setattr(bringup, "trained_margins", lambda params, found, logic: ({}, {"flags": {"timeout": 0}}))
+    monkeypatch.setattr(bringup.model, "ffe_weight", lambda params, code: 0.0)
+    _, codes, _, _ = bringup.run({}, {})
+    assert codes["trim1"] == 0
+    assert asked == [tables["offset_v"]]
+    assert len(made) == 1 and made[0]["trim1"] == 0
