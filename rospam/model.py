@@ -269,17 +269,19 @@ def _slicer(slicer):
 
 
 def instant(params, bank, slicer, ck_sel, dly):
-    """Sampling time of one slicer of one bank, modulo 2 UI."""
+    """Sampling time of one slicer of one bank: its bank's clock edge modulo 2 UI, plus its aperture."""
     return _instant(load(params), bank, slicer, ck_sel, dly)
 
 
 def _instant(params, bank, slicer, ck_sel, dly):
+    # The aperture is added after the reduction, so the three slicers of a bank stay in
+    # one sample, as the deserialisers capture them, even where an edge sits near 2 UI.
     clock = params["clock"]
     bank = _code(bank, 2, "bank")
     edge, delay = (clock["rise_s"], clock["delay_rise_s"]) if bank == 0 else (clock["fall_s"], clock["delay_fall_s"])
-    moment = (edge + clock["phase_shift_s"][_code(ck_sel, CLOCK_PHASES, "ck_sel")]
-              + delay[_code(dly, DELAY_CODES, "dly")] + clock["aperture_s"][_slicer(slicer)][bank])
-    return float(numpy.mod(moment, 2 * params["unit_interval_s"]))
+    clocked = numpy.mod(edge + clock["phase_shift_s"][_code(ck_sel, CLOCK_PHASES, "ck_sel")]
+                        + delay[_code(dly, DELAY_CODES, "dly")], 2 * params["unit_interval_s"])
+    return float(clocked + clock["aperture_s"][_slicer(slicer)][bank])
 
 
 def threshold(params, slicer, bank, code):

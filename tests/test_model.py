@@ -347,6 +347,14 @@ def test_instant_and_threshold():
     assert model.instant(params, 1, "mid", 0, 0) == pytest.approx(UI + 20e-12)
     assert model.instant(params, 1, "low", 0, 0) == pytest.approx(UI)
     assert model.threshold(params, "high", 1, 40) == pytest.approx(0.31 + 40 * 4.9e-3)
+
+    # an edge 10 ps before 2 UI keeps a bank's slicers in one sample, either sign of aperture
+    near = parameter_set(two_cursor(), clock__rise_s=990e-12, clock__aperture_s__mid=[30e-12, 0.0],
+                         clock__aperture_s__high=[-12e-12, 0.0])
+    assert model.instant(near, 0, "mid", 0, 0) == pytest.approx(1020e-12)
+    assert model.instant(near, 0, "low", 0, 0) == pytest.approx(990e-12)
+    early = parameter_set(two_cursor(), clock__rise_s=5e-12, clock__aperture_s__high=[-12e-12, 0.0])
+    assert model.instant(early, 0, "high", 0, 0) == pytest.approx(-7e-12)
     for call in (lambda: model.instant(params, 2, "mid", 0, 0), lambda: model.instant(params, 0, "middle", 0, 0),
                  lambda: model.instant(params, 0, "mid", 4, 0), lambda: model.threshold(params, "low", 0, 64)):
         with pytest.raises(model.ModelError):

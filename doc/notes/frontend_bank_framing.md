@@ -23,8 +23,10 @@ waveform. The logic bench then passed every case on the new typical set (Icarus,
 cases, 0 failures), and its skews and bring-up cases passed on the ss set as well.
 The trainer's span over failing codes, which this artefact had called for, was removed.
 
-The model itself (rospam/model.py, instant) still reduces each slicer's instant with its
-aperture included. Its margins and the lane's latency tracing read those instants; the
-lanes at the trained codes of tt, ss and ff had no slicer of a bank on the other side of
-the reduction from the rest, but whether the model's margins are unchanged where one
-is has not been checked, and the model was not changed.
+The model's own instants (rospam/model.py, instant) now follow the same rule: the bank's
+clock edge is reduced modulo 2 UI and the aperture added after it, so an instant may lie
+a few picoseconds outside 0 to 2 UI. Training the logic again on the tt, ss and ff sets of
+the lane bench on e09b5c2 (`python3 -m rospam.bringup plots`, model estimate) gave the
+same margins, losses and trained codes as before the change, since no slicer sat across
+the reduction at those codes. A unit test places an edge 10 ps before 2 UI with a 30 ps
+aperture and checks that the slicer stays in its bank's sample.
