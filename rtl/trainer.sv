@@ -39,12 +39,10 @@ module trainer #(
   localparam logic [4:0] MIN_WINDOW = 5'd4;
 
   // The fine search scans all six slicers with their thresholds this many codes above
-  // and then below their centres, and takes the middle of both windows' overlap. On an
-  // eye's steep side the error-free edge hardly moves with the offset; on its shallow
-  // side it moves in to about as far outside the 1e-12 eye as the steep side's edge, so
-  // the overlap is centred on that eye and not on the wider error-free one.
-  // The second scan runs over the first one's window only, so that both windows
-  // belong to one eye.
+  // and then below their centres, and takes the middle of both windows together. An
+  // eye counts as open wherever some threshold still parts its levels, and an edge
+  // reaches furthest at a threshold off the centre where the eye's crossing sits high
+  // or low; the overlap of both windows cut those edges and put the point late.
   localparam logic [5:0] THR_INSET = 6'd4;
 
   // Words checked a probe of the threshold and fine scans, less one. With a few words
@@ -93,12 +91,14 @@ module trainer #(
   logic [5:0] centre0, centre1;
 
   // Each slicer's centres, kept for the fine search, which moves the thresholds and
-  // puts them back; and the window both fine scans share
+  // puts them back; and the window of both fine scans with the side of its middle
   logic [11:0] kept_mid, kept_low, kept_high, kept;
   logic [5:0]  inset0, inset1;
-  logic        below_centre;
+  logic        below_centre, later;
   logic [4:0]  window_low, window_high, run_start, scan_first, scan_last;
+  logic [4:0]  outer_low, inner_low, outer_high, inner_high;
   logic [5:0]  window_sum;
+  logic        apart, later_next;
 
   function automatic run_t tracked(input run_t now, input logic ok, input logic [4:0] at);
     run_t next = now;
@@ -159,7 +159,17 @@ module trainer #(
   assign inset0      = inset(kept[5:0], below_centre);
   assign inset1      = inset(kept[11:6], below_centre);
   assign run_start   = run0.best_end - run0.best_len + 5'd1;
-  assign window_sum  = {1'b0, window_low} + {1'b0, window_high} + 6'd1;
+  assign window_sum  = {1'b0, window_low} + {1'b0, window_high} + {5'd0, later};
+
+  // Both windows together. Of two middle codes the trained point takes the one on the
+  // side of the windows' mean middle, which lies after the joined window's middle
+  // where the first edges differ more between the scans than the last ones.
+  assign outer_low  = run_start < window_low ? run_start : window_low;
+  assign inner_low  = run_start < window_low ? window_low : run_start;
+  assign outer_high = run0.best_end > window_high ? run0.best_end : window_high;
+  assign inner_high = run0.best_end > window_high ? window_high : run0.best_end;
+  assign apart      = run_start > window_high || run0.best_end < window_low;
+  assign later_next = inner_low - outer_low >= outer_high - inner_high;
 
   // The fine scans run by ones over the coarse window and its reach, within the line
   assign coarse_first = {1'b0, coarse_top} - coarse_len + 5'd1;
@@ -167,8 +177,8 @@ module trainer #(
   assign fine_high    = {2'b00, coarse_top, 1'b0} + {1'b0, FINE_REACH};
   assign fine_from    = fine_low[6] ? 5'd0 : fine_low[4:0];
   assign fine_to      = fine_high[5] ? 5'd31 : fine_high[4:0];
-  assign scan_first   = below_centre ? window_low : fine_from;
-  assign scan_last    = below_centre ? window_high : fine_to;
+  assign scan_first   = fine_from;
+  assign scan_last    = fine_to;
 
   // --------------------------------------------------------------------------
   // Outputs
@@ -407,23 +417,29 @@ module trainer #(
                 step       <= SET;
               end
 
-            // Each fine scan's longest run becomes the shared window, which the second
-            // scan covers alone. The thresholds then move below their centres for the
-            // second scan, and after it go back. A scan with no error-free code empties
-            // the window, and the search fails once the thresholds are back.
+            // The first fine scan's longest run becomes the window, and the second's
+            // joins it. The thresholds then move below their centres for the second
+            // scan, and after it go back. A scan with no error-free code, or a second
+            // run apart from the first, empties the window, and the search fails once
+            // the thresholds are back.
             PH_FINE: begin
               check <= CHECK_MID;
-              if (run0.best_len == 5'd0) begin
+              if (run0.best_len == 5'd0 || below_centre && apart) begin
                 window_low   <= 5'd31;
                 window_high  <= 5'd0;
+                below_centre <= 1'b0;
+                step         <= RESTORE;
+              end else if (below_centre) begin
+                window_low   <= outer_low;
+                window_high  <= outer_high;
+                later        <= later_next;
                 below_centre <= 1'b0;
                 step         <= RESTORE;
               end else begin
                 window_low   <= run_start;
                 window_high  <= run0.best_end;
-                below_centre <= !below_centre;
-                if (below_centre) step <= RESTORE;
-                else              step <= INSET;
+                below_centre <= 1'b1;
+                step         <= INSET;
               end
             end
 
@@ -452,8 +468,7 @@ module trainer #(
           end
 
         // Fine scans: the three slicers' thresholds moved one a word clock, then all six
-        // slicers checked, first over the coarse window and its reach, then over the
-        // first scan's window
+        // slicers checked over the coarse window and its reach
         INSET: begin
           check <= check + 2'd1;
           if (check == CHECK_HIGH) begin
@@ -466,7 +481,7 @@ module trainer #(
         end
 
         // Thresholds back at their centres, then all six slicers at the middle of the
-        // shared window, the later of two middle codes
+        // window
         RESTORE: begin
           check <= check + 2'd1;
           if (check == CHECK_HIGH && window_low > window_high) step <= FAILED;
