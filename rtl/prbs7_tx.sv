@@ -8,6 +8,7 @@ module prbs7_tx #(
   input  logic                clk250_tx,
   input  logic                rst_n,
   input  logic [1:0]          mode,
+  input  logic [1:0]          toggle,
   output logic [DQS-1:0][7:0] tx_msb,
   output logic [DQS-1:0][7:0] tx_lsb
 );
@@ -17,8 +18,11 @@ module prbs7_tx #(
   // Marker word: symbol 0 at level 3 (msb 1, lsb 0), the other fifteen at level 0
   localparam logic [15:0] MARKER_HEAD = 16'h0001;
 
+  // Levels 3 and 0 in turn, the steepest full swings a DQ can send
+  localparam logic [15:0] TOGGLE_WORD = 16'h1111;
+
   logic             reset_n;
-  logic [1:0]       mode_sync;
+  logic [1:0]       mode_sync, toggle_sync;
   logic             second;
   logic [1:0]       mode_now, mode_next;
   logic             restart;
@@ -30,6 +34,7 @@ module prbs7_tx #(
 
   reset_sync u_reset (.clk(clk250_tx), .rst_n(rst_n), .rst_n_sync(reset_n));
   bit_sync #(.WIDTH(2)) u_mode (.clk(clk250_tx), .rst_n(reset_n), .d(mode), .q(mode_sync));
+  bit_sync #(.WIDTH(2)) u_toggle (.clk(clk250_tx), .rst_n(reset_n), .d(toggle), .q(toggle_sync));
 
   // Mode changes only between the two halves of a word
   assign mode_next = second ? mode_now : mode_sync;
@@ -62,7 +67,7 @@ module prbs7_tx #(
       bits     <= fresh;
       for (int v = 0; v < 2; v++)
         case (mode_next)
-          MODE_PRBS:   word[v] <= variant[v];
+          MODE_PRBS:   word[v] <= toggle_sync[v] ? TOGGLE_WORD : variant[v];
           MODE_MARKER: word[v] <= second ? 16'h0000 : MARKER_HEAD;
           default:     word[v] <= 16'h0000;
         endcase

@@ -70,6 +70,7 @@ module rospam_logic #(
   logic [3:0]        cal_trim;
 
   logic       train_busy, train_done, train_failed, seed, error_even, error_odd;
+  logic [1:0] train_toggle;
   logic [3:0] train_dq;
   logic [1:0] check;
   logic       train_timing, train_bank, train_thr, train_ck_sel, train_ffe;
@@ -137,7 +138,7 @@ module rospam_logic #(
     .write_thr(train_thr), .thr_slicer(train_slicer),
     .thr_value0(train_thr0), .thr_value1(train_thr1),
     .write_ck_sel(train_ck_sel), .write_ffe(train_ffe), .shared_value(train_shared),
-    .busy(train_busy), .done(train_done), .failed(train_failed)
+    .toggle(train_toggle), .busy(train_busy), .done(train_done), .failed(train_failed)
   );
 
   // The probed DQ's word through trees of two-way selects, one level a bit of its
@@ -220,7 +221,8 @@ module rospam_logic #(
   // --------------------------------------------------------------------------
 
   prbs7_tx #(.DQS(DQS)) u_tx (
-    .clk250_tx(clk250_tx), .rst_n(rst_n), .mode(tx_mode), .tx_msb(tx_msb), .tx_lsb(tx_lsb)
+    .clk250_tx(clk250_tx), .rst_n(rst_n), .mode(tx_mode), .toggle(train_toggle),
+    .tx_msb(tx_msb), .tx_lsb(tx_lsb)
   );
 
   for (genvar d = 0; d < DQS; d++) begin : g_lane

@@ -27,6 +27,7 @@ module trainer #(
   output logic           write_ck_sel,
   output logic           write_ffe,
   output logic [1:0]     shared_value,
+  output logic [1:0]     toggle,
   output logic           busy,
   output logic           done,
   output logic           failed
@@ -198,6 +199,12 @@ module trainer #(
   assign write_ck_sel = phase == PH_CKSEL && (step == OUTER || step == FIX);
   assign write_ffe    = phase == PH_FFE   && (step == OUTER || step == FIX);
   assign shared_value = step == FIX ? best_outer : outer;
+
+  // Through the fine scans the DQs of the other parity, the probed DQ's neighbours,
+  // swing fully every symbol. The training PRBS holds each neighbour at one fixed
+  // offset from the probed DQ, so its crosstalk keeps the same few patterns and the
+  // eye's edges would be found under far less of it than the byte's data can bring.
+  assign toggle       = phase == PH_FINE ? {!dq_index[0], dq_index[0]} : 2'b00;
   assign busy         = step != IDLE && step != FINISHED && step != FAILED;
   assign done         = step == FINISHED;
   assign failed       = step == FAILED;
