@@ -164,13 +164,15 @@ module trainer #(
 
   // Both windows together. Of two middle codes the trained point takes the one on the
   // side of the windows' mean middle, which lies after the joined window's middle
-  // where the first edges differ more between the scans than the last ones.
+  // where the first edges differ more between the scans than the last ones. Where
+  // they differ equally it takes the earlier code, since the model's eye at 1e-12 shuts
+  // its late side under crosstalk that the probes still show only in part.
   assign outer_low  = run_start < window_low ? run_start : window_low;
   assign inner_low  = run_start < window_low ? window_low : run_start;
   assign outer_high = run0.best_end > window_high ? run0.best_end : window_high;
   assign inner_high = run0.best_end > window_high ? window_high : run0.best_end;
   assign apart      = run_start > window_high || run0.best_end < window_low;
-  assign later_next = inner_low - outer_low >= outer_high - inner_high;
+  assign later_next = inner_low - outer_low > outer_high - inner_high;
 
   // The fine scans run by ones over the coarse window and its reach, within the line
   assign coarse_first = {1'b0, coarse_top} - coarse_len + 5'd1;
