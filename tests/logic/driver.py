@@ -19,6 +19,11 @@ PATTERN = prbs.symbols(prbs.prbs7(2 * 127 * 8))
 
 TRAINING = 3               # sequencer state while the trainer runs
 
+# TX word of levels 3 and 0 in turn, which the probed DQ's neighbours send through the
+# fine scans; a PRBS7 word never has eight zero LSBs
+TOGGLE_MSB = 0x55
+TOGGLE_LSB = 0x00
+
 # The bring-up shifts each crosstalk response by the aggressors' source delay, which puts
 # their pad crossings on the victim's; on the model's time axis aligned aggressors
 # therefore launch with the victim.
@@ -83,6 +88,16 @@ def margin_loss(params, point, ffe=0):
     return min(at_best) - min(at_point), at_point, dict(best, margins=at_best)
 
 
+def toggle_faults(entries):
+    """Logged toggle words other than all sixteen DQs of the probed DQ's other parity."""
+    parities = {parity: sum(1 << d for d in range(parity, DQS, 2)) for parity in (0, 1)}
+    faults = []
+    for word, probed, toggled in entries:
+        if probed is None or toggled != parities[1 - probed % 2]:
+            faults.append(f"word clock {word}: DQs {toggled:04x} toggled while probing DQ {probed}")
+    return faults
+
+
 def probed_pairs(active):
     """For each active DQ, the DQs served while the trainer probes it: itself and the next."""
     pairs = {}
@@ -129,6 +144,7 @@ class Driver:
         self.late_base = 0
         self.feeds = 0
         self.trace = []
+        self.toggles = []
 
     # ------------------------------------------------------------------------
     # Start-up
@@ -170,6 +186,7 @@ class Driver:
         seen = seen.reshape(2, DQS)[::-1]                       # older word first
         msb, lsb = seen & 0xFF, seen >> 8
         self.fe.send(msb.T, lsb.T, idle=self.idle)
+        self.log_toggles(msb, lsb)
         for k in range(2):
             self.tx_msb[self.tx_count % TX_KEEP] = msb[k]
             self.tx_lsb[self.tx_count % TX_KEEP] = lsb[k]
@@ -224,6 +241,14 @@ class Driver:
             for watcher in list(self.watchers):
                 watcher(self.word, lanes)
         self.word += 1
+
+    def log_toggles(self, msb, lsb):
+        """Word clock, probed DQ and the DQs that sent the toggle word, where any did."""
+        toggled = ((msb == TOGGLE_MSB) & (lsb == TOGGLE_LSB)).any(axis=0)
+        if toggled.any():
+            training = self.dut.training.value.to_unsigned()
+            probed = training & 15 if training >> 5 == TRAINING and training >> 4 & 1 else None
+            self.toggles.append((self.word, probed, int(sum(1 << d for d in numpy.flatnonzero(toggled)))))
 
     def trace_row(self):
         """Codes of the first active DQ at this word clock, for the training trace."""

@@ -183,7 +183,9 @@ async def case_reset(driver, record):
 async def case_bringup(driver, record, expected):
     dut = driver.dut
     mask = sum(1 << d for d in BRINGUP_DQS)
+    first = len(driver.toggles)
     words = await bring_up(driver, mask, drv.START)
+    toggles = driver.toggles[first:]
     if words is None or dut.timeout.value == 1 or dut.trained.value != 1 or dut.cal_done.value != 1:
         record.fail("bringup", f"not trained after {words} word clocks, status {await driver.read(drv.STATUS):04x}")
         return
@@ -195,9 +197,19 @@ async def case_bringup(driver, record, expected):
     for dq, dly in zip(BRINGUP_DQS, found["dly"]):
         if not 0 < dly < 31:
             record.fail("bringup", f"DQ {dq} trained to the end of the delay line, code {dly}")
+
+    # Each trained DQ's neighbours swing fully through its fine scans, and only then
+    probed = {entry[1] for entry in toggles}
+    if probed != set(BRINGUP_DQS):
+        record.fail("bringup", f"the neighbours toggled while probing DQs {sorted(probed, key=str)}")
+    for fault in drv.toggle_faults(toggles)[:3]:
+        record.fail("bringup", fault)
+    after = len(driver.toggles)
     wrong = await compare_words(driver, BRINGUP_DQS)
     if any(wrong.values()):
         record.fail("bringup", f"wrong words after bring-up {wrong}")
+    if len(driver.toggles) > after:
+        record.fail("bringup", "toggle words sent after bring-up")
 
 
 async def case_wake(driver, record):

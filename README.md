@@ -173,16 +173,16 @@ the calibrated codes: 0.030, 0.063 and 0.095 for ffe 1 to 3.
 | Aggressors at the worst pair in the +-50 ps window (both 50 ps early) | 0.019 / 0.009 UI |
 | FFE at ffe 1, 2 and 3, each at its own worst pair | 0.063 / 0.046, 0.093 / 0.098 and 0.121 / 0.117 UI |
 | The logic's point, trained with the aggressors aligned (ck_sel 0, dly 13, ffe 3), aligned | 0.148 / 0.137 UI |
-| The logic's point, trained at the worst pair (ck_sel 3, dly 19, ffe 3), at that pair | 0.166 / 0.071 UI |
+| The logic's point, trained at the worst pair (ck_sel 3, dly 18, ffe 3), at that pair | 0.121 / 0.117 UI |
 | Limit | 0.120 UI |
 
-The row is the smaller of the two trainings' margins each side, 0.148 / 0.071 UI, so its
+The row is the smaller of the two trainings' margins each side, 0.121 / 0.117 UI, so its
 left side is met and its right side is not. The logic chose ffe 3 in both trainings. At
 the worst pair even the model's best code has only 0.121 / 0.117 UI, since the six
 trained instants spread over about 0.12 UI (doc/plots/bathtub_ss.png, drawn at that pair
 with the worst-pair training's instants) and the largest tap is 0.095 where 0.125 was
-planned. The worst-pair training lands one code after the model's best code, because the
-few-word error-free window runs past the eye at 1e-12 on its late side. The stress figure,
+planned. The worst-pair training lands on the model's best code (the last two lines are
+trained again on commit 1c7167c). The stress figure,
 both aggressors at one common phase anywhere in the UI, is 0.071 UI at 320 ps.
 
 The same sets at the other corners, trained again with `python3 -m rospam.bringup plots`,
@@ -190,9 +190,9 @@ give these margins at the logic's points (model estimate, schematic sets).
 
 | Corner | Trained ck_sel, dly, ffe | Margin, left / right | Model's best code, worst pair | Training loss | FFE weights, ffe 1 to 3 |
 |---|---|---|---|---|---|
-| tt | 2, 18, 3 | 0.237 / 0.129 UI | 0.175 UI | 0.062 UI | 0.041, 0.083, 0.124 |
-| ss | 0, 13, 3 | 0.148 / 0.071 UI | 0.117 UI | 0.046 UI | 0.030, 0.063, 0.095 |
-| ff | 0, 19, 3 | 0.264 / 0.124 UI | 0.221 UI | 0.098 UI | 0.053, 0.107, 0.161 |
+| tt | 2, 17, 3 | 0.206 / 0.159 UI | 0.175 UI | 0.031 UI | 0.041, 0.083, 0.124 |
+| ss | 0, 13, 3 | 0.121 / 0.117 UI | 0.117 UI | 0.001 UI | 0.030, 0.063, 0.095 |
+| ff | 0, 18, 3 | 0.246 / 0.124 UI | 0.221 UI | 0.098 UI | 0.053, 0.107, 0.161 |
 
 The FFE's effect on the transistor lane at ss (lane bench outside CI, schematic): at the
 trained ffe 3 the lane had 0 errors in 272 bits and a worst eye of 157.7 mV and 0.575 UI
