@@ -364,9 +364,12 @@ each fault, its fix and the test or run that covers it.
        a few-word error-free window runs past the eye at 1e-12 on its slow side.
      - Costs margin
      - The fine search runs on the inner eye, with every threshold moved 4 codes above
-       and then below its centre, and takes the middle of both windows. The model's
-       front end frames a bank's three slicers on one clock edge, as the deserialisers
-       do, so no framing split cuts the window.
+       and then below its centre, and takes the middle of both windows joined. Through
+       the fine scans the probed DQ's neighbours send levels 3 and 0 in turn in place of
+       PRBS7, so the scans see the byte's largest crosstalk; every other step of
+       training sends PRBS7 on every DQ. The model's front end frames a bank's three
+       slicers on one clock edge, as the deserialisers do, so no framing split cuts the
+       window.
      - bringup's training_loss row; the logic bench's lopsided-eye case
      - Yes; both rows pending
    * - R28
