@@ -40,4 +40,5 @@ pair is one code late.
 ## Next changes
 
 - A per-slicer clock trim set by training, to remove the aperture spread.
-- FFE legs that follow the impedance code, so the tap holds its nominal weight.
+- FFE legs that follow the impedance code, so the tap holds its nominal weight. These
+  are now in drv_out (0.135 at ss on the tx bench), and the lane has not run on them.
