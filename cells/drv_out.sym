@@ -24,10 +24,6 @@ B 5 -102.5 87.5 -97.5 92.5 {name=ngf1[2:0] dir=in}
 L 7 -100 90 -80 90 {}
 B 5 -102.5 107.5 -97.5 112.5 {name=ngf2[2:0] dir=in}
 L 7 -100 110 -80 110 {}
-B 5 -102.5 -72.5 -97.5 -67.5 {name=zpu_n[4:3] dir=in}
-L 7 -100 -70 -80 -70 {}
-B 5 -102.5 -52.5 -97.5 -47.5 {name=zpd[4:3] dir=in}
-L 7 -100 -50 -80 -50 {}
 B 5 97.5 -2.5 102.5 2.5 {name=pad dir=inout}
 L 7 80 0 100 0 {}
 B 5 -2.5 -102.5 2.5 -97.5 {name=vdd dir=inout}
@@ -40,8 +36,6 @@ T {pgf1[2:0]} -75 42 0 0 0.15 0.15 {}
 T {pgf2[2:0]} -75 62 0 0 0.15 0.15 {}
 T {ngf1[2:0]} -75 82 0 0 0.15 0.15 {}
 T {ngf2[2:0]} -75 102 0 0 0.15 0.15 {}
-T {zpu_n[4:3]} -75 -78 0 0 0.15 0.15 {}
-T {zpd[4:3]} -75 -58 0 0 0.15 0.15 {}
 T {pad} 50 -10 0 0 0.15 0.15 {}
 T {@symname} 0 -60 0 0 0.2 0.2 {hcenter=true}
 T {@name} 0 -40 0 0 0.2 0.2 {hcenter=true}

@@ -66,9 +66,6 @@ T {ngf1[2:0]} 75 152 0 1 0.15 0.15 {}
 B 5 97.5 197.5 102.5 202.5 {name=ngf2[2:0] dir=out}
 L 7 80 200 100 200 {}
 T {ngf2[2:0]} 75 192 0 1 0.15 0.15 {}
-B 5 97.5 237.5 102.5 242.5 {name=zpu_n[4:3] dir=out}
-L 7 80 240 100 240 {}
-T {zpu_n[4:3]} 75 232 0 1 0.15 0.15 {}
 B 5 -2.5 -242.5 2.5 -237.5 {name=vdd dir=inout}
 L 7 0 -240 0 -220 {}
 B 5 -2.5 317.5 2.5 322.5 {name=vss dir=inout}

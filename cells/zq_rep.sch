@@ -367,125 +367,45 @@ C {devices/lab_pin.sym} 500 2110 0 1 {name=l213 lab=vss}
 C {devices/lab_pin.sym} 480 2080 0 0 {name=l214 lab=vss}
 T {about 80 kohm at tt: 11 uA from vdd; both halves alike, so half is vdd / 2} 540 2070 0 0 0.15 0.15 {}
 T {FFE legs} -200 2320 0 0 0.25 0.25 {}
-T {Copies of drv_out's FFE legs with their static pieces, switched by the code under search as in drv_out. They follow the present symbol here, so the copies stay whole segments.} -200 2360 0 0 0.2 0.2 {}
+T {drv_out splits 1/24 and 2/24 of each segment off its base leg into two FFE legs. They follow the present symbol here, so the copies stay whole segments.} -200 2360 0 0 0.2 0.2 {}
 T {Index 0 is the copy into zq, index 1 the one over the pull-down copy.} -200 2390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2480 0 0 {name=MUF1[1:0] L=0.15 W=4.65 nf=1 mult=1 ad=1.349 pd=9.88 as=1.349 ps=9.88 nrd=0.06237 nrs=0.06237 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 2480 0 0 {name=lf1 lab=en_n}
-C {devices/lab_pin.sym} 20 2450 0 1 {name=lf2 lab=uf1b[1:0]}
+C {devices/lab_pin.sym} 20 2450 0 1 {name=lf2 lab=vdd}
 C {devices/lab_pin.sym} 20 2510 0 1 {name=lf3 lab=uf1[1:0]}
 C {devices/lab_pin.sym} 20 2480 0 1 {name=lf4 lab=vdd}
-T {1/24 FFE leg; switch as in drv_out} 40 2470 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_generic_po.sym} 500 2480 0 0 {name=RUF1[1:0] W=0.45 L=10.42 model=res_generic_po spiceprefix=X mult=1}
+T {1/24 FFE leg; switch as in drv_out, 26 % of 3600 ohm} 40 2470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_generic_po.sym} 500 2480 0 0 {name=RUF1[1:0] W=0.45 L=21.78 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 2450 0 1 {name=lf5 lab=uf1[1:0]}
 C {devices/lab_pin.sym} 500 2510 0 1 {name=lf6 lab=zmid,zq}
-T {pad piece as in drv_out} 540 2470 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_generic_po.sym} 1000 2480 0 0 {name=RUF1t4[1:0] W=0.45 L=11.46 model=res_generic_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1000 2450 0 1 {name=lf25 lab=vdd}
-C {devices/lab_pin.sym} 1000 2510 0 1 {name=lf26 lab=uf1a[1:0]}
-T {bit 4 piece as in drv_out} 1040 2470 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 2480 0 0 {name=MUF1t4[1:0] L=0.15 W=20 nf=5 mult=1 ad=3.48 pd=25.74 as=3.48 ps=25.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 2480 0 0 {name=lf27 lab=pgc4}
-C {devices/lab_pin.sym} 1520 2450 0 1 {name=lf28 lab=vdd}
-C {devices/lab_pin.sym} 1520 2510 0 1 {name=lf29 lab=uf1a[1:0]}
-C {devices/lab_pin.sym} 1520 2480 0 1 {name=lf30 lab=vdd}
-T {static bit 4 switch as in drv_out} 1540 2470 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_generic_po.sym} 2000 2480 0 0 {name=RUF1t3[1:0] W=0.45 L=5.73 model=res_generic_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2000 2450 0 1 {name=lf31 lab=uf1a[1:0]}
-C {devices/lab_pin.sym} 2000 2510 0 1 {name=lf32 lab=uf1b[1:0]}
-T {bit 3 piece as in drv_out} 2040 2470 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 2480 0 0 {name=MUF1t3[1:0] L=0.15 W=20 nf=5 mult=1 ad=3.48 pd=25.74 as=3.48 ps=25.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2480 2480 0 0 {name=lf33 lab=pgc3}
-C {devices/lab_pin.sym} 2520 2450 0 1 {name=lf34 lab=uf1a[1:0]}
-C {devices/lab_pin.sym} 2520 2510 0 1 {name=lf35 lab=uf1b[1:0]}
-C {devices/lab_pin.sym} 2520 2480 0 1 {name=lf36 lab=vdd}
-T {static bit 3 switch as in drv_out} 2540 2470 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2780 0 0 {name=MUF2[1:0] L=0.15 W=9.29 nf=2 mult=1 ad=1.347 pd=9.87 as=2.694 ps=19.74 nrd=0.03122 nrs=0.03122 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 2780 0 0 {name=lf7 lab=en_n}
-C {devices/lab_pin.sym} 20 2750 0 1 {name=lf8 lab=uf2b[1:0]}
-C {devices/lab_pin.sym} 20 2810 0 1 {name=lf9 lab=uf2[1:0]}
-C {devices/lab_pin.sym} 20 2780 0 1 {name=lf10 lab=vdd}
-T {2/24 FFE leg; switch as in drv_out} 40 2770 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_generic_po.sym} 500 2780 0 0 {name=RUF2[1:0] W=0.45 L=5.21 model=res_generic_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 500 2750 0 1 {name=lf11 lab=uf2[1:0]}
-C {devices/lab_pin.sym} 500 2810 0 1 {name=lf12 lab=zmid,zq}
-T {pad piece as in drv_out} 540 2770 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_generic_po.sym} 1000 2780 0 0 {name=RUF2t4[1:0] W=0.45 L=5.73 model=res_generic_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1000 2750 0 1 {name=lf37 lab=vdd}
-C {devices/lab_pin.sym} 1000 2810 0 1 {name=lf38 lab=uf2a[1:0]}
-T {bit 4 piece as in drv_out} 1040 2770 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 2780 0 0 {name=MUF2t4[1:0] L=0.15 W=40 nf=10 mult=1 ad=5.8 pd=42.9 as=6.96 ps=51.48 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 2780 0 0 {name=lf39 lab=pgc4}
-C {devices/lab_pin.sym} 1520 2750 0 1 {name=lf40 lab=vdd}
-C {devices/lab_pin.sym} 1520 2810 0 1 {name=lf41 lab=uf2a[1:0]}
-C {devices/lab_pin.sym} 1520 2780 0 1 {name=lf42 lab=vdd}
-T {static bit 4 switch as in drv_out} 1540 2770 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_generic_po.sym} 2000 2780 0 0 {name=RUF2t3[1:0] W=0.45 L=2.87 model=res_generic_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2000 2750 0 1 {name=lf43 lab=uf2a[1:0]}
-C {devices/lab_pin.sym} 2000 2810 0 1 {name=lf44 lab=uf2b[1:0]}
-T {bit 3 piece as in drv_out} 2040 2770 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 2780 0 0 {name=MUF2t3[1:0] L=0.15 W=40 nf=10 mult=1 ad=5.8 pd=42.9 as=6.96 ps=51.48 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2480 2780 0 0 {name=lf45 lab=pgc3}
-C {devices/lab_pin.sym} 2520 2750 0 1 {name=lf46 lab=uf2a[1:0]}
-C {devices/lab_pin.sym} 2520 2810 0 1 {name=lf47 lab=uf2b[1:0]}
-C {devices/lab_pin.sym} 2520 2780 0 1 {name=lf48 lab=vdd}
-T {static bit 3 switch as in drv_out} 2540 2770 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3080 0 0 {name=MDF1 L=0.15 W=2.41 nf=1 mult=1 ad=0.6989 pd=5.4 as=0.6989 ps=5.4 nrd=0.1203 nrs=0.1203 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 3080 0 0 {name=lf13 lab=en}
-C {devices/lab_pin.sym} 20 3050 0 1 {name=lf14 lab=df1}
-C {devices/lab_pin.sym} 20 3110 0 1 {name=lf15 lab=df1b}
-C {devices/lab_pin.sym} 20 3080 0 1 {name=lf16 lab=vss}
-T {1/24 FFE leg; switch as in drv_out} 40 3070 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_generic_po.sym} 500 3080 0 0 {name=RDF1 W=0.45 L=12.1 model=res_generic_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 500 3050 0 1 {name=lf17 lab=zmid}
-C {devices/lab_pin.sym} 500 3110 0 1 {name=lf18 lab=df1}
-T {pad piece as in drv_out} 540 3070 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_generic_po.sym} 1000 3080 0 0 {name=RDF1t4 W=0.45 L=10.18 model=res_generic_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1000 3050 0 1 {name=lf49 lab=df1a}
-C {devices/lab_pin.sym} 1000 3110 0 1 {name=lf50 lab=vss}
-T {bit 4 piece as in drv_out} 1040 3070 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 3080 0 0 {name=MDF1t4 L=0.15 W=5 nf=2 mult=1 ad=0.725 pd=5.58 as=1.45 ps=11.16 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 3080 0 0 {name=lf51 lab=zpd[4]}
-C {devices/lab_pin.sym} 1520 3050 0 1 {name=lf52 lab=df1a}
-C {devices/lab_pin.sym} 1520 3110 0 1 {name=lf53 lab=vss}
-C {devices/lab_pin.sym} 1520 3080 0 1 {name=lf54 lab=vss}
-T {static bit 4 switch as in drv_out} 1540 3070 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_generic_po.sym} 2000 3080 0 0 {name=RDF1t3 W=0.45 L=5.09 model=res_generic_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2000 3050 0 1 {name=lf55 lab=df1b}
-C {devices/lab_pin.sym} 2000 3110 0 1 {name=lf56 lab=df1a}
-T {bit 3 piece as in drv_out} 2040 3070 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 3080 0 0 {name=MDF1t3 L=0.15 W=5 nf=2 mult=1 ad=0.725 pd=5.58 as=1.45 ps=11.16 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2480 3080 0 0 {name=lf57 lab=zpd[3]}
-C {devices/lab_pin.sym} 2520 3050 0 1 {name=lf58 lab=df1b}
-C {devices/lab_pin.sym} 2520 3110 0 1 {name=lf59 lab=df1a}
-C {devices/lab_pin.sym} 2520 3080 0 1 {name=lf60 lab=vss}
-T {static bit 3 switch as in drv_out} 2540 3070 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3380 0 0 {name=MDF2 L=0.15 W=4.81 nf=1 mult=1 ad=1.395 pd=10.2 as=1.395 ps=10.2 nrd=0.06029 nrs=0.06029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 3380 0 0 {name=lf19 lab=en}
-C {devices/lab_pin.sym} 20 3350 0 1 {name=lf20 lab=df2}
-C {devices/lab_pin.sym} 20 3410 0 1 {name=lf21 lab=df2b}
-C {devices/lab_pin.sym} 20 3380 0 1 {name=lf22 lab=vss}
-T {2/24 FFE leg; switch as in drv_out} 40 3370 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_generic_po.sym} 500 3380 0 0 {name=RDF2 W=0.45 L=6.05 model=res_generic_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 500 3350 0 1 {name=lf23 lab=zmid}
-C {devices/lab_pin.sym} 500 3410 0 1 {name=lf24 lab=df2}
-T {pad piece as in drv_out} 540 3370 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_generic_po.sym} 1000 3380 0 0 {name=RDF2t4 W=0.45 L=5.09 model=res_generic_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1000 3350 0 1 {name=lf61 lab=df2a}
-C {devices/lab_pin.sym} 1000 3410 0 1 {name=lf62 lab=vss}
-T {bit 4 piece as in drv_out} 1040 3370 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 3380 0 0 {name=MDF2t4 L=0.15 W=10 nf=4 mult=1 ad=1.45 pd=11.16 as=2.175 ps=16.74 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 3380 0 0 {name=lf63 lab=zpd[4]}
-C {devices/lab_pin.sym} 1520 3350 0 1 {name=lf64 lab=df2a}
-C {devices/lab_pin.sym} 1520 3410 0 1 {name=lf65 lab=vss}
-C {devices/lab_pin.sym} 1520 3380 0 1 {name=lf66 lab=vss}
-T {static bit 4 switch as in drv_out} 1540 3370 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_generic_po.sym} 2000 3380 0 0 {name=RDF2t3 W=0.45 L=2.55 model=res_generic_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2000 3350 0 1 {name=lf67 lab=df2b}
-C {devices/lab_pin.sym} 2000 3410 0 1 {name=lf68 lab=df2a}
-T {bit 3 piece as in drv_out} 2040 3370 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 3380 0 0 {name=MDF2t3 L=0.15 W=10 nf=4 mult=1 ad=1.45 pd=11.16 as=2.175 ps=16.74 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2480 3380 0 0 {name=lf69 lab=zpd[3]}
-C {devices/lab_pin.sym} 2520 3350 0 1 {name=lf70 lab=df2b}
-C {devices/lab_pin.sym} 2520 3410 0 1 {name=lf71 lab=df2a}
-C {devices/lab_pin.sym} 2520 3380 0 1 {name=lf72 lab=vss}
-T {static bit 3 switch as in drv_out} 2540 3370 0 0 0.15 0.15 {}
+T {poly as in drv_out, 74 % of the leg} 540 2470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 2480 0 0 {name=MUF2[1:0] L=0.15 W=9.29 nf=2 mult=1 ad=1.347 pd=9.87 as=2.694 ps=19.74 nrd=0.03122 nrs=0.03122 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 2480 0 0 {name=lf7 lab=en_n}
+C {devices/lab_pin.sym} 1020 2450 0 1 {name=lf8 lab=vdd}
+C {devices/lab_pin.sym} 1020 2510 0 1 {name=lf9 lab=uf2[1:0]}
+C {devices/lab_pin.sym} 1020 2480 0 1 {name=lf10 lab=vdd}
+T {2/24 FFE leg; switch as in drv_out, 26 % of 1800 ohm} 1040 2470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_generic_po.sym} 1500 2480 0 0 {name=RUF2[1:0] W=0.45 L=10.89 model=res_generic_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1500 2450 0 1 {name=lf11 lab=uf2[1:0]}
+C {devices/lab_pin.sym} 1500 2510 0 1 {name=lf12 lab=zmid,zq}
+T {poly as in drv_out, 74 % of the leg} 1540 2470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 2480 0 0 {name=MDF1 L=0.15 W=2.41 nf=1 mult=1 ad=0.6989 pd=5.4 as=0.6989 ps=5.4 nrd=0.1203 nrs=0.1203 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 2480 0 0 {name=lf13 lab=en}
+C {devices/lab_pin.sym} 2020 2450 0 1 {name=lf14 lab=df1}
+C {devices/lab_pin.sym} 2020 2510 0 1 {name=lf15 lab=vss}
+C {devices/lab_pin.sym} 2020 2480 0 1 {name=lf16 lab=vss}
+T {1/24 FFE leg; switch as in drv_out, 12 % of 3600 ohm} 2040 2470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_generic_po.sym} 2500 2480 0 0 {name=RDF1 W=0.45 L=25.9 model=res_generic_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2500 2450 0 1 {name=lf17 lab=zmid}
+C {devices/lab_pin.sym} 2500 2510 0 1 {name=lf18 lab=df1}
+T {poly as in drv_out, 88 % of the leg} 2540 2470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 2480 0 0 {name=MDF2 L=0.15 W=4.81 nf=1 mult=1 ad=1.395 pd=10.2 as=1.395 ps=10.2 nrd=0.06029 nrs=0.06029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2980 2480 0 0 {name=lf19 lab=en}
+C {devices/lab_pin.sym} 3020 2450 0 1 {name=lf20 lab=df2}
+C {devices/lab_pin.sym} 3020 2510 0 1 {name=lf21 lab=vss}
+C {devices/lab_pin.sym} 3020 2480 0 1 {name=lf22 lab=vss}
+T {2/24 FFE leg; switch as in drv_out, 12 % of 1800 ohm} 3040 2470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_generic_po.sym} 3500 2480 0 0 {name=RDF2 W=0.45 L=12.95 model=res_generic_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3500 2450 0 1 {name=lf23 lab=zmid}
+C {devices/lab_pin.sym} 3500 2510 0 1 {name=lf24 lab=df2}
+T {poly as in drv_out, 88 % of the leg} 3540 2470 0 0 0.15 0.15 {}

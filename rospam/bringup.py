@@ -310,8 +310,9 @@ def tx_slot_errors(where, codes, timing):
 def tx_tap_weights(where, codes, timing):
     """The post-tap weight of ffe 1 to 3 at the pad, at the calibrated driver codes.
 
-    The FFE legs follow the impedance code's top two bits, so the weight keeps a sawtooth
-    over the code range and is measured at the corner by the tx bench's tap deck.
+    The FFE legs are fixed shares of the nominal segment, while calibration rescales the
+    rest of it, so the weight follows the corner and is measured there by the tx bench's
+    tap deck.
     """
     bench = bench_module("tx")
     result, _, seconds = bench.tap_run(dict(where, folder=where["folder"] / "taps"), codes, timing)

@@ -539,9 +539,8 @@ def driver_deck(where):
     for copy in ("load", "held"):
         gates = " ".join(lane.bus(f"{kind}_{copy}", 24) for kind in ("pg", "ng"))
         taps = " ".join(lane.bus(f"{kind}_{copy}", 3) for kind in ("pgf1", "pgf2", "ngf1", "ngf2"))
-        trims = f"zpu_n_{copy}[4] zpu_n_{copy}[3]"
-        lines += [f"xpre_{copy} a b c mid1 mid2 en {codes} {prev} {lane.bus('ffe', 2)} {gates} {taps} {trims} vdd 0 predrv",
-                  f"xdrv_{copy} {gates} {taps} {trims} zpd[4] zpd[3] pad_{copy} vdd 0 drv_out",
+        lines += [f"xpre_{copy} a b c mid1 mid2 en {codes} {prev} {lane.bus('ffe', 2)} {gates} {taps} vdd 0 predrv",
+                  f"xdrv_{copy} {gates} {taps} pad_{copy} vdd 0 drv_out",
                   f"xesd_{copy} pad_{copy} vdd 0 pad_esd"]
     lines += ["vload pad_load load 0", lane.poly("rloadup", "vdd", "load", 100), lane.poly("rloaddn", "load", "0", 100),
               f"vheld pad_held 0 {vdd / 2}", ""]

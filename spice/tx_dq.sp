@@ -117,13 +117,13 @@ xpre a b c mid1 mid2 en
 + ng[23] ng[22] ng[21] ng[20] ng[19] ng[18] ng[17] ng[16] ng[15] ng[14] ng[13] ng[12]
 + ng[11] ng[10] ng[9] ng[8] ng[7] ng[6] ng[5] ng[4] ng[3] ng[2] ng[1] ng[0]
 + pgf1[2] pgf1[1] pgf1[0] pgf2[2] pgf2[1] pgf2[0] ngf1[2] ngf1[1] ngf1[0] ngf2[2] ngf2[1] ngf2[0]
-+ zpu_n[4] zpu_n[3] vdd vss predrv
++ vdd vss predrv
 xdrv
 + pg[23] pg[22] pg[21] pg[20] pg[19] pg[18] pg[17] pg[16] pg[15] pg[14] pg[13] pg[12]
 + pg[11] pg[10] pg[9] pg[8] pg[7] pg[6] pg[5] pg[4] pg[3] pg[2] pg[1] pg[0]
 + ng[23] ng[22] ng[21] ng[20] ng[19] ng[18] ng[17] ng[16] ng[15] ng[14] ng[13] ng[12]
 + ng[11] ng[10] ng[9] ng[8] ng[7] ng[6] ng[5] ng[4] ng[3] ng[2] ng[1] ng[0]
 + pgf1[2] pgf1[1] pgf1[0] pgf2[2] pgf2[1] pgf2[0] ngf1[2] ngf1[1] ngf1[0] ngf2[2] ngf2[1] ngf2[0]
-+ zpu_n[4] zpu_n[3] zpd[4] zpd[3] pad vdd vss drv_out
++ pad vdd vss drv_out
 xpad pad vdd vss pad_esd
 .ends tx_dq

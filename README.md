@@ -29,15 +29,13 @@ words at the quarter rate, and five identical mux4q serialise them, so the three
 switch together. mux4q merges its four slots through identical pass-gate pairs, so no slot
 waits on a longer stack and the forwarded clock's periods are even.
 
-The driver has a one-tap FFE. Each segment has FFE legs of about 1/24 and 2/24 of its
-conductance beside its base and code legs, and ffe[1:0] selects which FFE legs follow the
-previous symbol, inverted, instead of the present one. The output impedance therefore
-does not depend on the weight w, nominally ffe / 24. Each FFE leg carries two poly pieces
-between its rail and its data switch, which static switches short when impedance code
-bit 4 or 3 is set, so the legs follow the calibration: the tx bench (outside CI, on
-f668d80) measures 0.038, 0.078 and 0.119 for ffe 1 to 3 at tt, 0.042, 0.089 and 0.135 at
-ss and 0.042, 0.086 and 0.129 at ff. The model takes the weights that bringup measures
-at each corner. The previous symbol comes
+The driver has a one-tap FFE. Each segment's fixed leg is split into a base leg and FFE
+legs of 1/24 and 2/24 of the nominal segment conductance, and ffe[1:0] selects which FFE
+legs follow the previous symbol, inverted, instead of the present one. The output
+impedance therefore does not depend on the weight w, nominally ffe / 24. Calibration
+rescales the rest of each segment but not the FFE legs, so the weight follows the corner:
+the tx bench measures 0.030, 0.063 and 0.095 for ffe 1 to 3 at ss, and the model takes
+the weights that bringup measures at each corner. The previous symbol comes
 from three more mux4q fed the segment words rotated by one slot, on the same p phases.
 Each slot's segment words reach them through tap_latch, which closes as the slot's own
 window closes and holds the copy through the next window, so ser2 keeps its launch phase.

@@ -42,5 +42,4 @@ model's best code (ss set of e09b5c2 trained again with `python3 -m rospam.bring
 ## Next changes
 
 - A per-slicer clock trim set by training, to remove the aperture spread.
-- FFE legs that follow the impedance code, so the tap holds its nominal weight. These
-  are now in drv_out (0.135 at ss on the tx bench), and the lane has not run on them.
+- FFE legs that follow the impedance code, so the tap holds its nominal weight.
