@@ -23,7 +23,7 @@ WORDS          = 12
 SEGMENTS       = ["a", "b", "c"]
 SER2_OUTPUTS   = ["qm", "ql"]
 ENCODED_WORDS  = ["qa", "qb", "qc", "qmid1", "qmid2"]
-HELD_WORDS     = ["ha", "hb", "hc"]
+POST_TAP_READ  = ["qm", "ql", "qa", "qb", "qc"]
 LEGS           = 6
 ALWAYS_ON_LEG  = 5
 SOURCE_EDGE    = 50e-12
@@ -39,15 +39,13 @@ RUN_WIDTH      = 0.65
 RUN_LENGTH     = 1700
 RUN_FF         = 340
 
-# Gate width on each p phase in tx_dq: two ser2 (2.52 um each), eight mux4q (1.5 um) and
-# one tap_latch (1.26 um) at the far end of the run, ser_div or its matching gates at the
-# near end. Each load is split into the fewest equal inverters that keep both sides out
-# of the kit's 5 to 7 um bin.
+# Gate width on each p phase in tx_dq: two ser2 and eight mux4q at the far end of the run,
+# ser_div or its matching gates at the near end. Each load is one inverter whose n side
+# stays out of the kit's 5 to 7 um bin.
 PHASES         = ["p0", "p90", "p180", "p270"]
-FAR_LOAD_UM    = 18.30
+FAR_LOAD_UM    = 17.04
 NEAR_LOAD_UM   = 2.52
 LOAD_P_RATIO   = 2.5
-BAD_BIN_UM     = (5.0, 7.0)
 
 # Each unit of five symbols walks the levels and holds one symbol, so in four units every
 # transition of the unit falls once in each slot with the same history. The first two
@@ -108,7 +106,7 @@ def pad_load(name, pad):
 
 def lane_probes(codes):
     probes = ["v(txpad)", "v(txck)"] + PHASE_NETS
-    probes += [f'"xtxd.{word}[{slot}]"' for word in SER2_OUTPUTS + ENCODED_WORDS + HELD_WORDS for slot in range(4)]
+    probes += [f'"xtxd.{word}[{slot}]"' for word in SER2_OUTPUTS + ENCODED_WORDS for slot in range(4)]
     probes += [net for nets in gate_nets(codes).values() for net in nets]
     return probes
 
@@ -144,16 +142,6 @@ def phase_run(near, far):
     return lines
 
 
-def phase_load(name, node, width):
-    """Gate width on a phase node as equal kit inverters, each side out of the bad bin."""
-    for parts in range(1, 6):
-        wn = round(width / parts / (1 + LOAD_P_RATIO), 2)
-        wp = round(width / parts - wn, 2)
-        if not any(BAD_BIN_UM[0] <= side < BAD_BIN_UM[1] for side in (wn, wp)):
-            return [spice.inverter(f"{name}_{part}", node, f"sink{name}_{part}", "high", wn, wp) for part in range(parts)]
-    raise ValueError(f"no split of {width} um keeps its inverters out of the bad bin")
-
-
 def shift_deck(where):
     """ck_phase at each sel, its phases loaded with the run and the gates they drive in tx_dq."""
     vdd = where["vdd"]
@@ -167,7 +155,9 @@ def shift_deck(where):
             near, far = f"{phase}_{sel}", f"{phase}_{sel}_end"
             lines += phase_run(near, far)
             for place, node, width in (("near", near, NEAR_LOAD_UM), ("far", far, FAR_LOAD_UM)):
-                lines += phase_load(f"load{place}{phase}_{sel}", node, width)
+                wn = round(width / (1 + LOAD_P_RATIO), 2)
+                lines.append(spice.inverter(f"load{place}{phase}_{sel}", node, f"sink{place}{phase}_{sel}", "high",
+                                            wn, round(LOAD_P_RATIO * wn, 2)))
     probes = [f"v(p0_{sel})" for sel in range(4)]
     lines += ["", ".options klu", ".control", "save " + " ".join(probes), "set wr_singlescale", "set wr_vecnames",
               "option numdgt=7", f"tran 10p {SHIFT_STOP * 1e9:.3f}n", "wrdata shift.txt " + " ".join(probes),
@@ -367,10 +357,19 @@ def shift_errors(delays, step, period):
     return shifts - step * numpy.arange(1, delays.size)
 
 
-def reading_spans(rows, slot):
-    """The mux windows of one slot."""
+def reading_spans(rows, slot, twice):
+    """Windows that read a slot's word; twice joins each with the next slot's window."""
     rows = numpy.asarray(rows)
-    spans = [(rows[index, 0], rows[index, 1]) for index in numpy.flatnonzero(rows[:, 2] == slot)]
+    spans = []
+    for index in numpy.flatnonzero(rows[:, 2] == slot):
+        end = rows[index, 1]
+        if twice:
+            if index + 1 >= len(rows):
+                continue
+            if int(rows[index + 1, 2]) != (slot + 1) % 4:
+                raise MeasureError(f"the window after slot {slot} is not slot {(slot + 1) % 4}")
+            end = rows[index + 1, 1]
+        spans.append((rows[index, 0], end))
     if not spans:
         raise MeasureError(f"no window of slot {slot}")
     return numpy.array(spans)
@@ -560,12 +559,12 @@ def data_figures(time, table, vdd, symbols, codes, timing):
             skews.append(max(moments) - min(moments))
 
     # ser2 outputs and the thermometer words against the windows that read them
-    # The post-tap muxes read the held copies of the segment words in the next slot's
-    # window, and the hold latches close with the words' own window.
+    # The post-tap muxes read the segment words, so those words and ser2's outputs are
+    # held from their own window to the end of the next slot's window.
     setups, holds = [], []
     for slot in range(4):
-        for word in SER2_OUTPUTS + ENCODED_WORDS + HELD_WORDS:
-            spans = reading_spans(rows, (slot + 1) % 4 if word in HELD_WORDS else slot)
+        for word in SER2_OUTPUTS + ENCODED_WORDS:
+            spans = reading_spans(rows, slot, word in POST_TAP_READ)
             net = table[f'"xtxd.{word}[{slot}]"']
             changes = numpy.concatenate([crossings(time, net, vdd / 2, True), crossings(time, net, vdd / 2, False)])
             changes = changes[(changes > shown[0, 0] - PHASE_PERIOD) & (changes < shown[-1, 1])]

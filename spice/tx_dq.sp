@@ -91,21 +91,12 @@ xmuxc qc[3] qc[2] qc[1] qc[0] p0_end p90_end p180_end p270_end c vdd vss mux4q
 xmux1 qmid1[3] qmid1[2] qmid1[1] qmid1[0] p0_end p90_end p180_end p270_end mid1 vdd vss mux4q
 xmux2 qmid2[3] qmid2[2] qmid2[1] qmid2[0] p0_end p90_end p180_end p270_end mid2 vdd vss mux4q
 
-* post-tap hold latches
-* A slot's latches are open on the phase before the slot's own and close with the slot's
-* main window, so the segment words only have to hold past that window and ser2 keeps
-* its launch phase.
-xhold0 qc[0] qb[0] qa[0] p270_end hc[0] hb[0] ha[0] vdd vss tap_latch
-xhold1 qc[1] qb[1] qa[1] p0_end   hc[1] hb[1] ha[1] vdd vss tap_latch
-xhold2 qc[2] qb[2] qa[2] p90_end  hc[2] hb[2] ha[2] vdd vss tap_latch
-xhold3 qc[3] qb[3] qa[3] p180_end hc[3] hb[3] ha[3] vdd vss tap_latch
-
 * post-tap muxes
-* Each takes the held words rotated by one slot, so in window k it shows the word of
+* Each takes the segment words rotated by one slot, so in window k it shows the word of
 * slot k - 1, the previous symbol, on the same phases as the main muxes.
-xmuxpa ha[2] ha[1] ha[0] ha[3] p0_end p90_end p180_end p270_end prev[0] vdd vss mux4q
-xmuxpb hb[2] hb[1] hb[0] hb[3] p0_end p90_end p180_end p270_end prev[1] vdd vss mux4q
-xmuxpc hc[2] hc[1] hc[0] hc[3] p0_end p90_end p180_end p270_end prev[2] vdd vss mux4q
+xmuxpa qa[2] qa[1] qa[0] qa[3] p0_end p90_end p180_end p270_end prev[0] vdd vss mux4q
+xmuxpb qb[2] qb[1] qb[0] qb[3] p0_end p90_end p180_end p270_end prev[1] vdd vss mux4q
+xmuxpc qc[2] qc[1] qc[0] qc[3] p0_end p90_end p180_end p270_end prev[2] vdd vss mux4q
 
 * driver
 xpre a b c mid1 mid2 en

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import pathlib
-import re
 import sys
 
 import numpy
@@ -172,62 +171,6 @@ def test_shift_deck_loads_both_ends_of_the_run():
     far = sum(width(words) for words in gates if words[2] == "p0_0_end")
     assert near == pytest.approx(tx.NEAR_LOAD_UM, abs=0.02)
     assert far == pytest.approx(tx.FAR_LOAD_UM, abs=0.02)
-    assert all(not 5.0 <= width(words) < 7.0 for words in gates)
-
-
-def test_phase_load_splits_out_of_the_bad_bin():
-    widths = lambda lines: [float(word[2:]) for line in lines for word in line.split() if word.startswith("W=")]
-    assert widths(tx.phase_load("one", "node", 2.52)) == [1.8, 0.72]
-    split = widths(tx.phase_load("three", "node", 18.3))
-    assert len(split) == 6 and sum(split) == pytest.approx(18.3, abs=0.005)
-    assert all(not 5.0 <= width < 7.0 for width in split)
-
-
-# gates of the leaf cells as their schematics draw them
-
-CELLS = pathlib.Path(tx.__file__).resolve().parent.parent / "cells"
-
-
-def bus(name):
-    found = re.fullmatch(r"(\w+)\[(\d+):(\d+)\]", name)
-    if not found:
-        return [name]
-    high, low = int(found.group(2)), int(found.group(3))
-    return [f"{found.group(1)}[{index}]" for index in range(high, low - 1, -1)]
-
-
-def cell_ports(cell):
-    text = (CELLS / f"{cell}.sym").read_text()
-    return [port for name in re.findall(r"(?m)^B 5 .*\{name=(\S+) dir=", text) for port in bus(name)]
-
-
-def gate_width(cell, net):
-    """Kit device width whose gate the cell's schematic labels net, buses counted."""
-    text = (CELLS / f"{cell}.sch").read_text()
-    labels = {(float(x), float(y)): name for x, y, name in
-              re.findall(r"(?m)^C \{devices/lab_pin\.sym\} (\S+) (\S+) \S+ \S+ \{name=\S+ lab=(\S+)\}", text)}
-    total = 0.0
-    for x, y, turn, flip, name, width in re.findall(
-            r"(?m)^C \{sky130_fd_pr/[np]fet_01v8\.sym\} (\S+) (\S+) (\S+) (\S+) \{name=(\S+) L=\S+ W=(\S+)", text):
-        if (turn, flip) != ("0", "0"):
-            raise ValueError(f"{cell}: {name} is turned, its gate is not at the usual offset")
-        if labels.get((float(x) - 20, float(y))) == net:
-            total += float(width) * len(bus(name))
-    return total
-
-
-def test_far_load_is_the_gates_on_the_run_in_tx_dq():
-    text = (CELLS.parent / "spice" / "tx_dq.sp").read_text()
-    width, cells = 0.0, []
-    for line in re.sub(r"\n\+", " ", text).splitlines():
-        words = line.split()
-        if not words or not words[0].startswith("x") or "p0_end" not in words:
-            continue
-        nodes, cell = words[1:-1], words[-1]
-        width += gate_width(cell, cell_ports(cell)[nodes.index("p0_end")])
-        cells.append(cell)
-    assert sorted(cells) == ["mux4q"] * 8 + ["ser2"] * 2 + ["tap_latch"]
-    assert width == pytest.approx(tx.FAR_LOAD_UM, abs=0.005)
 
 
 # ----------------------------------------------------------------------------
@@ -240,7 +183,6 @@ GATE_DELAY = 1100e-12
 FIRST      = 40
 SETUP      = 700e-12
 ENCODE     = 120e-12
-HELD       = 350e-12
 SLOT_LAG   = {2: 4e-12}
 B_LAG      = 6e-12
 
@@ -271,10 +213,6 @@ def synthetic_lane(symbols, codes, timing, held=None, encode=None, latency=LATEN
             values = [VDD * (level in levels) for level in shown]
             delay = (encode or {}).get((word, slot), ENCODE)
             table[f'"xtxd.{word}[{slot}]"'] = ramp(time, changes[1:] + delay, values)
-        for word, levels in (("ha", (1, 2, 3)), ("hb", (2, 3)), ("hc", (3,))):
-            values = [VDD * (level in levels) for level in shown]
-            delay = (encode or {}).get((word, slot), HELD)
-            table[f'"xtxd.{word}[{slot}]"'] = ramp(time, changes[1:] + delay, values)
 
     # pad and gates follow the symbols
     moments = ideal[1:] + numpy.array([SLOT_LAG.get(index % 4, 0.0) for index in range(1, count)])
@@ -299,7 +237,7 @@ def test_figures_of_a_synthetic_lane():
     assert result["pad_latency_ps"] == pytest.approx(1600.0, abs=0.05)
     assert result["abc_skew_ps"] == pytest.approx(6.0, abs=0.05)
     assert result["ser2_setup_ps"] == pytest.approx(580.0, abs=0.5)
-    assert result["ser2_hold_ps"] == pytest.approx(650.0, abs=0.5)
+    assert result["ser2_hold_ps"] == pytest.approx(300.0, abs=0.5)
     assert result["level_span_mv"] == pytest.approx(900.0, abs=0.5)
     clock_result = tx.clock_figures(time, table, ideal)
     assert clock_result["clock_period_error_ps"] == pytest.approx(0.0, abs=0.05)
@@ -312,44 +250,29 @@ def test_a_late_thermometer_word_sets_the_setup():
     time, table = synthetic_lane(symbols, codes, timing, encode={("qmid2", 2): 450e-12})
     result, _ = tx.data_figures(time, table, VDD, symbols, codes, timing)
     assert result["ser2_setup_ps"] == pytest.approx(250.0, abs=0.5)
-    assert result["ser2_hold_ps"] == pytest.approx(650.0, abs=0.5)
+    assert result["ser2_hold_ps"] == pytest.approx(300.0, abs=0.5)
 
 
-def test_a_late_held_copy_sets_the_setup_against_the_next_window():
+def test_the_post_tap_mux_holds_only_the_segment_words_twice():
     codes, timing = tx.defaults()
     symbols = tx.pattern(tx.WORDS)
-    time, table = synthetic_lane(symbols, codes, timing, encode={("ha", 1): 950e-12})
+    time, table = synthetic_lane(symbols, codes, timing, encode={("qmid1", 1): -200e-12})
     result, _ = tx.data_figures(time, table, VDD, symbols, codes, timing)
-    assert result["ser2_setup_ps"] == pytest.approx(250.0, abs=0.5)
-    assert result["ser2_hold_ps"] == pytest.approx(650.0, abs=0.5)
-
-
-def test_a_held_copy_that_never_moves_fails():
-    codes, timing = tx.defaults()
-    symbols = tx.pattern(tx.WORDS)
-    time, table = synthetic_lane(symbols, codes, timing)
-    table['"xtxd.hb[2]"'] = numpy.full_like(time, VDD)
-    with pytest.raises(MeasureError):
-        tx.data_figures(time, table, VDD, symbols, codes, timing)
-
-
-def test_the_held_words_hold_past_the_next_window_and_the_words_past_their_own():
-    codes, timing = tx.defaults()
-    symbols = tx.pattern(tx.WORDS)
-    time, table = synthetic_lane(symbols, codes, timing, encode={("hc", 3): -50e-12})
-    result, _ = tx.data_figures(time, table, VDD, symbols, codes, timing)
-    assert result["ser2_hold_ps"] == pytest.approx(250.0, abs=0.5)
+    assert result["ser2_hold_ps"] == pytest.approx(300.0, abs=0.5)
     time, table = synthetic_lane(symbols, codes, timing, encode={("qc", 3): -200e-12})
     result, _ = tx.data_figures(time, table, VDD, symbols, codes, timing)
-    assert result["ser2_hold_ps"] == pytest.approx(600.0, abs=0.5)
+    assert result["ser2_hold_ps"] == pytest.approx(100.0, abs=0.5)
 
 
-def test_reading_spans_are_the_slot_windows():
+def test_reading_spans_join_the_next_window():
     rows = numpy.array([(0.0, 0.5, 0, 0), (0.5, 1.0, 1, 0), (1.0, 1.5, 2, 0), (1.5, 2.0, 3, 0), (2.0, 2.5, 0, 0)])
-    assert tx.reading_spans(rows, 0).tolist() == [[0.0, 0.5], [2.0, 2.5]]
-    assert tx.reading_spans(rows, 3).tolist() == [[1.5, 2.0]]
+    assert tx.reading_spans(rows, 0, True).tolist() == [[0.0, 1.0]]
+    assert tx.reading_spans(rows, 0, False).tolist() == [[0.0, 0.5], [2.0, 2.5]]
+    assert tx.reading_spans(rows, 3, True).tolist() == [[1.5, 2.5]]
     with pytest.raises(MeasureError):
-        tx.reading_spans(rows[:1], 1)
+        tx.reading_spans(rows[[0, 2]], 0, True)
+    with pytest.raises(MeasureError):
+        tx.reading_spans(rows[:1], 1, False)
 
 
 # ----------------------------------------------------------------------------

@@ -37,8 +37,6 @@ rescales the rest of each segment but not the FFE legs, so the weight follows th
 the tx bench measures 0.030, 0.063 and 0.095 for ffe 1 to 3 at ss, and the model takes
 the weights that bringup measures at each corner. The previous symbol comes
 from three more mux4q fed the segment words rotated by one slot, on the same p phases.
-Each slot's segment words reach them through tap_latch, which closes as the slot's own
-window closes and holds the copy through the next window, so ser2 keeps its launch phase.
 The pre-driver delays the base legs behind the code legs, which holds the pad's peak
 slope to about 11 V/ns at ss, so the byte's neighbours see less crosstalk. The logic's
 training chooses w, keeping the larger of two weights whose error-free windows tie, and

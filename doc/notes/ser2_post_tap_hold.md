@@ -1,8 +1,8 @@
 # ser2: hold after the post-tap window
 
-With the FFE and no held copy, each segment word of slot k is read by the main mux in
-window k and by the post-tap mux in window k + 1, so ser2's outputs and the segment
-words must hold until 300 ps after window k + 1 closes. ser2 launches q[k] on the phase two slots after
+With the FFE, each segment word of slot k is read by the main mux in window k and by
+the post-tap mux in window k + 1, so ser2's outputs and the segment words must hold
+until 300 ps after window k + 1 closes. ser2 launches q[k] on the phase two slots after
 its window, so its outputs change 700 to 790 ps after window k closes at tt and the
 thermometer words up to 990 ps after, against the 800 to 1200 ps that the two windows
 and both margins leave. The tx bench gives 261 ps of hold and 365 ps of setup at ss,
@@ -92,10 +92,12 @@ ser2 carries six flops. Their copies change 690 to 712 ps after the post-tap win
 ## Outcome
 
 Attempts 1 and 2 meet 300 ps of setup and hold at both corners. Attempt 1 has the
-larger margins and a static copy, and adds 112 kit devices, which take the lane deck
-from 3,534 to 3,646. Attempt 2 adds 24 but holds the copies dynamically and leaves 1 ps
-of slot-error margin at ss. Attempt 1 was chosen and is now the design, as the last
-section describes.
+larger margins and a static copy, and adds 112 kit devices, which by count would take
+the lane deck's 3,534 to 3,646. Attempt 2 adds 24 but holds the copies dynamically and
+leaves 1 ps of slot-error margin at ss. Neither is in the design. Landing one needs the
+bench change above with its tests, the ser2_hold row's description and the shift
+bench's far phase load brought up to date, and a lane run. Until then the FFE runs with
+the smaller hold.
 
 ## Lane on attempt 1
 
@@ -106,57 +108,4 @@ UI at tt, 157.3 mV and 0.580 UI at ss and 122.7 mV and 0.685 UI at ff, against 1
 0.640 UI, 157.7 mV / 0.575 UI and 123.3 mV / 0.685 UI without the latches (CI run on
 51f1bdf). The deck held 3,646 kit devices and its transient took 1,303, 1,280 and 1,414 s
 with three lanes sharing the machine. The trained codes were the same as without the
-latches.
-
-## Landed design
-
-Attempt 1 is now the design. Each slot's tap_latch takes the phase before the slot's own
-(p270 for slot 0, p0 for slot 1, p90 for slot 2 and p180 for slot 3), follows qa, qb and
-qc while that phase is high, and gives ha, hb and hc to the post-tap muxes. The tx bench
-reads each copy against the next slot's window, and ser2's outputs and the thermometer
-words against their own window, which the ser2_setup and ser2_hold rows now describe.
-The latch's first clock inverter puts 1.26 um of gate on its phase, so the shift deck's
-far-end load grew from 17.04 to 18.30 um a phase. It is split into three inverters,
-which keeps both sides out of the kit's 5 to 7 um width bin. The skew bench builds its
-two slices from tx_dq.sp, so both carry the latches without a bench change.
-
-The figures below come from `signoff sim -j 1`, one corner a run, on commit 2ef36a1 with
-the schematic netlists and estimated parasitics. The tx bench repeats every figure of
-its run on 8dd28b6, since its lane deck is the same. The launch skew is the worst of the
-row's 8 fixed-seed mismatch samples.
-
-| Row | ss | ff | Limit |
-|---|---|---|---|
-| ser2_setup | 389.7 ps | 640.0 ps | at least 300 ps |
-| ser2_hold | 761.5 ps | 653.3 ps | at least 300 ps |
-| tx_slot_error | 2.76 ps | 0.86 ps | at most 5 ps |
-| tx_clock_period | 0.37 ps | 0.55 ps | at most 10 ps |
-| tx_abc_skew | 1.09 ps | 0.99 ps | at most 10 ps, ss |
-| phase_shift_error | 19.10 ps | 28.92 ps | at most 40 ps |
-| ffe_tap_weight | 0.030 | 0.037 | at most 0.0208 |
-| ffe_zout_min / ffe_zout_max | 50.18 / 51.30 ohm | 51.03 / 52.73 ohm | 45 to 55 ohm |
-| tx_pad_slope_rise / fall | 8.28 / 10.98 V/ns | 15.36 / 19.22 V/ns | at most 12.5 V/ns, ss |
-| launch_skew (skew bench) | 54.3 ps, sample 1 | 27.8 ps, sample 1 | at most 50 ps |
-
-The larger far-end load moved the shift error by less than 0.001 ps at ss and ff, and
-slowed the far-end p0 edges at ss from 185.9 / 137.8 ps to 186.9 / 138.5 ps (20 to 80 %,
-rise / fall), in scratch runs of the shift deck with either load. The launch skew at
-ss misses, 23.9 to 54.3 ps over the samples against 23.7 to 49.2 ps on 4ff024f without
-the latches. The latches move the skew by at most 1.0 ps in any sample, and the miss
-comes from the mismatch draws, as the note on the launch skew's mismatch draws
-describes.
-
-The waveforms of the tx bench at ss show the order that the design expects. In slot 1
-at about 37 ns, p0 rises at the far end at 37.452 ns and opens the latch, qa[1] and
-qb[1] rise at 37.473 and 37.515 ns, and ha[1] and hb[1] follow at 37.821 and 37.839 ns.
-The copies then hold through slot 1's window (37.952 to 38.447 ns) and the post-tap
-window of slot 2 (38.452 to 38.947 ns) that reads them. They changed 874 and 892 ps
-after the previous post-tap window closed and 631 and 613 ps before this one opens. At
-ff the words change before the latch opens, and the copies follow p0's rise at 36.936 ns
-by about 200 ps, at 37.137 and 37.142 ns, which is 706 and 711 ps after the previous
-post-tap window and 799 and 794 ps before the next. Over the pattern the copies hold at
-least 849 ps past the post-tap window at ss and 686 ps at ff, settle at least 603 and
-792 ps before it, and stay within 40 mV below ground and 70 mV above the supply.
-
-The lane and CI have not run on 2ef36a1. The lane deck counts 3,646 kit devices, 1,612
-of them in tx_dq.
+latches. Landing it still needs the items above and a CI run.
