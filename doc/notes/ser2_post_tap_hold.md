@@ -109,3 +109,24 @@ UI at tt, 157.3 mV and 0.580 UI at ss and 122.7 mV and 0.685 UI at ff, against 1
 51f1bdf). The deck held 3,646 kit devices and its transient took 1,303, 1,280 and 1,414 s
 with three lanes sharing the machine. The trained codes were the same as without the
 latches. Landing it still needs the items above and a CI run.
+
+## Attempt 1 merged and taken out again
+
+Attempt 1 was brought back with its tx bench change and tests (commit 2ef36a1, merged as
+9e9bd8e) and taken out by c8b40f5. On the tx bench it gave the figures of the table
+above at ss and ff, and the lane bench (outside CI, with the fine search of the trained
+point note) had 0 errors in 256, 272 and 272 bits at tt, ss and ff, 157.3 mV and 0.580 UI
+at ss, with 3,646 kit devices.
+
+Two rows met before missed on it. The skew bench at ss gave 23.9 to 54.3 ps over its 8
+mismatch samples, against 49.2 ps without the latches: ngspice draws each device's
+mismatch in deck order, and the latches' 112 devices ahead of the driver hand the later
+devices other draws. Scratch decks with the latches placed after every other device,
+so that the earlier draws stand, gave 23.3 to 49.3 ps, so the latches themselves move
+the skew by about 1 ps on a row that had 0.8 ps to spare. And bringup's training at the
+worst aggressor pair at ss chose ffe 2 instead of 3, since its few-word window at ck_sel
+3 came out two coarse steps wider at ffe 2. The model's best code at that weight has
+only 0.089 UI, and timing_margin_left fell from 0.121 to 0.113 UI (bringup on the lane's
+cells, outside CI). The trainer's choice of FFE weight by the few-word window, not the
+latches, is what moved, but the row is met only without them, so the latches wait for an
+FFE choice that follows the eye at low error rates.
