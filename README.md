@@ -85,33 +85,31 @@ The table gives the figures of the benches that CI runs, each at its own corner,
 names the run and the view. No layout is extracted yet, so every transistor figure comes
 from the schematic netlists with estimated parasitics. The bringup and lane figures come
 from the lane bench (`python3 -m rospam.bringup lane`) in the clean-clone CI run of
-commit 51f1bdf at each corner. Runs of the same command outside signoff on commit
-309ce83, with the kit headers of the three corners, gave the same figures except the
-analysis times, which depend on the load of the machine.
+commit f8ca25f at each corner.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
 | PRBS7 bits compared | 256 | 272 | 272 | at least 254 | lane bench, schematic |
 | Bit errors | 0 | 0 | 0 | 0 | lane bench, schematic |
-| Worst eye at the slicer inputs, height | 181.8 mV | 157.7 mV | 123.3 mV | at least 60 mV at ss | lane bench, schematic |
-| Worst eye at the slicer inputs, width | 0.640 UI | 0.575 UI | 0.685 UI | at least 0.40 UI at ss | lane bench, schematic |
-| Model eye on the lane's pattern, height | 159.0 mV | 158.1 mV | 112.9 mV |  | lane bench, model |
+| Worst eye at the slicer inputs, height | 180.0 mV | 157.7 mV | 122.8 mV | at least 60 mV at ss | lane bench, schematic |
+| Worst eye at the slicer inputs, width | 0.640 UI | 0.575 UI | 0.690 UI | at least 0.40 UI at ss | lane bench, schematic |
+| Model eye on the lane's pattern, height | 159.1 mV | 158.1 mV | 113.1 mV |  | lane bench, model |
 | Model eye on the lane's pattern, width | 0.695 UI | 0.635 UI | 0.735 UI |  | lane bench, model |
-| Model against transistors, height | 12.5 % | 0.2 % | 8.4 % | at most 20 % | lane bench, model and schematic |
-| Model against transistors, width | 8.6 % | 10.4 % | 7.3 % | at most 20 % | lane bench, model and schematic |
+| Model against transistors, height | 11.6 % | 0.2 % | 7.9 % | at most 20 % | lane bench, model and schematic |
+| Model against transistors, width | 8.6 % | 10.4 % | 6.5 % | at most 20 % | lane bench, model and schematic |
 | Data path energy with termination | 11.00 pJ/bit | 9.40 pJ/bit | 12.80 pJ/bit | at most 24 pJ/bit at tt | lane bench, schematic |
-| Forwarded-clock path power | 49.0 mW | 43.5 mW | 54.6 mW | reported | lane bench, schematic |
+| Forwarded-clock path power | 48.8 mW | 43.5 mW | 54.4 mW | reported | lane bench, schematic |
 | Compared latency, first bank | 12 | 6 | 11 |  | lane bench, model timing |
 | Kit device instances in the lane deck | 3534 | 3534 | 3534 |  | lane bench |
-| ngspice transient analysis, lane | 1258 s | 1305 s | 1490 s |  | lane bench, CI run on 8 cores |
-| ngspice transient analysis, bringup's runs | 328 s | 318 s | 790 s |  | lane bench, CI run on 8 cores |
+| ngspice transient analysis, lane | 1277 s | 1298 s | 1393 s |  | lane bench, CI run on 8 cores |
+| ngspice transient analysis, bringup's runs | 468 s | 458 s | 547 s |  | lane bench, CI run on 8 cores |
 | Driver pull-up impedance at the calibrated codes | 49.73 ohm | 49.78 ohm | 50.24 ohm | 45 to 55 ohm | bringup bench, schematic, CI run |
 | Driver pull-down impedance at the calibrated codes | 49.38 ohm | 49.79 ohm | 50.70 ohm | 45 to 55 ohm | bringup bench, schematic, CI run |
 | Level mismatch ratio, trimmed (untrimmed) | 0.992 (0.984) | 0.996 (0.988) | 0.988 (0.988) | at least 0.96 | bringup bench, schematic, CI run |
-| Timing margin left / right of the trained point at 1e-12 | 0.237 / 0.129 UI | 0.148 / 0.071 UI | 0.264 / 0.124 UI | at least 0.12 UI at ss | bringup bench, model estimate, CI run |
-| Training loss against the model's best code | 0.062 UI | 0.046 UI | 0.098 UI | at most 0.02 UI, open | bringup bench, model estimate, CI run |
+| Timing margin left / right of the trained point at 1e-12 | 0.206 / 0.159 UI | 0.121 / 0.117 UI | 0.246 / 0.124 UI | at least 0.12 UI at ss | bringup bench, model estimate, CI run |
+| Training loss against the model's best code | 0.031 UI | 0.001 UI | 0.098 UI | at most 0.02 UI, open | bringup bench, model estimate, CI run |
 | Calibrated zpu, zpd, trim1, trim2 | 15, 14, +1, +0 | 27, 28, +1, +0 | 6, 3, +0, +0 | | logic on the model |
-| Trained ck_sel, dly, bank_swap, ffe | 2, 18, 1, 3 | 0, 13, 0, 3 | 0, 19, 0, 3 | | logic on the model |
+| Trained ck_sel, dly, bank_swap, ffe | 2, 17, 1, 3 | 0, 13, 0, 3 | 0, 18, 0, 3 | | logic on the model |
 
 The block benches' figures below are the worst over tt, ss and ff (30 fixed-seed
 mismatch samples a corner for the slicer offset, 8 at ss and ff for the launch skew) from
@@ -139,7 +137,7 @@ the same clean-clone CI run, all on the schematic.
 | Victim loss / weaker crosstalk at 1 GHz | 3.22 dB / -29.9 dB | | at least 3.0 dB / -30 dB | channel bench, package model |
 | Pad capacitance | 205.4 fF | ff | at least 200 fF | channel bench |
 | Logic bench failures over 8 cases; wake to error-free words | 0; 13 word clocks | | 0; at most 16 | logic bench, Icarus |
-| Logic cells (Yosys, sky130hd) | 7,757 | | at most 8,000 | logic bench |
+| Logic cells (Yosys, sky130hd) | 7,919 | | at most 8,000 | logic bench |
 | Lopsided-eye training loss | 0.031 UI | | at most 0.02 UI, open | logic bench, Icarus on the model |
 
 The specification holds the PRBS and the ss eye rows on the extracted driver. Until the
@@ -254,6 +252,18 @@ locked corners too (602.5 ps and 92.2 ps at ss, -40 C). There every slicer decid
 cal_cmp decides every search step within its sample, and the wake bench frames every
 pad level with the first good word 14.1 to 15.1 ns after the wake.
 
+Three design changes were built on the schematic and taken out again, each recorded
+with its runs in doc/notes/. The post-tap hold latches met ser2_hold (761 / 653 ps at
+ss / ff, tx bench) and the lane had 0 errors on them at tt, ss and ff, but the launch
+skew's mismatch draws moved to 54.3 ps at ss and bringup's training at the worst pair
+at ss chose ffe 2, which left 0.113 UI of left margin (ser2 post-tap hold note). FFE legs
+that follow the impedance code's top two bits met the tap weight row at every corner on
+the tx bench (worst 0.012 against 1/48), but on the lane bench the tt bring-up stopped
+in cal_cmp's offset search and at ss the logic trained ffe 1 (FFE weight note). A 3-bit
+aperture trim in both slicer types brought a bank's spread to 12.9 ps at ss and 2.1 ps at
+ff at the slicer bench's own trim codes, but its code 0 widened the spread to 58.1 ps at
+ss, and the logic does not set the trims yet (slicer aperture trim note).
+
 ### 3.2 Planted faults
 
 Sign-off plants three deliberate test bugs, each a patch in tests/faults/ applied to a
@@ -261,8 +271,8 @@ copy of the project, and expects a row to fail on it. A padding capacitor in pad
 sized at tt must fail the channel bench's pad capacitance at ff. An input pair in
 slicer_n drawn with the LVT device must fail the model's left timing margin at ss. The
 pair moves the mid and high slicers' apertures 16 to 23 ps earlier, and with the logic
-trained around them the left margin is 0.067 UI against 0.12 (bringup bench on a
-patched copy at ss outside CI, schematic, against 0.148 UI without the slip). A calibration loop that reads
+trained around them the left margin is 0.067 UI against 0.12 (the fault check of the CI
+run on f8ca25f, schematic, against 0.121 UI without the slip). A calibration loop that reads
 cal_cmp the same way with its inputs swapped must fail the logic bench's bring-up on a
 time-out.
 
@@ -291,11 +301,14 @@ at another corner. `make wake` and `make calibration_mismatch` run the longer be
 outside CI at every corner and `make crossed` the short benches at the crossed corners;
 both leave their output in build/runs/.
 
-A whole CI run (.ci/run on a clean clone of commit 51f1bdf, 8 cores, nothing else on
-the machine) took 51.4 minutes: 43.7 minutes for the specification rows, most of it in
-the three lane runs, each of which repeats its corner's bring-up before the whole lane,
-and 7.1 minutes for the three planted faults. That is over the 45 minutes planned for
-it, and signoff/pending lists it. `signoff run` with -j 2 on a clean clone of an earlier
+A whole CI run (.ci/run on a clean clone of commit f8ca25f, 8 cores, with two other
+single-threaded ngspice runs on the machine for about its first 20 minutes) took 44.1
+minutes: 36.7 minutes for the specification rows, most of it in the three lane runs, each
+of which repeats its corner's bring-up before the whole lane, and 6.8 minutes for the
+three planted faults, within the 45 minutes planned. The run of commit 51f1bdf took 51.4
+minutes, because at ff the bring-up searched the replicas with cal_cmp's offset left
+out, landed one trim code from the logic's calibration and characterised the corner
+twice. `signoff run` with -j 2 on a clean clone of an earlier
 commit, before the FFE, the skew bench and the slicer_n fault, took 73.8 minutes
 (SIGNOFF OPEN) while six other single-threaded jobs shared the machine; it was not
 repeated.
