@@ -2,7 +2,7 @@
 
 The model's margin each side of the trained point at ss is 0.121 UI on the left and
 0.117 UI on the right against 0.120 UI. The left side is met; the right side is not.
-Six design changes have been made for this row, each recorded with its figure.
+Eight design changes have been made for this row, each recorded with its figure; the last two were taken out again.
 
 | Change | Margin at the logic's point | Model's best code |
 |---|---|---|
@@ -12,6 +12,8 @@ Six design changes have been made for this row, each recorded with its figure.
 | FFE weights measured at the pad in the model, tied FFE scores kept at the larger weight (logic chooses ffe 3, 0.095 at ss) | 0.146 / 0.135 UI aligned, 0 / 0 UI at the worst pair (ffe 2 chosen there) | 0.117 UI at the worst pair |
 | Front end with one framing for a bank's slicers (front end framing note) | 0.148 / 0.071 UI | 0.117 UI at the worst pair, 0.138 UI aligned |
 | Fine search on both windows joined, neighbours toggling through it (trained point note) | 0.121 / 0.117 UI | 0.117 UI at the worst pair |
+| FFE legs that follow the impedance code, with the post-tap hold latches (FFE weight note; taken out) | 0.097 / 0.063 UI, the logic chose ffe 1 | 0.132 / 0.134 UI at ffe 3, worst pair |
+| 3-bit aperture trim in both slicer types (slicer aperture trim note; slicer bench only, taken out) | not run, the logic sets no trim | |
 
 The first line is a bringup run at ss before the FFE was merged, the second the bringup
 run at ss on commit 6a52727. The fourth line trained the logic on the ss set of a
