@@ -315,7 +315,8 @@ that covers it.
 The trained lane, with the codes that the logic found on the model at tt, ss and ff, was
 read as netlists and as waveforms, and bringup's parameter sets were run through the model
 term by term. Its faults all sit in the timing margin at ss and at the crossed corners. A
-further reading of the fixes added R29 to R33. No limit was eased. The table below lists
+further reading of the fixes added R29 to R33, and a lane run at ss, -40 C, 1.71 V
+added R34. No limit was eased. The table below lists
 each fault, its fix and the test or run that covers it.
 
 .. list-table::
@@ -420,3 +421,11 @@ each fault, its fix and the test or run that covers it.
      - The tx bench counts setup before the first window and hold after the second.
      - tx bench at ss and ff
      - Yes; ser2_hold is pending at 261 ps at ss and 152 ps at ff
+   * - R34
+     - 30 fF on rx_dq's clk250 delays deser4's word enable, and the lane at ss, -40 C,
+       1.71 V had 9 errors in 272 bits.
+     - Fails a crossed corner
+     - One clock buffer beside the slice is the port's only load, as the datasheet's
+       block description requires.
+     - Lane run outside CI
+     - No

@@ -43,6 +43,14 @@ training chooses w, keeping the larger of two weights whose error-free windows t
 `ROSPAM_FFE_MAX=0` in the environment holds it at 0 for a lane
 run without the tap.
 
+The receive slice (spice/rx_dq.sp) delivers each bank's low, mid and high decisions as
+4-bit words, with rx_div's 250 MHz clock on its clk250 port. That port is rx_div's own
+clk250 net, which also times the word enable of all six deser4, so a load on the port
+moves the moment the words change. The logic must take clk250 through one clock buffer
+placed beside the slice and load the port with nothing else. The lane bench runs with
+the port unloaded. The load at which the lane fails at ss, 1.71 V, -40 C is given in
+doc/notes/crossed_corners.md.
+
 Leaf cells are xschem schematics in cells/ (a few large regular ones are still written by
 the generators in cells/gen/), netlisted into build/cells/. The levels above them
 (spice/tx_dq.sp, spice/tx_clk.sp, spice/rx_dq.sp, spice/rx_clk.sp) and the package
@@ -69,6 +77,18 @@ The logic then runs its whole bring-up in Icarus around the model's front end
 on transistors at the codes that it found. The lane bench repeats all of this and goes on
 to the whole transistor lane.
 
+The impedance codes are set against a 150 ohm reference resistor, one segment's target,
+fitted between the zq pin (zq_rep's zq node) and vss. A 50 ohm resistor, the driver's own
+target, puts the reference out of the codes' range, and calibration ends in a flagged
+time-out. The logic calibrates only at bring-up, and idle and wake keep every code. The
+codes meet the impedance and level-mismatch rows at the temperature and supply at which
+calibration ran. Codes held from one end of -40 to 105 C to the other fail both rows. At
+ff, codes found at -40 C gave 55.4 and 61.3 ohm at 105 C, and codes found at 105 C gave
+45.2 and 41.0 ohm and a level ratio of 0.932 at -40 C. The pull-down held from 105 to
+-40 C at ss gave 42.6 ohm, and from -40 to 105 C at tt 59.2 ohm (calibration replicas and
+driver on the schematic, outside CI). The host must therefore run calibration again, by
+writing the CONTROL register's start bit (bit 0), after the die temperature moves.
+
 The lane compares its bits at one latency and one bank order, which come from the
 model's timing at the trained codes: each deserialised decision is traced to the slicer
 clock edge that sampled it, and the symbol of that edge is the one whose eye centre the
@@ -91,8 +111,8 @@ commit f8ca25f at each corner.
 |---|---|---|---|---|---|
 | PRBS7 bits compared | 256 | 272 | 272 | at least 254 | lane bench, schematic |
 | Bit errors | 0 | 0 | 0 | 0 | lane bench, schematic |
-| Worst eye at the slicer inputs, height | 180.0 mV | 157.7 mV | 122.8 mV | at least 60 mV at ss | lane bench, schematic |
-| Worst eye at the slicer inputs, width | 0.640 UI | 0.575 UI | 0.690 UI | at least 0.40 UI at ss | lane bench, schematic |
+| Worst eye at the receive pad, height | 180.0 mV | 157.7 mV | 122.8 mV | at least 60 mV at ss | lane bench, schematic |
+| Worst eye at the receive pad, width open at any threshold | 0.640 UI | 0.575 UI | 0.690 UI | at least 0.40 UI at ss | lane bench, schematic |
 | Model eye on the lane's pattern, height | 159.1 mV | 158.1 mV | 113.1 mV |  | lane bench, model |
 | Model eye on the lane's pattern, width | 0.695 UI | 0.635 UI | 0.735 UI |  | lane bench, model |
 | Model against transistors, height | 11.6 % | 0.2 % | 7.9 % | at most 20 % | lane bench, model and schematic |
@@ -139,6 +159,12 @@ the same clean-clone CI run, all on the schematic.
 | Logic bench failures over 8 cases; wake to error-free words | 0; 13 word clocks | | 0; at most 16 | logic bench, Icarus |
 | Logic cells (Yosys, sky130hd) | 7,919 | | at most 8,000 | logic bench |
 | Lopsided-eye training loss | 0.031 UI | | at most 0.02 UI, open | logic bench, Icarus on the model |
+
+The lane bench takes each eye at the receive pad about the clock edges that sampled the
+compared symbols. Its width is the span of phase over which the eye is open at any
+threshold, and that threshold may move from phase to phase. A slicer has one fixed
+threshold, so the span it sees is narrower. The model's eye on the lane's pattern is
+taken with the same measure, and the agreement rows compare the two on it.
 
 The specification holds the PRBS and the ss eye rows on the extracted driver. Until the
 driver's output stage is drawn, CI judges them on the schematic driver with its
