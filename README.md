@@ -86,8 +86,9 @@ calibration ran. Codes held from one end of -40 to 105 C to the other fail both 
 ff, codes found at -40 C gave 55.4 and 61.3 ohm at 105 C, and codes found at 105 C gave
 45.2 and 41.0 ohm and a level ratio of 0.932 at -40 C. The pull-down held from 105 to
 -40 C at ss gave 42.6 ohm, and from -40 to 105 C at tt 59.2 ohm (calibration replicas and
-driver on the schematic, outside CI). The host must therefore run calibration again, by
-writing the CONTROL register's start bit (bit 0), after the die temperature moves.
+driver on the schematic, outside CI, commit not recorded). The host must therefore run
+calibration again, by writing the CONTROL register's start bit (bit 0), after the die
+temperature moves.
 
 The lane compares its bits at one latency and one bank order, which come from the
 model's timing at the trained codes: each deserialised decision is traced to the slicer
@@ -331,10 +332,12 @@ A whole CI run (.ci/run on a clean clone of commit f8ca25f, 8 cores, with two ot
 single-threaded ngspice runs on the machine for about its first 20 minutes) took 44.1
 minutes: 36.7 minutes for the specification rows, most of it in the three lane runs, each
 of which repeats its corner's bring-up before the whole lane, and 6.8 minutes for the
-three planted faults, within the 45 minutes planned. The run of commit 51f1bdf took 51.4
-minutes, because at ff the bring-up searched the replicas with cal_cmp's offset left
-out, landed one trim code from the logic's calibration and characterised the corner
-twice. `signoff run` with -j 2 on a clean clone of an earlier
+three planted faults, within the 45 minutes planned. The clean-clone run of commit
+88bd95c, whose design is the same, took 59.0 minutes, with lane transients of 1,855,
+1,887 and 2,009 s at tt, ss and ff. The cause of the difference was not traced. The run
+of commit 51f1bdf took 51.4 minutes, because at ff the bring-up searched the replicas
+with cal_cmp's offset left out, landed one trim code from the logic's calibration and
+characterised the corner twice. `signoff run` with -j 2 on a clean clone of an earlier
 commit, before the FFE, the skew bench and the slicer_n fault, took 73.8 minutes
 (SIGNOFF OPEN) while six other single-threaded jobs shared the machine; it was not
 repeated.

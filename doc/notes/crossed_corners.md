@@ -54,11 +54,13 @@ there is 192 ps. The low slicer's aperture moves later at ss cold, to 97 ps afte
 clock, so the skew there is 92.2 ps. The duty-cycle error with high R and C at -40 C
 and 1.89 V, 9.92 ps, and deser4's hold there, 51.5 ps, are the closest to their limits.
 No run was made at the crossings with mismatch. The whole lane was run at ss cold
-only, outside CI, with the codes that bringup trains there, aggressors aligned with the
-victim and 10 fF on each deser4 output. It had 0 errors in 272 bits with rx_dq's clk250
-port unloaded or carrying 10 or 20 fF. With 30 fF on clk250 it fails, with 9 errors in
-272 bits, because bank 0's words take the next shift's bits. The port's load delays
-deser4's word enable and uses up the margin of the word-enable mend.
+only, on the schematic outside CI (the runs' commit was not recorded), with the codes
+that bringup trains there, aggressors aligned with the victim and 10 fF on each deser4
+output. It had 0 errors in 272 bits with rx_dq's clk250 port unloaded or carrying 10 or
+20 fF. With 30 fF on clk250 it fails, with 9 errors in 272 bits, because bank 0's words
+take the next shift's bits. The port's load delays deser4's word enable and uses up the
+margin of the word-enable mend. The fix is the integration rule in the README's block
+description: one clock buffer beside the slice is the port's only load.
 
 The same figures from the locked corners' benches on this design, outside CI (nominal
 runs, schematic), are below for the benches whose cells changed.
